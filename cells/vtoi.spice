@@ -1,0 +1,93 @@
+.subckt vtoi_amp vref fb ibias out pcas vdd vss
+
+* bias from ibias
+xbias_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 10 uA input diode
+xbias_pd pd ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 10 uA into the pmos diode
+xbias_pdiode pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58  ; low overdrive leaves room for the tail at 1.62 v
+
+* input stage
+xin_tail t pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58  ; 5 uA tail
+xin_ref a vref t vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; pmos pair for the 0.4 v input, 32 um2 for offset
+xin_fb x fb t vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; pmos pair for the 0.4 v input, 32 um2 for offset
+xload_a a a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirror load
+xload_x x a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirror load
+
+* output stage
+xout_n out x vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; four times the load density for 10 uA
+xout_p out pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58  ; 10 uA load
+xcomp_c out cz sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62  ; miller capacitor, 2 pf
+xcomp_r cz x vss sky130_fd_pr__res_high_po w=1.41 l=85.63  ; nulling resistor, 20 kohm
+
+* cascode bias for the copies
+xcas_n pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 2.5 uA
+xcas_drop e pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2.7 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; triode drop places the copy drains 0.4 v below vdd
+xcas_diode pcas pcas e vdd sky130_fd_pr__pfet_01v8_lvt w=3.85 l=0.5 ad=1.1165 as=1.1165 pd=8.28 ps=8.28  ; cascode replica at 2.5 uA
+
+* estimated wire load
+c_vref vref vss 20f
+
+.ends vtoi_amp
+
+.subckt vtoi_copy gate pcas fb iu1 iu2 iu3 vcm vdd vss
+
+* reference resistor, seven rin units
+xrref0 fb r0 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrref1 r0 r1 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrref2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrref3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrref4 r3 r4 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrref5 r4 r5 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrref6 r5 vss vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+
+* source forcing vref on rref
+xref_src ref_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; 0.3 v overdrive, 35 um2
+xref_cas fb pcas ref_m vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; cascode keeps the copies within 1%
+
+* iu1 copy
+xiu1_src iu1_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; 0.3 v overdrive, 35 um2
+xiu1_cas iu1 pcas iu1_m vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; cascode keeps the copies within 1%
+
+* iu2 copy
+xiu2_src iu2_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; 0.3 v overdrive, 35 um2
+xiu2_cas iu2 pcas iu2_m vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; cascode keeps the copies within 1%
+
+* iu3 copy
+xiu3_src iu3_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; 0.3 v overdrive, 35 um2
+xiu3_cas iu3 pcas iu3_m vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; cascode keeps the copies within 1%
+
+* vcm copy
+xvcm_src vcm_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; 0.3 v overdrive, 35 um2
+xvcm_cas vcm pcas vcm_m vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; cascode keeps the copies within 1%
+
+* vcm from iu through 2.25 rref
+xrcm0 vcm c0 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm1 c0 c1 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm2 c1 c2 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm3 c2 c3 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm4 c3 c4 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm5 c4 c5 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm6 c5 c6 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm7 c6 c7 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm8 c7 c8 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm9 c8 c9 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm10 c9 c10 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm11 c10 c11 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm12 c11 c12 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm13 c12 c13 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm14 c13 c14 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+xrcm15 c14 vss vss sky130_fd_pr__res_high_po w=1.41 l=33.75  ; 7.5 kohm with the end resistance of the ratio, the last three quarters of a unit
+xcdec vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; decoupling
+
+* estimated wire load
+c_gate gate vss 20f
+c_iu1 iu1 vss 30f
+c_iu2 iu2 vss 30f
+c_iu3 iu3 vss 30f
+c_vcm vcm vss 50f
+
+.ends vtoi_copy
+
+.subckt vtoi vref ibias iu1 iu2 iu3 vcm vdd vss
+xamp vref fb ibias gate pcas vdd vss vtoi_amp
+xcopy gate pcas fb iu1 iu2 iu3 vcm vdd vss vtoi_copy
+.ends vtoi
