@@ -2,12 +2,12 @@
 
 * reference diode
 xref_cas iref ncas rc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode, same density as the units
-xref_s0 rc iref vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=7.4 ad=0.986 as=0.986 pd=7.38 ps=7.38  ; replica of the unit stack
+xref_s0 rc iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; replica of the unit stack
 
 * return source bias
 xpb_diode pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=8 ad=3.77 as=3.77 pd=26.58 ps=26.58  ; half-units of the return sources
 xpb_cas pb ncas pc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode at the unit density
-xpb_s0 pc iref vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=7.4 ad=0.986 as=0.986 pd=7.38 ps=7.38  ; copy of the unit stack
+xpb_s0 pc iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; copy of the unit stack
 
 * cascode bias
 xnc_src ncas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8 ad=1.885 as=1.885 pd=13.58 ps=13.58  ; half of iu into the bias diode
@@ -28,7 +28,7 @@ xu0_dnp dn0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 xu0_swp outp dp0 s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu0_swn outn dn0 s0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu0_cas s0 ncas m0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode holds the stack drain
-xu0_s0 m0 iref vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=7.4 ad=0.986 as=0.986 pd=7.38 ps=7.38  ; unit sink, 25 um2 for 0.4% sigma
+xu0_s0 m0 iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; unit sink, 31.5 um2 for 0.4% sigma
 
 * unit 1
 xu1_bn db1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; small first stage
@@ -40,7 +40,7 @@ xu1_dnp dn1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 xu1_swp outp dp1 s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu1_swn outn dn1 s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu1_cas s1 ncas m1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode holds the stack drain
-xu1_s0 m1 iref vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=7.4 ad=0.986 as=0.986 pd=7.38 ps=7.38  ; unit sink, 25 um2 for 0.4% sigma
+xu1_s0 m1 iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; unit sink, 31.5 um2 for 0.4% sigma
 
 * unit 2
 xu2_bn db2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; small first stage
@@ -52,7 +52,7 @@ xu2_dnp dn2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 xu2_swp outp dp2 s2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu2_swn outn dn2 s2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu2_cas s2 ncas m2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode holds the stack drain
-xu2_s0 m2 iref vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=7.4 ad=0.986 as=0.986 pd=7.38 ps=7.38  ; unit sink, 25 um2 for 0.4% sigma
+xu2_s0 m2 iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; unit sink, 31.5 um2 for 0.4% sigma
 
 * unit 3
 xu3_bn db3 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; small first stage
@@ -64,7 +64,7 @@ xu3_dnp dn3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 xu3_swp outp dp3 s3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu3_swn outn dn3 s3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu3_cas s3 ncas m3 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode holds the stack drain
-xu3_s0 m3 iref vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=7.4 ad=0.986 as=0.986 pd=7.38 ps=7.38  ; unit sink, 25 um2 for 0.4% sigma
+xu3_s0 m3 iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; unit sink, 31.5 um2 for 0.4% sigma
 
 * unit 4
 xu4_bn db4 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; small first stage
@@ -76,7 +76,7 @@ xu4_dnp dn4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 xu4_swp outp dp4 s4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu4_swn outn dn4 s4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu4_cas s4 ncas m4 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode holds the stack drain
-xu4_s0 m4 iref vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=7.4 ad=0.986 as=0.986 pd=7.38 ps=7.38  ; unit sink, 25 um2 for 0.4% sigma
+xu4_s0 m4 iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; unit sink, 31.5 um2 for 0.4% sigma
 
 * unit 5
 xu5_bn db5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; small first stage
@@ -88,7 +88,7 @@ xu5_dnp dn5 d5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 xu5_swp outp dp5 s5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu5_swn outn dn5 s5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu5_cas s5 ncas m5 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode holds the stack drain
-xu5_s0 m5 iref vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=7.4 ad=0.986 as=0.986 pd=7.38 ps=7.38  ; unit sink, 25 um2 for 0.4% sigma
+xu5_s0 m5 iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; unit sink, 31.5 um2 for 0.4% sigma
 
 * unit 6
 xu6_bn db6 d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; small first stage
@@ -100,7 +100,7 @@ xu6_dnp dn6 d6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 xu6_swp outp dp6 s6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu6_swn outn dn6 s6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; short switch, low charge
 xu6_cas s6 ncas m6 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode holds the stack drain
-xu6_s0 m6 iref vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=7.4 ad=0.986 as=0.986 pd=7.38 ps=7.38  ; unit sink, 25 um2 for 0.4% sigma
+xu6_s0 m6 iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; unit sink, 31.5 um2 for 0.4% sigma
 
 * estimated wire load
 c_outp outp vss 20f
