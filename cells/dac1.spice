@@ -8,8 +8,8 @@ xref_s2 r1 iref vss vss sky130_fd_pr__nfet_01v8 w=24 l=17.5 ad=6.96 as=6.96 pd=4
 
 * return source bias
 xpb_diode pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8 ad=1.885 as=1.885 pd=13.58 ps=13.58  ; one half-unit of the return sources
-xpb_cas pb ncas pc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; cascode at the unit density
-xpb_s0 pc iref p0 vss sky130_fd_pr__nfet_01v8 w=12 l=17.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; half-width copy of the unit stack
+* No cascode here: pb must not wait for ncas, which pb itself supplies.
+xpb_s0 pb iref p0 vss sky130_fd_pr__nfet_01v8 w=12 l=17.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; half-width copy of the unit stack
 xpb_s1 p0 iref p1 vss sky130_fd_pr__nfet_01v8 w=12 l=17.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; half-width copy of the unit stack
 xpb_s2 p1 iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=17.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; half-width copy of the unit stack
 

@@ -6,8 +6,8 @@ xref_s0 rc iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd
 
 * return source bias
 xpb_diode pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=8 ad=3.77 as=3.77 pd=26.58 ps=26.58  ; half-units of the return sources
-xpb_cas pb ncas pc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode at the unit density
-xpb_s0 pc iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; copy of the unit stack
+* No cascode here: pb must not wait for ncas, which pb itself supplies.
+xpb_s0 pb iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; copy of the unit stack
 
 * cascode bias
 xnc_src ncas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8 ad=1.885 as=1.885 pd=13.58 ps=13.58  ; half of iu into the bias diode
