@@ -1,0 +1,41 @@
+.include bias.spice
+.include vtoi.spice
+.include int1.spice
+.include int2.spice
+.include dac1.spice
+.include dac2.spice
+.include quantizer.spice
+
+.subckt rosebay_droop inp inn vref clk fast trim0 trim1 trim2 d0 d1 d2 d3 d4 d5 d6 vdd vss
+
+* references
+xbias ibias1 ibias2 ibias3 fast vdd vss bias
+xvtoi vref ibias3 iu1 iu2 iu3 vcm vdd vss vtoi
+
+* loop filter
+xint1 inp inn sum1p sum1n out1p out1n out1p out1n vcm ibias1 fast trim0 trim1 trim2 vdd vss int1
+xint2 out1p out1n sum2p sum2n out2p out2n out2p out2n vcm ibias2 fast trim0 trim1 trim2 vdd vss int2
+
+* feedback
+xdac1 d0 d1 d2 d3 d4 d5 d6 sum1p sum1n iu1 vdd vss dac1
+xdac2 d0 d1 d2 d3 d4 d5 d6 sum2p sum2n iu2 vdd vss dac2
+
+* quantizer
+xquantizer out2p out2n clk iu3 vcm d0 d1 d2 d3 d4 d5 d6 vdd vss quantizer
+
+* estimated wire loads
+* The code lines run from the quantizer to both DACs and the pins, about 300 um each.
+cd0 d0 vss 30f
+cd1 d1 vss 30f
+cd2 d2 vss 30f
+cd3 d3 vss 30f
+cd4 d4 vss 30f
+cd5 d5 vss 30f
+cd6 d6 vss 30f
+cvcm vcm vss 40f
+ciu1 iu1 vss 20f
+ciu2 iu2 vss 20f
+ciu3 iu3 vss 20f
+cibias1 ibias1 vss 20f
+cibias2 ibias2 vss 20f
+.ends rosebay_droop
