@@ -66,9 +66,11 @@ rshortn amp1n xint1.xamp.rb 1t
 
 .nodeset v(sum1p)=0.9 v(sum1n)=0.9 v(out1p)=0.9 v(out1n)=0.9 v(amp1p)=0.9 v(amp1n)=0.9
 .nodeset v(sum2p)=0.9 v(sum2n)=0.9 v(out2p)=0.9 v(out2n)=0.9
-.nodeset v(xint1.xamp.v1a)=1.15 v(xint1.xamp.v1b)=1.15 v(xint1.xamp.tail)=0.3
-.nodeset v(xint2.xamp.v1a)=1.15 v(xint2.xamp.v1b)=1.15 v(xint2.xamp.tail)=0.3
+.nodeset v(xint1.xamp.v1a)=0.8 v(xint1.xamp.v1b)=0.8 v(xint1.xamp.tail)=0.3
+.nodeset v(xint2.xamp.v1a)=0.8 v(xint2.xamp.v1b)=0.8 v(xint2.xamp.tail)=0.3
 
+.nodeset v(xint1.xamp.v2a)=0.75 v(xint1.xamp.v2b)=0.75 v(xint1.xamp.m6a)=0.85 v(xint1.xamp.m6b)=0.85 v(xint1.xamp.cmfb)=0.85 v(xint1.xamp.cm)=0.9 v(xint1.xamp.ctail)=0.3
+.nodeset v(xint2.xamp.v2a)=0.75 v(xint2.xamp.v2b)=0.75 v(xint2.xamp.m6a)=0.85 v(xint2.xamp.m6b)=0.85 v(xint2.xamp.cmfb)=0.85 v(xint2.xamp.cm)=0.9 v(xint2.xamp.ctail)=0.3
 .save v(out1p) v(out1n) i(vprobep) i(vproben)
 
 .control
