@@ -15,8 +15,8 @@ xbias ibias1 ibias2 ibias3 fast vdd 0 bias
 vprobe1 ibias1 load1 0
 vprobe2 ibias2 load2 0
 vprobe3 ibias3 load3 0
-xload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload2 load2 load2 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * live state of the core for the operating point

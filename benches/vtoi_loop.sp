@@ -3,6 +3,7 @@ V-to-I converter loop gain with the DAC and ladder loads
 .include ../cells/vtoi.spice
 .include ../cells/dac1.spice
 .include ../cells/dac2.spice
+.include ../cells/ladder.spice
 
 * supplies and reference
 vsupply vdd 0 {vdd}
@@ -12,18 +13,18 @@ vsum sum 0 0.9
 
 * bias cell for the amplifier current
 xbias bias1 bias2 ibias vdd vdd 0 bias
-xbias_load1 bias1 bias1 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias_load2 bias2 bias2 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_load1 bias1 bias1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_load2 bias2 bias2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* loads: both DACs at code 4, ladder input as its mirror diode
-.subckt loads iu1 iu2 iu3 sum vdd vss
+* loads: both DACs at code 4 and the ladder
+.subckt loads iu1 iu2 iu3 vcm sum vdd vss
 xdac1 vdd vdd vdd vdd vss vss vss sum1p sum1n iu1 vdd vss dac1
 xdac2 vdd vdd vdd vdd vss vss vss sum2p sum2n iu2 vdd vss dac2
 rsum1p sum1p sum 100
 rsum1n sum1n sum 100
 rsum2p sum2p sum 100
 rsum2n sum2n sum 100
-xladder_ip iu3 iu3 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=7.4 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xladder iu3 refp1 refp2 refp3 refn1 refn2 refn3 vcm vss ladder
 .ends loads
 
 * whole cell for the operating point
@@ -31,7 +32,7 @@ xvtoi vref ibias iu1 iu2 iu3 vcm vdd 0 vtoi
 vmeter1 iu1 load1 0
 vmeter2 iu2 load2 0
 vmeter3 iu3 load3 0
-xloads load1 load2 load3 sum vdd 0 loads
+xloads load1 load2 load3 vcm sum vdd 0 loads
 
 * The cell has no pin on its amplifier output, so the loop is measured on a second copy built
 * from its two halves with the probe between them.
@@ -39,11 +40,11 @@ xamp vref_loop fb_loop ibias_loop gate_amp pcas_loop vdd 0 vtoi_amp
 vprobe gate_copy gate_amp dc 0 ac 1
 iprobe 0 gate_amp dc 0 ac 0
 xcopy gate_copy pcas_loop fb_loop iu1_loop iu2_loop iu3_loop vcm_loop vdd 0 vtoi_copy
-xloads_loop iu1_loop iu2_loop iu3_loop sum vdd 0 loads
+xloads_loop iu1_loop iu2_loop iu3_loop vcm_loop sum vdd 0 loads
 rref_loop vref_bench vref_loop 1k
 xbias_loop bias1_loop bias2_loop ibias_loop vdd vdd 0 bias
-xbias_loop1 bias1_loop bias1_loop 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias_loop2 bias2_loop bias2_loop 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_loop1 bias1_loop bias1_loop 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_loop2 bias2_loop bias2_loop 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd-0.8} v(xbias.y)={vdd} v(xbias.x)=0
 .nodeset v(xbias_loop.nb)=0.8 v(xbias_loop.pb)={vdd-0.8} v(xbias_loop.y)={vdd} v(xbias_loop.x)=0

@@ -20,8 +20,8 @@ xcomp_r cz x vss sky130_fd_pr__res_high_po w=1.41 l=85.63  ; nulling resistor, 2
 
 * cascode bias for the copies
 xcas_n pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 2.5 uA
-xcas_drop e pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2.7 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; triode drop places the copy drains 0.4 v below vdd
-xcas_diode pcas pcas e vdd sky130_fd_pr__pfet_01v8_lvt w=3.85 l=0.5 ad=1.1165 as=1.1165 pd=8.28 ps=8.28  ; cascode replica at 2.5 uA
+xcas_drop e pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; triode drop places the copy drains about 0.35 v below vdd
+xcas_diode pcas pcas e vdd sky130_fd_pr__pfet_01v8_lvt w=7.01 l=0.5 ad=2.0329 as=2.0329 pd=14.6 ps=14.6  ; cascode replica at 2.5 uA
 
 * estimated wire load
 c_vref vref vss 20f
@@ -40,24 +40,24 @@ xrref5 r4 r5 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
 xrref6 r5 vss vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
 
 * source forcing vref on rref
-xref_src ref_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; 0.3 v overdrive, 35 um2
-xref_cas fb pcas ref_m vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; cascode keeps the copies within 1%
+xref_src ref_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.26 v overdrive, 48 um2
+xref_cas fb pcas ref_m vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; wide cascode leaves room for the ladder at 1.12 v
 
 * iu1 copy
-xiu1_src iu1_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; 0.3 v overdrive, 35 um2
-xiu1_cas iu1 pcas iu1_m vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; cascode keeps the copies within 1%
+xiu1_src iu1_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.26 v overdrive, 48 um2
+xiu1_cas iu1 pcas iu1_m vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; wide cascode leaves room for the ladder at 1.12 v
 
 * iu2 copy
-xiu2_src iu2_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; 0.3 v overdrive, 35 um2
-xiu2_cas iu2 pcas iu2_m vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; cascode keeps the copies within 1%
+xiu2_src iu2_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.26 v overdrive, 48 um2
+xiu2_cas iu2 pcas iu2_m vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; wide cascode leaves room for the ladder at 1.12 v
 
 * iu3 copy
-xiu3_src iu3_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; 0.3 v overdrive, 35 um2
-xiu3_cas iu3 pcas iu3_m vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; cascode keeps the copies within 1%
+xiu3_src iu3_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.26 v overdrive, 48 um2
+xiu3_cas iu3 pcas iu3_m vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; wide cascode leaves room for the ladder at 1.12 v
 
 * vcm copy
-xvcm_src vcm_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=4 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; 0.3 v overdrive, 35 um2
-xvcm_cas vcm pcas vcm_m vdd sky130_fd_pr__pfet_01v8_lvt w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18  ; cascode keeps the copies within 1%
+xvcm_src vcm_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.26 v overdrive, 48 um2
+xvcm_cas vcm pcas vcm_m vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; wide cascode leaves room for the ladder at 1.12 v
 
 * vcm from iu through 2.25 rref
 xrcm0 vcm c0 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
