@@ -41,17 +41,52 @@ cload4 d4 0 10f
 cload5 d5 0 10f
 cload6 d6 0 10f
 
-.save v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vsupply)
+.save v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(supply) i(vsupply)
+.save v(xdut.xdac1.dp5) v(xdut.xdac1.dp1)
 .tran {period/16} {256*period}
 
-* supply power over the measured cycles
-.meas tran current_pos avg i(vsupply) from={32*period} to={128*period}
-.meas tran current_neg avg i(vsupply) from={160*period} to={256*period}
-.meas tran power_mw param='-vdd*(current_pos+current_neg)/2*1000'
+* supply power over the measured cycles of the positive input
+.meas tran power_mw avg par('-v(supply)*i(vsupply)*1000') from={32*period} to={128*period}
+
+.csparam period={period}
+.csparam half_vdd={vdd/2}
 
 .control
 set num_threads=1
 run
+
+* loop delay
+* At +0.5 of full scale DAC1 unit 5 toggles, at -0.5 unit 1. Four of its switch edges in each
+* measured window are timed from the clock's falling edge before them, and the worst is kept.
+let eld_worst = 0
+let eld_found = 0
+foreach window pos neg
+  if $window eq pos
+    let window_start = 32*period
+    let dac_gate = v(xdut.xdac1.dp5)
+  else
+    let window_start = 160*period
+    let dac_gate = v(xdut.xdac1.dp1)
+  end
+  foreach edge 1 2 3 4
+    let dac_edge = -1
+    let clock_edge = -1
+    meas tran dac_edge when dac_gate=$&half_vdd cross=$edge from=$&window_start
+    meas tran clock_edge when v(clk)=$&half_vdd fall=last from=$&window_start to=$&dac_edge
+    if dac_edge > 0 and clock_edge > 0
+      let eld_found = eld_found+1
+      if dac_edge-clock_edge > eld_worst
+        let eld_worst = dac_edge-clock_edge
+      end
+    end
+  end
+end
+if eld_found eq 8
+  let eld_ns = eld_worst*1e9
+  print eld_ns
+else
+  echo "loop delay: only $&eld_found of 8 DAC1 edges found"
+end
 
 * code record for the post script
 set wr_singlescale

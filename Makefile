@@ -1,0 +1,22 @@
+CONFIG := signoff/rosebay_droop.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: run test pytest signoff pending clean
+
+run:
+	signoff sim $(CONFIG) dc_fast --corner tt
+
+test: pending pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

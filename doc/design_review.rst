@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added two cases later. Each finding below has a failing case that was worked by hand or with a behavioural loop, a severity, the fix taken into the design, and the bench, row or fault that shows the fix holds. Rows marked pending are listed in ``signoff/pending`` until they are met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Slow mode divides the amplifier bias by four. With Rs, Cm1 and Cm2 fixed, Rs·gm falls to 0.25 to 0.5, the right-half-plane zero returns, and the four times larger C1 raises the feedback factor from about 0.57 to 0.84. A fast-mode loop at 59° lands at 29° to 49° in slow mode.
+     - high
+     - Rs is switched in each amplifier so that it stays at 1/gm of the wrapped stage, and Cm1 and Cm2 are switched for the slow-mode feedback factor. Slow mode is a stability case of its own.
+     - ``ota1_loop`` and ``ota2_loop`` rows ``ota1_pm_slow``, ``ota2_pm_slow``, ``ota1_cm_pm_slow``, ``ota2_cm_pm_slow`` at all four corners
+   * - R2
+     - The compensation assumed exactly half a period of loop delay. The retiming latch, the DAC driver and OTA2's closed-loop lag add about 0.09 T. At ff_hot with the RC product at 0.76 of nominal and trim code 4 the loop limit-cycles, and +0.5 of full scale reads 3.6 % of full scale low.
+     - high
+     - Rz and a2 are sized for the delay measured on the transistors. Each corner carries the trim code that a calibration picks for its RC product, and the benches drive the trim pins from it. The untrimmed extremes are a recorded make target.
+     - ``dc_fast`` rows ``dc_fast_pos`` and ``dc_fast_neg`` at all corners, the project row ``loop_delay`` on ``dc_fast.eld_ns``, and ``make untrimmed``
+   * - R3
+     - The Rs fault patched only the ota1 schematic. Once ota1 is drawn every bench simulates the extracted netlist, so the fault would no longer move ``pm_deg``.
+     - high
+     - One patch shorts Rs in the schematic and, once ota1 is drawn, in its layout script, whose build reruns the script. The metal bridge across Rs stays a layout-only fault for LVS.
+     - fault ``ota1_rs_shorted`` (schematic now, layout script pending with the drawn ota1)
+   * - R4
+     - With the CMFB sense inside the amplifier, a Tian probe at the output pins broke only the outer common-mode path, so the CMFB loop never crossed the probe.
+     - medium
+     - The sense inputs are pins (``senp``, ``senn``), joined to the outputs at the integrator level, and the loop benches place their probes between the amplifier outputs and everything they drive.
+     - ``ota1_cm_pm``, ``ota1_cm_pm_slow``, ``ota2_cm_pm``, ``ota2_cm_pm_slow``
+   * - R5
+     - A seven-unit DAC never balances, so a static code leaves at least Iu unbalanced. With C1 blocking DC the amplifier outputs sit at the rails in the operating point, and the AC loop gain describes a saturated amplifier.
+     - medium
+     - A 1 GH inductor across each integrating capacitor branch in the loop benches fixes the operating point and is open at the test frequencies. The benches print the output common mode and differential voltage of the operating point.
+     - ``ota1_loop``, ``ota2_loop``
+   * - R6
+     - A common-mode reference of vdd/2 put OTA2's summing node at 0.81 V at ss_cold and 0.99 V at ff_hot, outside the input range of 0.85 to 0.95 V.
+     - medium
+     - vcm is 0.9 V at every corner, made inside ``vtoi`` by Iu through 2.25·Rref, so it also tracks vref.
+     - ``vtoi_loop`` (operating point), ``ota2_loop`` and ``dc_fast`` at ss_cold
+   * - R7
+     - The DAC1 unit rule of 300 µm² gave σ = 0.13 %, not 0.1 %, and its 32 to 36 µm length lies past the 20 µm end of the nfet_01v8 model bins.
+     - medium
+     - Unit σ ≤ 0.07 %, so W·L ≥ 1000 µm², drawn as a series stack of devices no longer than 20 µm, with separate instances and no ``m``.
+     - ``sndr_fast`` and ``sndr_slow`` with mismatch samples (pending with the model)
+   * - R8
+     - The SNDR budget left out DAC1's PMOS return sources, DAC2 mismatch, 110 °C and the spread of SQNR over tone bins. Redone at ss_hot it gave a margin of 1.5 dB.
+     - medium
+     - Rin halved to 10 kΩ, DAC1 unit σ ≤ 0.07 %, OTA1 noise at −78 dB, budget taken at ss_hot for the worst of 20 runs. The resonator is kept in reserve for the 57 dB stretch row.
+     - ``sndr_fast``, ``sndr_slow`` (pending with the model)
+   * - R9
+     - The CI budget left out the planted faults, which rerun their rows at every corner. It came to about 230 CPU minutes.
+     - medium
+     - A model sample is budgeted at 90 s and the faults are counted, about 165 CPU minutes, or 25 minutes on 8 cores. A bench that overruns is shortened by count, never by dropping a corner.
+     - the CI wall time recorded in the README
+   * - R10
+     - The start-up row measures the time until the reference current is within 2 % of its own final value. If the start-up circuit fails, the core stays in its zero-current state, the final value is leakage, settle_us reads near zero and the row passes, while the other benches start from an operating point that can land on the live solution.
+     - high
+     - The ``startup`` bench also finds the live operating point of the same corner and prints the distance of the final current from it. A project row holds it to 5 % at every corner.
+     - project row ``bias_live`` on ``startup.live_error_pct``
+   * - R11
+     - The outer thresholds are ±3 LSB (±429 mV differential). With a separate signal pair and reference pair, each with its own tail, both pairs see 429 mV at the outer trip point, are fully steered and have almost no gain, so a small tail mismatch moves the threshold by a large part of an LSB. A ramp that ends at ±3 LSB cannot show it, and the centre comparator alone passes.
+     - high
+     - Each comparator pairs inp with refp and inn with refn, so both pairs are near balance at the comparator's own threshold. The comparator bench measures the centre and the ±3 LSB comparators with ramps centred on their own thresholds.
+     - ``comp_offset_sigma`` and the project rows ``comp_offset_top_sigma`` and ``comp_offset_bottom_sigma``
+   * - R12
+     - The trim and mode switches of the capacitor banks sit at 0.9 V. A regular-Vt transmission gate there measured 34 kΩ at ss_cold and 1.62 V (plain ngspice run of the gate alone), which puts a pole inside the loop bandwidth.
+     - medium
+     - Every capacitor-bank switch is an LVT transmission gate sized with its branch capacitance. The bank measured 81 Ω in series with 0.80 pF at code 4 in fast mode at ss_cold (the same kind of run).
+     - ``ota1_loop``, ``ota2_loop`` and ``dc_fast`` at ss_cold
