@@ -13,8 +13,9 @@ creference vref 0 2p
 vclock clocksource 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclock clocksource clk 50
 
-* input, +0.5 then -0.5 of full scale, 128 cycles each
-.param vin_pos=0.2 vin_neg=-0.2 step_time={128*period}
+* input, +0.5 then -0.5 of full scale, 32 settling and 96 measured cycles each
+.param settle_cycles=32 measured_cycles=96
+.param vin_pos=0.2 vin_neg=-0.2 step_time={(settle_cycles+measured_cycles)*period}
 vinp inpsource 0 pwl(0 {0.9+vin_pos/2} {step_time} {0.9+vin_pos/2} {step_time+0.5n} {0.9+vin_neg/2})
 vinn innsource 0 pwl(0 {0.9-vin_pos/2} {step_time} {0.9-vin_pos/2} {step_time+0.5n} {0.9-vin_neg/2})
 rinp inpsource inp 20
@@ -42,36 +43,42 @@ cload5 d5 0 10f
 cload6 d6 0 10f
 
 .save v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(supply) i(vsupply)
-.save v(xdut.xdac1.dp5) v(xdut.xdac1.dp1)
-.tran {period/16} {256*period}
-
-* supply power over the measured cycles of the positive input
-.meas tran power_mw avg par('-v(supply)*i(vsupply)*1000') from={32*period} to={128*period}
+.save v(xdut.xdac1.dp5) v(xdut.xdac1.dn5) v(xdut.xdac1.dp1) v(xdut.xdac1.dn1)
+.tran {period/16} {2*step_time}
 
 .csparam period={period}
 .csparam half_vdd={vdd/2}
+.csparam window_pos={settle_cycles*period}
+.csparam window_neg={step_time+settle_cycles*period}
+.csparam window_end={step_time}
 
 .control
 set num_threads=1
 run
 
+* supply power over the measured cycles of the positive input
+let supply_power = -v(supply)*i(vsupply)*1000
+meas tran power_mw avg supply_power from=$&window_pos to=$&window_end
+
 * loop delay
-* At +0.5 of full scale DAC1 unit 5 toggles, at -0.5 unit 1. Four of its switch edges in each
-* measured window are timed from the clock's falling edge before them, and the worst is kept.
+* At +0.5 of full scale DAC1 unit 5 toggles, at -0.5 unit 1. The unit's current changes sides where
+* its two switch gates cross, which the make-before-break drivers place after the strong rising edge.
+* Four such crossings in each measured window are timed from the clock's falling edge before them,
+* and the worst is kept.
 let eld_worst = 0
 let eld_found = 0
-foreach window pos neg
-  if $window eq pos
-    let window_start = 32*period
-    let dac_gate = v(xdut.xdac1.dp5)
+foreach window 1 2
+  if $window = 1
+    let window_start = window_pos
+    let dac_gate = v(xdut.xdac1.dp5)-v(xdut.xdac1.dn5)
   else
-    let window_start = 160*period
-    let dac_gate = v(xdut.xdac1.dp1)
+    let window_start = window_neg
+    let dac_gate = v(xdut.xdac1.dp1)-v(xdut.xdac1.dn1)
   end
   foreach edge 1 2 3 4
     let dac_edge = -1
     let clock_edge = -1
-    meas tran dac_edge when dac_gate=$&half_vdd cross=$edge from=$&window_start
+    meas tran dac_edge when dac_gate=0 cross=$edge from=$&window_start
     meas tran clock_edge when v(clk)=$&half_vdd fall=last from=$&window_start to=$&dac_edge
     if dac_edge > 0 and clock_edge > 0
       let eld_found = eld_found+1
