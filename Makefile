@@ -1,7 +1,7 @@
 CONFIG := signoff/rosebay_droop.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test pytest signoff pending clean
+.PHONY: run test pytest signoff pending untrimmed clean
 
 run:
 	signoff sim $(CONFIG) dc_fast --corner tt
@@ -20,3 +20,6 @@ pending:
 
 clean:
 	rm -rf build
+
+untrimmed:
+	signoff sim $(CONFIG) dc_fast --corner ff_hot,ss_hot --at trim=4 --out build/untrimmed
