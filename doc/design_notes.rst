@@ -36,6 +36,9 @@ Second operating point in the loop benches
 Rs shorted keeps its margin
    With Rs shorted, ota1 kept 60.6° to 64.1° of phase margin at the four corners, above the 50° limit, so the planted fault opens Rs instead.
 
+OTA2 too slow on the direct step
+   A scratch transient of int2 with the real ota2, capbank, dac2 and quantizer load at tt (one DAC2 unit switched, fast mode, trim code 4) showed the output reaching the ideal 2·Iu·Rz step of 139 mV only 2.2 ns after the unit switched, which is 0.28 T against the plan's 0.05 T. The amplifier's 99 MHz loop bandwidth sets it. With 0.08 T from the clock edge to the DAC, the total loop delay comes near 0.8 T, past the 0.62 T where the loop compensation has a solution. The modulator still converts DC within 1 % at every corner, but the noise transfer function cannot be the one designed until ota2 is about four times faster and Rz and a2 are set for the delay then measured.
+
 Quantizer
 ---------
 
@@ -62,6 +65,12 @@ V-to-I copies at the ladder input
 
 V-to-I loop margin
    With a 1 pF compensation capacitor the V-to-I loop had 46.7° of phase margin. It uses 2 pF.
+
+Modulator
+---------
+
+Untrimmed extremes
+   ``make untrimmed`` ran dc_fast with trim code 4 at ff_hot and ss_hot. Both converted, with errors of 0.39 % and 0.34 % of full scale (positive input) and loop delays of 0.46 ns and 0.84 ns. The trimmed ss_hot run (code 1) read 0.93 %, closer to the limit than the untrimmed one, which fits a loop whose delay is already past the compensated range.
 
 Benches
 -------
