@@ -48,8 +48,8 @@ xclock clk ck ckb vdd vss clkbuf
 xladder ip refp1 refp2 refp3 refn1 refn2 refn3 vcm vss ladder
 
 * the other four comparators' clock load and the clock wires
-cck_rest ck 0 60f
-cckb_rest ckb 0 12f
+cck_rest ck 0 40f
+cckb_rest ckb 0 80f
 cck_wire ck 0 40f
 cckb_wire ckb 0 40f
 

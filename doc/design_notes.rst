@@ -48,6 +48,12 @@ Comparator hysteresis
 Kickback on the ladder taps
    With only gate capacitance on the taps, each clocked tail pulled its tap down by about 300 mV, and the ±3 LSB comparators decided wrongly. A 2 pF MIM capacitor on each tap reduced the kick to about 10 mV. The remaining kick leaves about ±0.1 LSB of systematic offset on the outer comparators at tt.
 
+Slow path from the clock to the code lines
+   ckb came three stages behind clk, and the retiming latch's hold node drove the code line through a 1/2 µm inverter that took about 230 ps into its 40 fF at ss_cold. From the falling clock edge to a DAC1 unit changing sides took 0.87 ns at ss_cold and 0.84 ns at ss_hot, against 0.78 ns for the whole delay after the falling edge. ckb now comes from the clock pin through one inverter, and a clocked inverter drives the code line directly. The same delay is now 0.43 ns at ss_cold and 0.40 ns at ss_hot (dc_fast).
+
+Faster ck chain moved the outer thresholds
+   A stronger ck chain moved the +3 LSB offset at tt from 0.131 to 0.100 LSB and lengthened the decision from 0.43 to 0.45 ns, through the edge rate at the input pairs. Only ckb was made faster.
+
 Bench time step
    A ramp simulated with a 200 ps maximum step gave random decisions, and 100 ps moved the trip point by one 1 mV step. The comparator bench uses 50 ps.
 
@@ -59,6 +65,9 @@ Start-up latch
 
 Zero-current state in the DAC bias
    The PMOS return-source bias was made through a cascode whose gate bias came from that same PMOS, so the DAC bias had a zero-current state and the operating point needed gmin stepping. The return-source bias branch now comes straight from iref. The return sources then give 0.5 % (DAC1) and 1.3 % (DAC2) more than the sinks take, which is common-mode current only.
+
+Make-before-break lost with sharp code edges
+   The first DAC drivers relied on a weak falling edge of the switch gate. With the sharper code edges both switch gates fell to 0.11 V at once at ss_cold, so the unit current had no path. Each gate's pull-down now runs in series with a device gated by the other switch gate, so a gate falls only after the other has risen, and the higher gate stays above 1.45 V at every corner.
 
 V-to-I copies at the ladder input
    The ladder's input sits at 1.12 V, and the first current copies lost 1.8 % there at ss_hot. Longer mirrors and wider cascodes hold every copy within 0.5 % from 0.6 to 1.15 V.
