@@ -60,12 +60,12 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R10
      - The start-up row measures the time until the reference current is within 2 % of its own final value. If the start-up circuit fails, the core stays in its zero-current state, the final value is leakage, settle_us reads near zero and the row passes, while the other benches start from an operating point that can land on the live solution.
      - high
-     - The ``startup`` bench also finds the live operating point of the same corner and prints the distance of the final current from it. A project row holds it to 5 % at every corner.
-     - project row ``bias_live`` on ``startup.live_error_pct``
+     - The ``startup`` bench also finds the live operating point of the same corner and prints the distance of the final current from it. A project row holds it to 5 % at every corner. With the start-up pull-down disabled, the core stayed dead at tt, ss_cold and ss_hot and the new figure read 100 %.
+     - project row ``bias_live`` on ``startup.live_error_pct``, and the planted fault ``bias_no_startup``
    * - R11
      - The outer thresholds are ±3 LSB (±429 mV differential). With a separate signal pair and reference pair, each with its own tail, both pairs see 429 mV at the outer trip point, are fully steered and have almost no gain, so a small tail mismatch moves the threshold by a large part of an LSB. A ramp that ends at ±3 LSB cannot show it, and the centre comparator alone passes.
      - high
-     - Each comparator pairs inp with refp and inn with refn, so both pairs are near balance at the comparator's own threshold. The comparator bench measures the centre and the ±3 LSB comparators with ramps centred on their own thresholds.
+     - Each comparator pairs inp with refp and inn with refn, so both pairs are near balance at the comparator's own threshold. The comparator bench measures the centre and the ±3 LSB comparators with ramps centred on their own thresholds. In the comparator bench at tt without mismatch, a 1 % wider tail moved the +3 LSB threshold by 0.066 LSB with separate signal and reference pairs, and left it unchanged with the pairs as built.
      - ``comp_offset_sigma`` and the project rows ``comp_offset_top_sigma`` and ``comp_offset_bottom_sigma``
    * - R12
      - The trim and mode switches of the capacitor banks sit at 0.9 V. A regular-Vt transmission gate there measured 34 kΩ at ss_cold and 1.62 V (plain ngspice run of the gate alone), which puts a pole inside the loop bandwidth.
