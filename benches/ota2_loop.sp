@@ -1,20 +1,26 @@
 OTA2 loop gain by Tian's method in the second integrator, fast and slow mode
+.include ../cells/bias.spice
+.include ../cells/vtoi.spice
 .include ../cells/capbank.spice
 .include ../cells/ota1.spice
 .include ../cells/ota2.spice
 .include ../cells/int1.spice
 .include ../cells/int2.spice
+.include ../cells/dac1.spice
+.include ../cells/dac2.spice
+.include ../cells/comparator.spice
+.include ../cells/clkbuf.spice
+.include ../cells/ladder.spice
+.include ../cells/quantizer.spice
 
-* supply and common-mode reference
+* supply
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
-vreference vcmsource 0 0.9
-rreference vcmsource vcm 500
-creference vcm 0 10p
 
-* bias currents as the bias cell delivers them, 20 uA fast and 5 uA slow
-ibias1 vdd ibias1 20u
-ibias2 vdd ibias2 20u
+* reference, from a high-impedance bench source
+vreference referencesource 0 0.4
+rreference referencesource vref 1k
+creference vref 0 2p
 
 * mode and trim pins
 vfast fastsource 0 {vdd}
@@ -32,27 +38,37 @@ vinn innsource 0 0.9
 rinp inpsource inp 20
 rinn innsource inn 20
 
-* first integrator as the source, with its dac1 estimate
-xint1 inp inn sum1p sum1n out1p out1n out1p out1n vcm ibias1 fast trim0 trim1 trim2 vdd 0 int1
-idac1p sum1p 0 2.855u
-idac1n sum1n 0 -2.855u
-cdac1p sum1p 0 60f
-cdac1n sum1n 0 60f
+* references as in the top level
+xbias ibias1 ibias2 ibias3 fast vdd 0 bias
+xvtoi vref ibias3 iu1 iu2 iu3 vcm vdd 0 vtoi
 
-* second integrator with its probes between the amplifier outputs and the network
+* first integrator as the source
+xint1 inp inn sum1p sum1n out1p out1n out1p out1n vcm ibias1 fast trim0 trim1 trim2 vdd 0 int1
+
+* second integrator with its probes between the amplifier outputs and everything they drive
 xint2 out1p out1n sum2p sum2n amp2p amp2n out2p out2n vcm ibias2 fast trim0 trim1 trim2 vdd 0 int2
 vprobep amp2p out2p dc 0 ac 0
 vproben amp2n out2n dc 0 ac 0
 iprobep 0 out2p dc 0 ac 0
 iproben 0 out2n dc 0 ac 0
 
-* dac2 estimate, code 4 of 7, and the seven comparator inputs
-idac2p sum2p 0 2.855u
-idac2n sum2n 0 -2.855u
-cdac2p sum2p 0 40f
-cdac2n sum2n 0 40f
-cquantizerp out2p 0 120f
-cquantizern out2n 0 120f
+* both DACs at a static code of four of seven units
+vcodehigh codehigh 0 {vdd}
+rd0 codehigh d0 1k
+rd1 codehigh d1 1k
+rd2 codehigh d2 1k
+rd3 codehigh d3 1k
+rd4 0 d4 1k
+rd5 0 d5 1k
+rd6 0 d6 1k
+xdac1 d0 d1 d2 d3 d4 d5 d6 sum1p sum1n iu1 vdd 0 dac1
+xdac2 d0 d1 d2 d3 d4 d5 d6 sum2p sum2n iu2 vdd 0 dac2
+
+* quantizer on the second integrator's outputs
+* The clock is held low. Held high, the middle comparator sits metastable at the balanced operating point.
+vclock clocksource 0 0
+rclock clocksource clk 50
+xquantizer out2p out2n clk iu3 vcm q0 q1 q2 q3 q4 q5 q6 vdd 0 quantizer
 
 * The inductors fix the operating point against the unbalanced DAC code and are open above 1 Hz.
 l1p sum1p out1n 1g
@@ -60,15 +76,7 @@ l1n sum1n out1p 1g
 l2p sum2p out2n 1g
 l2n sum2n out2p 1g
 
-.nodeset v(sum1p)=0.9 v(sum1n)=0.9 v(out2p)=0.9 v(out2n)=0.9
-.nodeset v(sum2p)=0.9 v(sum2n)=0.9 v(out2p)=0.9 v(out2n)=0.9 v(amp2p)=0.9 v(amp2n)=0.9
-.nodeset v(xint1.xamp.v1a)=0.8 v(xint1.xamp.v1b)=0.8 v(xint1.xamp.tail)=0.3
-.nodeset v(xint2.xamp.v1a)=0.8 v(xint2.xamp.v1b)=0.8 v(xint2.xamp.tail)=0.3
-
-.nodeset v(xint1.xamp.v2a)=0.75 v(xint1.xamp.v2b)=0.75 v(xint1.xamp.m6a)=0.85 v(xint1.xamp.m6b)=0.85 v(xint1.xamp.cmfb)=0.85 v(xint1.xamp.cm)=0.9 v(xint1.xamp.ctail)=0.3
-.nodeset v(xint2.xamp.v2a)=0.75 v(xint2.xamp.v2b)=0.75 v(xint2.xamp.m6a)=0.85 v(xint2.xamp.m6b)=0.85 v(xint2.xamp.cmfb)=0.85 v(xint2.xamp.cm)=0.9 v(xint2.xamp.ctail)=0.3
-.nodeset v(xint1.xamp.v2a)=0.75 v(xint1.xamp.v2b)=0.75 v(xint1.xamp.m6a)=0.85 v(xint1.xamp.m6b)=0.85 v(xint1.xamp.cmfb)=0.85 v(xint1.xamp.cm)=0.9 v(xint1.xamp.ctail)=0.3
-.nodeset v(xint2.xamp.v2a)=0.75 v(xint2.xamp.v2b)=0.75 v(xint2.xamp.m6a)=0.85 v(xint2.xamp.m6b)=0.85 v(xint2.xamp.cmfb)=0.85 v(xint2.xamp.cm)=0.9 v(xint2.xamp.ctail)=0.3
+.nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd-0.8} v(xbias.y)={vdd} v(xbias.x)=0
 .save v(out2p) v(out2n) i(vprobep) i(vproben)
 
 .control
@@ -135,8 +143,6 @@ set cm_fast_ph = "$&ph"
 
 * slow mode operating point
 alter vfast dc=0
-alter ibias1 dc=5u
-alter ibias2 dc=5u
 alter @iprobep[acmag]=0
 alter @iproben[acmag]=0
 op

@@ -79,4 +79,15 @@ xmct ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58
 xmd1 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense diode
 xmd2 dc2 dc2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balancing diode
 
+* common-mode pull-down
+* With the summing nodes tied to the outputs at DC, a state with the input pair off, v1 at vdd and the
+* outputs near 0 V holds itself, since the fixed load still lifts v1 once the cmfb has shut its own
+* part off. A copy of the balancing branch outweighs its sink only when more than 70 % of the cmfb
+* tail flows there, with the output common mode some 40 mV or more below vcm, and then st rises and
+* pulls both first-stage outputs down.
+xsu_copy st dc2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the balancing diode
+xsu_sink st ibias vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 17.5 ua, 70 % of the largest copy current
+xsu_pa v1a st vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outruns the fixed load
+xsu_pb v1b st vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outruns the fixed load
+
 .ends ota2
