@@ -76,6 +76,8 @@ l1n sum1n out1p 1g
 l2p sum2p out2n 1g
 l2n sum2n out2p 1g
 
+* Newton needs a path to ground at the comparators' floating tail nodes, and 1 Tohm is invisible to every figure.
+.option rshunt=1e12
 .nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd-0.8} v(xbias.y)={vdd} v(xbias.x)=0
 .save v(out2p) v(out2n) i(vprobep) i(vproben)
 
