@@ -1,20 +1,26 @@
 OTA1 loop gain by Tian's method in the first integrator, fast and slow mode
+.include ../cells/bias.spice
+.include ../cells/vtoi.spice
 .include ../cells/capbank.spice
 .include ../cells/ota1.spice
 .include ../cells/ota2.spice
 .include ../cells/int1.spice
 .include ../cells/int2.spice
+.include ../cells/dac1.spice
+.include ../cells/dac2.spice
+.include ../cells/comparator.spice
+.include ../cells/clkbuf.spice
+.include ../cells/ladder.spice
+.include ../cells/quantizer.spice
 
-* supply and common-mode reference
+* supply
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
-vreference vcmsource 0 0.9
-rreference vcmsource vcm 500
-creference vcm 0 10p
 
-* bias currents as the bias cell delivers them, 20 uA fast and 5 uA slow
-ibias1 vdd ibias1 20u
-ibias2 vdd ibias2 20u
+* reference, from a high-impedance bench source
+vreference referencesource 0 0.4
+rreference referencesource vref 1k
+creference vref 0 2p
 
 * mode and trim pins
 vfast fastsource 0 {vdd}
@@ -27,32 +33,42 @@ rtrim1 trim1source trim1 1k
 rtrim2 trim2source trim2 1k
 
 * input at 0.9 V common mode through the source impedance
-vinp inpsource 0 0.9
+vinp inpsource 0 0.9 ac 0
 vinn innsource 0 0.9
 rinp inpsource inp 20
 rinn innsource inn 20
 
-* first integrator with its probes between the amplifier outputs and the network
+* references as in the top level
+xbias ibias1 ibias2 ibias3 fast vdd 0 bias
+xvtoi vref ibias3 iu1 iu2 iu3 vcm vdd 0 vtoi
+
+* first integrator with its probes between the amplifier outputs and everything they drive
 xint1 inp inn sum1p sum1n amp1p amp1n out1p out1n vcm ibias1 fast trim0 trim1 trim2 vdd 0 int1
 vprobep amp1p out1p dc 0 ac 0
 vproben amp1n out1n dc 0 ac 0
 iprobep 0 out1p dc 0 ac 0
 iproben 0 out1n dc 0 ac 0
 
-* dac1 estimate, code 4 of 7: four units sink Iu from sum1p, three from sum1n, 3.5 Iu returned to each
-idac1p sum1p 0 2.855u
-idac1n sum1n 0 -2.855u
-cdac1p sum1p 0 60f
-cdac1n sum1n 0 60f
-
-* second integrator as the load, with its dac2 and quantizer estimates
+* second integrator as the load
 xint2 out1p out1n sum2p sum2n out2p out2n out2p out2n vcm ibias2 fast trim0 trim1 trim2 vdd 0 int2
-idac2p sum2p 0 2.855u
-idac2n sum2n 0 -2.855u
-cdac2p sum2p 0 40f
-cdac2n sum2n 0 40f
-cquantizerp out2p 0 120f
-cquantizern out2n 0 120f
+
+* both DACs at a static code of four of seven units
+vcodehigh codehigh 0 {vdd}
+rd0 codehigh d0 1k
+rd1 codehigh d1 1k
+rd2 codehigh d2 1k
+rd3 codehigh d3 1k
+rd4 0 d4 1k
+rd5 0 d5 1k
+rd6 0 d6 1k
+xdac1 d0 d1 d2 d3 d4 d5 d6 sum1p sum1n iu1 vdd 0 dac1
+xdac2 d0 d1 d2 d3 d4 d5 d6 sum2p sum2n iu2 vdd 0 dac2
+
+* quantizer on the second integrator's outputs
+* The clock is held low. Held high, the middle comparator sits metastable at the balanced operating point.
+vclock clocksource 0 0
+rclock clocksource clk 50
+xquantizer out2p out2n clk iu3 vcm q0 q1 q2 q3 q4 q5 q6 vdd 0 quantizer
 
 * The inductors fix the operating point against the unbalanced DAC code and are open above 1 Hz.
 l1p sum1p out1n 1g
@@ -64,14 +80,10 @@ l2n sum2n out2p 1g
 rshortp amp1p xint1.xamp.ra 1t
 rshortn amp1n xint1.xamp.rb 1t
 
-.nodeset v(sum1p)=0.9 v(sum1n)=0.9 v(out1p)=0.9 v(out1n)=0.9 v(amp1p)=0.9 v(amp1n)=0.9
-.nodeset v(sum2p)=0.9 v(sum2n)=0.9 v(out2p)=0.9 v(out2n)=0.9
-.nodeset v(xint1.xamp.v1a)=0.8 v(xint1.xamp.v1b)=0.8 v(xint1.xamp.tail)=0.3
-.nodeset v(xint2.xamp.v1a)=0.8 v(xint2.xamp.v1b)=0.8 v(xint2.xamp.tail)=0.3
-
-.nodeset v(xint1.xamp.v2a)=0.75 v(xint1.xamp.v2b)=0.75 v(xint1.xamp.m6a)=0.85 v(xint1.xamp.m6b)=0.85 v(xint1.xamp.cmfb)=0.85 v(xint1.xamp.cm)=0.9 v(xint1.xamp.ctail)=0.3
-.nodeset v(xint2.xamp.v2a)=0.75 v(xint2.xamp.v2b)=0.75 v(xint2.xamp.m6a)=0.85 v(xint2.xamp.m6b)=0.85 v(xint2.xamp.cmfb)=0.85 v(xint2.xamp.cm)=0.9 v(xint2.xamp.ctail)=0.3
-.save v(out1p) v(out1n) i(vprobep) i(vproben)
+* Newton needs a path to ground at the comparators' floating tail nodes, and 1 Tohm is invisible to every figure.
+.option rshunt=1e12
+.nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd-0.8} v(xbias.y)={vdd} v(xbias.x)=0
+.save v(out1p) v(out1n) v(amp1p) v(amp1n) v(sum1p) v(sum1n) i(vprobep) i(vproben)
 
 .control
 set num_threads=1
@@ -82,6 +94,82 @@ let op_cm_v = (v(out1p)+v(out1n))/2
 let op_diff_mv = 1000*(v(out1p)-v(out1n))
 print op_cm_v op_diff_mv
 set op_fast_cm = "$&op_cm_v"
+
+* amplifier gain at 1 kHz under its loads, from the voltage injection
+alter @vprobep[acmag]=1
+alter @vproben[acmag]=1
+alter @vproben[acphase]=180
+ac lin 1 1k 1k
+let amplifier_gain = mag((v(amp1p)-v(amp1n))/(v(sum1p)-v(sum1n)))
+set amplifier_gain = "$&amplifier_gain"
+alter @vprobep[acmag]=0
+alter @vproben[acmag]=0
+
+* input-referred noise at 1 MHz, a .noise estimate
+* Every ota1 device's share is summed by name, and the input resistors' share beside it.
+save all
+option sparse
+noise v(out1p,out1n) vinp lin 1 1meg 1meg 1
+setplot noise1
+* The foreach lists carry each device with its model, since a variable cannot be followed by a dot.
+let ota1_sq = 0
+foreach device xm1a.msky130_fd_pr__nfet_01v8_lvt xm1b.msky130_fd_pr__nfet_01v8_lvt xmc1.msky130_fd_pr__nfet_01v8_lvt xmc2.msky130_fd_pr__nfet_01v8_lvt
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach device xmbn.msky130_fd_pr__nfet_01v8 xmbp1.msky130_fd_pr__nfet_01v8 xmbt2.msky130_fd_pr__nfet_01v8 xmt1.msky130_fd_pr__nfet_01v8
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach device xm6a.msky130_fd_pr__nfet_01v8 xm7a.msky130_fd_pr__nfet_01v8 xm6b.msky130_fd_pr__nfet_01v8 xm7b.msky130_fd_pr__nfet_01v8
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach device xmta.msky130_fd_pr__nfet_01v8 xmsa.msky130_fd_pr__nfet_01v8 xmtb.msky130_fd_pr__nfet_01v8 xmsb.msky130_fd_pr__nfet_01v8
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach device xm9a.msky130_fd_pr__nfet_01v8 xm9b.msky130_fd_pr__nfet_01v8 xmrna.msky130_fd_pr__nfet_01v8 xmcna.msky130_fd_pr__nfet_01v8
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach device xmdna.msky130_fd_pr__nfet_01v8 xmrnb.msky130_fd_pr__nfet_01v8 xmcnb.msky130_fd_pr__nfet_01v8 xmdnb.msky130_fd_pr__nfet_01v8
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach device xmfn1.msky130_fd_pr__nfet_01v8 xmfn2.msky130_fd_pr__nfet_01v8 xmct.msky130_fd_pr__nfet_01v8 xsu_sink.msky130_fd_pr__nfet_01v8
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach device xsu_pa.msky130_fd_pr__nfet_01v8 xsu_pb.msky130_fd_pr__nfet_01v8
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach device xmbp2.msky130_fd_pr__pfet_01v8_lvt xmbt1.msky130_fd_pr__pfet_01v8_lvt xm3a.msky130_fd_pr__pfet_01v8_lvt xm3b.msky130_fd_pr__pfet_01v8_lvt
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach device xm4a.msky130_fd_pr__pfet_01v8_lvt xm4b.msky130_fd_pr__pfet_01v8_lvt xm5a.msky130_fd_pr__pfet_01v8_lvt xm8a.msky130_fd_pr__pfet_01v8_lvt
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach device xm5b.msky130_fd_pr__pfet_01v8_lvt xm8b.msky130_fd_pr__pfet_01v8_lvt xm10a.msky130_fd_pr__pfet_01v8_lvt xm10b.msky130_fd_pr__pfet_01v8_lvt
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach device xmrpa.msky130_fd_pr__pfet_01v8_lvt xmcpa.msky130_fd_pr__pfet_01v8_lvt xmrpb.msky130_fd_pr__pfet_01v8_lvt xmcpb.msky130_fd_pr__pfet_01v8_lvt
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach device xmd1.msky130_fd_pr__pfet_01v8_lvt xmd2.msky130_fd_pr__pfet_01v8_lvt xsu_copy.msky130_fd_pr__pfet_01v8_lvt
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach device xmfp1.msky130_fd_pr__pfet_01v8 xmfp2.msky130_fd_pr__pfet_01v8
+  let ota1_sq = ota1_sq + "onoise.m.xint1.xamp.$device"^2
+end
+foreach part xrs1a.rbody xrs1a.rhead xrs2a.rbody xrs2a.rhead xrs1b.rbody xrs1b.rhead
+  let ota1_sq = ota1_sq + "onoise_r.xint1.xamp.$part"^2
+end
+foreach part xrs2b.rbody xrs2b.rhead xrcp.rbody xrcp.rhead xrcn.rbody xrcn.rhead
+  let ota1_sq = ota1_sq + "onoise_r.xint1.xamp.$part"^2
+end
+let rin_sq = 0
+foreach part xrinp.rbody xrinp.rhead xrinn.rbody xrinn.rhead
+  let rin_sq = rin_sq + "onoise_r.xint1.$part"^2
+end
+let noise_gain = onoise_spectrum/inoise_spectrum
+let ota1_noise = 1e9*sqrt(ota1_sq)/noise_gain
+let rin_noise = 1e9*sqrt(rin_sq)/noise_gain
+set ota1_noise = "$&ota1_noise"
+set rin_noise = "$&rin_noise"
 
 * differential, voltage injection then current injection
 alter @vprobep[acmag]=1
@@ -96,7 +184,7 @@ alter @iproben[acmag]=1
 alter @iproben[acphase]=180
 ac dec 20 1meg 10g
 let ix = (i(vprobep)-i(vproben))/2
-let tv = -(1+ac1.vx)/ac1.vx
+let tv = -(1+ac2.vx)/ac2.vx
 let ti = -ix/(1+ix)
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
@@ -123,7 +211,7 @@ alter @iproben[acmag]=1
 alter @iproben[acphase]=0
 ac dec 20 1meg 10g
 let ix = (i(vprobep)+i(vproben))/2
-let tv = -(1+ac3.vx)/ac3.vx
+let tv = -(1+ac4.vx)/ac4.vx
 let ti = -ix/(1+ix)
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
@@ -152,7 +240,7 @@ alter @iproben[acmag]=1
 alter @iproben[acphase]=180
 ac dec 20 1meg 10g
 let ix = (i(vprobep)-i(vproben))/2
-let tv = -(1+ac5.vx)/ac5.vx
+let tv = -(1+ac6.vx)/ac6.vx
 let ti = -ix/(1+ix)
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
@@ -168,8 +256,6 @@ alter rshortn = 1t
 
 * slow mode operating point
 alter vfast dc=0
-alter ibias1 dc=5u
-alter ibias2 dc=5u
 alter @iprobep[acmag]=0
 alter @iproben[acmag]=0
 op
@@ -191,7 +277,7 @@ alter @iproben[acmag]=1
 alter @iproben[acphase]=180
 ac dec 20 1meg 10g
 let ix = (i(vprobep)-i(vproben))/2
-let tv = -(1+ac7.vx)/ac7.vx
+let tv = -(1+ac8.vx)/ac8.vx
 let ti = -ix/(1+ix)
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
@@ -218,7 +304,7 @@ alter @iproben[acmag]=1
 alter @iproben[acphase]=0
 ac dec 20 1meg 10g
 let ix = (i(vprobep)+i(vproben))/2
-let tv = -(1+ac9.vx)/ac9.vx
+let tv = -(1+ac10.vx)/ac10.vx
 let ti = -ix/(1+ix)
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
@@ -245,6 +331,18 @@ let dm_slow_ugf = $dm_slow_ugf
 let dm_slow_pm = 180+$dm_slow_ph
 let cm_slow_ugf = $cm_slow_ugf
 let cm_slow_pm = 180+$cm_slow_ph
+let amplifier_gain = $amplifier_gain
+let ota1_noise = $ota1_noise
+let rin_noise = $rin_noise
+if fast_good and amplifier_gain gt 1
+  let dc_gain_db = db(amplifier_gain)
+  print dc_gain_db
+end
+if fast_good and ota1_noise gt 0 and rin_noise gt 0
+  let ota1_noise_nv = ota1_noise
+  let rin_noise_nv = rin_noise
+  print ota1_noise_nv rin_noise_nv
+end
 if fast_good and dm_fast_ugf gt 0 and dm_fast_pm gt -500
   let ugf_mhz = dm_fast_ugf/1e6
   let pm_deg = dm_fast_pm
