@@ -77,6 +77,7 @@ l2p sum2p out2n 1g
 l2n sum2n out2p 1g
 
 * Rs shorted from the bench for pm_rs_gain_deg, open otherwise
+* The short is 1 ohm against Rs of about 0.4 kohm; 1 mohm left Newton without an operating point at ff_hot.
 rshortp amp1p xint1.xamp.ra 1t
 rshortn amp1n xint1.xamp.rb 1t
 
@@ -224,8 +225,8 @@ set cm_fast_ugf = "$&ugf"
 set cm_fast_ph = "$&ph"
 
 * differential with Rs shorted
-alter rshortp = 1m
-alter rshortn = 1m
+alter rshortp = 1
+alter rshortn = 1
 alter @iprobep[acmag]=0
 alter @iproben[acmag]=0
 alter @vprobep[acmag]=1

@@ -31,13 +31,25 @@ Output common-mode offset
    A drain-voltage difference in the tail mirror put the output common mode 37 mV off vcm. Giving the CMFB two thirds of the first-stage load cut it to 13 to 31 mV.
 
 Second operating point in the loop benches
-   The 1 GH inductors tie the summing-node common mode to the output common mode at DC, so the loop benches have a second solution with the input pair off, the first-stage output at vdd and the outputs near 0 V. ``op`` found it at ss_cold and ff_hot. The benches seed the live state with ``.nodeset``.
+   The 1 GH inductors tie the summing-node common mode to the output common mode at DC, so the loop benches had a second solution with the input pair off, the first-stage output at vdd and the outputs near 0 V, which ``op`` found at ss_cold and ff_hot. The fixed third of the first-stage load kept lifting the first-stage output even after the CMFB had shut its own part off. A copy of the CMFB balancing branch against a 17.5 µA sink now drives a node that pulls both first-stage outputs down only when more than 70 % of the CMFB tail flows to that side. In normal operation the node sits below 0.16 V and the pull-downs are off, and both loop benches find the live state at every corner without ``.nodeset`` on the amplifiers.
+
+Start-up sense tied to a threshold
+   A first version of that pull-down sensed the output common mode with an NMOS threshold. It tripped too low at ss_hot and left a third false state with the output common mode at 0.59 V and the tail collapsed. The ratio sense above replaced it.
+
+Quantizer clock level in the loop benches
+   Holding the quantizer clock high left the middle comparator metastable at the balanced operating point, so the loop benches hold it low.
+
+Floating comparator nodes in the operating point
+   Newton stalled on the comparators' floating tail nodes in the OTA2 loop bench. ``.option rshunt=1e12`` fixes it without a visible change in the figures.
+
+OTA2 margin with the real loads
+   With the real DAC2 and quantizer as loads, ota2 had 48.2° at ff_hot. A longer fast-mode Rs and a smaller Cm2 lifted it to 62° or more at every corner.
 
 Rs shorted keeps its margin
-   With Rs shorted, ota1 kept 60.6° to 64.1° of phase margin at the four corners, above the 50° limit, so the planted fault opens Rs instead.
+   With Rs shorted, ota1 kept 57.4° to 64.3° of phase margin at the four corners (``ota1_loop``, ``pm_rs_shorted_deg``), above the 50° limit, so the planted fault moves Rs towards open instead. Rs lifted off the output left its node with no DC path, and Rs drawn 500 µm long (about 115 kΩ) left the faulted loop bench without an operating point at ff_hot, where ngspice's fallback to a transient operating point never ended. A run that does not finish is no catch, so the fault is Rs drawn ten times too long (5 µm for 0.5 µm, about 1.4 kΩ). It took ``pm_deg`` to 46° at tt and 7.7° at ss_cold, and the faulted bench completed at every corner.
 
-OTA2 too slow on the direct step
-   A scratch transient of int2 with the real ota2, capbank, dac2 and quantizer load at tt (one DAC2 unit switched, fast mode, trim code 4) showed the output reaching the ideal 2·Iu·Rz step of 139 mV only 2.2 ns after the unit switched, which is 0.28 T against the plan's 0.05 T. The amplifier's 99 MHz loop bandwidth sets it. With 0.08 T from the clock edge to the DAC, the total loop delay comes near 0.8 T, past the 0.62 T where the loop compensation has a solution. The modulator still converts DC within 1 % at every corner, but the noise transfer function cannot be the one designed until ota2 is about four times faster and Rz and a2 are set for the delay then measured.
+Rs short in the loop bench
+   The bench shorted Rs with 1 mΩ for ``pm_rs_gain_deg``, and with that conductance Newton found no operating point at ff_hot in a faulted copy. The short is now 1 Ω, which is still below 0.3 % of Rs.
 
 Quantizer
 ---------

@@ -25,8 +25,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R3
      - The Rs fault patched only the ota1 schematic. Once ota1 is drawn every bench simulates the extracted netlist, so the fault would no longer move ``pm_deg``.
      - high
-     - One patch shorts Rs in the schematic and, once ota1 is drawn, in its layout script, whose build reruns the script. The metal bridge across Rs stays a layout-only fault for LVS.
-     - fault ``ota1_rs_shorted`` (schematic now, layout script pending with the drawn ota1)
+     - One patch changes Rs in the schematic and, once ota1 is drawn, in its layout script, whose build reruns the script. The metal bridge across Rs stays a layout-only fault for LVS. The amplifier keeps 57° with Rs shorted, so the patch makes Rs ten times too long instead (see the design notes).
+     - fault ``ota1_rs_long`` (schematic now, layout script pending with the drawn ota1)
    * - R4
      - With the CMFB sense inside the amplifier, a Tian probe at the output pins broke only the outer common-mode path, so the CMFB loop never crossed the probe.
      - medium
