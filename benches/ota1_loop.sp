@@ -77,12 +77,16 @@ l2p sum2p out2n 1g
 l2n sum2n out2p 1g
 
 * Rs shorted from the bench for pm_rs_gain_deg, open otherwise
-* The short is 1 ohm against Rs of about 0.4 kohm; 1 mohm left Newton without an operating point at ff_hot.
-rshortp amp1p xint1.xamp.ra 1t
-rshortn amp1n xint1.xamp.rb 1t
+* The short is a 1 uF capacitor, 0.16 ohm at 1 MHz against Rs of about 0.4 kohm. Rs carries no DC
+* current, so the operating point is the same with and without it; a resistive short changed the DC
+* matrix and left Newton without an operating point at ss_hot and ff_hot.
+cshortp amp1p xint1.xamp.ra 1e-21
+cshortn amp1n xint1.xamp.rb 1e-21
 
 * Newton needs a path to ground at the comparators' floating tail nodes, and 1 Tohm is invisible to every figure.
 .option rshunt=1e12
+* A smaller gmin lets Newton reach the operating point at every corner, with Rs as drawn and as faulted.
+.option gmin=1e-15
 .nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd-0.8} v(xbias.y)={vdd} v(xbias.x)=0
 .save v(out1p) v(out1n) v(amp1p) v(amp1n) v(sum1p) v(sum1n) i(vprobep) i(vproben)
 
@@ -225,8 +229,8 @@ set cm_fast_ugf = "$&ugf"
 set cm_fast_ph = "$&ph"
 
 * differential with Rs shorted
-alter rshortp = 1
-alter rshortn = 1
+alter cshortp = 1u
+alter cshortn = 1u
 alter @iprobep[acmag]=0
 alter @iproben[acmag]=0
 alter @vprobep[acmag]=1
@@ -252,8 +256,8 @@ let ph = -1000
 meas ac ph find tph at=ugf
 set dm_short_ugf = "$&ugf"
 set dm_short_ph = "$&ph"
-alter rshortp = 1t
-alter rshortn = 1t
+alter cshortp = 1e-21
+alter cshortn = 1e-21
 
 * slow mode operating point
 alter vfast dc=0

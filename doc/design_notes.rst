@@ -48,8 +48,8 @@ OTA2 margin with the real loads
 Rs shorted keeps its margin
    With Rs shorted, ota1 kept 57.4° to 64.3° of phase margin at the four corners (``ota1_loop``, ``pm_rs_shorted_deg``), above the 50° limit, so the planted fault moves Rs towards open instead. Rs lifted off the output left its node with no DC path, and Rs drawn 500 µm long (about 115 kΩ) left the faulted loop bench without an operating point at ff_hot, where ngspice's fallback to a transient operating point never ended. A run that does not finish is no catch, so the fault is Rs drawn ten times too long (5 µm for 0.5 µm, about 1.4 kΩ). It took ``pm_deg`` to 46° at tt and 7.7° at ss_cold, and the faulted bench completed at every corner.
 
-Rs short in the loop bench
-   The bench shorted Rs with 1 mΩ for ``pm_rs_gain_deg``, and with that conductance Newton found no operating point at ff_hot in a faulted copy. The short is now 1 Ω, which is still below 0.3 % of Rs.
+Operating point of the OTA1 loop bench
+   The bench first shorted Rs with a 1 mΩ resistor for ``pm_rs_gain_deg``, and Newton found no operating point at ff_hot in a faulted copy. A 1 Ω short then failed the same way at ss_hot in the clean design. Rs carries no DC current, so the bench now shorts it with a 1 µF capacitor, which leaves the DC matrix untouched and is 0.16 Ω at the 1 MHz start of the sweep. Even then the faulted copy's first operating point failed at ff_hot. Nodesets at the common mode fixed the faulted copy but broke the clean one there, and more gmin or source steps helped neither. With ``.option gmin=1e-15`` both reach their operating points at all four corners and the clean figures are unchanged.
 
 Quantizer
 ---------
