@@ -45,7 +45,38 @@ Every block is a hand-written SPICE subcircuit on the kit's devices under `cells
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/rosebay_droop.toml` on the schematics (no block is drawn yet), at the four corners of the locked limits: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). Worst is the worst corner's value, and the mismatch rows give the sigma of 30 fixed-seed samples. No figure comes from an extracted layout or from the model yet.
+
+| row | figure | limit | tt | worst | source |
+|---|---|---|---|---|---|
+| ota1_ugf | OTA1 loop unity-gain frequency, fast mode | ≥ 150 MHz | 297.7 MHz | 218.1 MHz (ss_hot) | schematic |
+| ota1_pm | OTA1 loop phase margin, fast mode | ≥ 50° | 92.1° | 82.1° (ff_hot) | schematic |
+| ota1_pm_slow | OTA1 loop phase margin, slow mode | ≥ 50° | 93.0° | 89.4° (ff_hot) | schematic |
+| ota1_cm_pm | OTA1 CMFB loop phase margin, fast mode | ≥ 45° | 56.1° | 49.4° (ff_hot) | schematic |
+| ota1_cm_pm_slow | OTA1 CMFB loop phase margin, slow mode | ≥ 45° | 70.7° | 69.9° (ff_hot) | schematic |
+| rs_pm_gain (stretch) | phase margin gained by Rs, fast mode | ≥ 15° | 30.5° | 24.7° (ff_hot) | schematic |
+| ota2_pm | OTA2 loop phase margin, fast mode | ≥ 50° | 68.7° | 62.2° (ff_hot) | schematic |
+| ota2_pm_slow | OTA2 loop phase margin, slow mode | ≥ 50° | 72.9° | 64.5° (ff_hot) | schematic |
+| ota2_cm_pm | OTA2 CMFB loop phase margin, fast mode | ≥ 45° | 102.0° | 97.8° (ff_hot) | schematic |
+| ota2_cm_pm_slow | OTA2 CMFB loop phase margin, slow mode | ≥ 45° | 90.1° | 88.8° (ff_hot) | schematic |
+| vtoi_pm | V-to-I loop phase margin | ≥ 45° | 64.7° | 64.6° (ff_hot) | schematic |
+| bias_startup | bias settling after a 100 µs supply ramp | ≤ 10 µs | 0 µs | 0 µs | schematic |
+| bias_live | final bias current against the live operating point | ≤ 5 % | 0.035 % | 0.035 % (tt) | schematic |
+| comp_offset_sigma | centre comparator offset sigma | ≤ 0.2 LSB | 0.077 LSB | 0.094 LSB (ss_cold) | schematic, 30 samples |
+| comp_offset_top_sigma | +3 LSB comparator offset sigma | ≤ 0.2 LSB | 0.107 LSB | 0.145 LSB (ss_cold) | schematic, 30 samples |
+| comp_offset_bottom_sigma | −3 LSB comparator offset sigma | ≤ 0.2 LSB | 0.108 LSB | 0.136 LSB (ss_hot) | schematic, 30 samples |
+| comp_decision | comparator decision and SR latch | ≤ 2.5 ns | 0.46 ns | 0.65 ns (ss_cold) | schematic |
+| dc_fast_pos | fast mode, +0.5 of full scale, mean-code error | ≤ 1 % FS | 0.35 % | 0.40 % (ss_hot) | schematic |
+| dc_fast_neg | fast mode, −0.5 of full scale, mean-code error | ≤ 1 % FS | 0.25 % | 0.25 % (tt) | schematic |
+| loop_delay | falling clock edge to DAC1 switching | ≤ 0.78 ns | 0.29 ns | 0.43 ns (ss_cold) | schematic |
+| power_fast | supply power, fast mode, tt only | ≤ 11 mW | 6.47 mW | | schematic |
+| dc_slow_pos | slow mode, +0.5 of full scale, tt only | ≤ 1 % FS | 0.050 % | | schematic |
+| dc_slow_neg | slow mode, −0.5 of full scale, tt only | ≤ 1 % FS | 0.050 % | | schematic |
+| sndr_fast, sndr_slow, model_gain | model rows | | not built | | model |
+
+The same run caught both planted faults (Rs ten times too long in ota1, and a start-up circuit that never acts). Figures from the loop benches that are printed but not held to a limit, such as OTA1's DC gain of 70.2 dB at tt and its input noise of 7.5 nV/√Hz at 1 MHz against 18.2 nV/√Hz of the input resistors (a `.noise` estimate), are printed by `ota1_loop` in the same run. The rows not met yet, with their reasons, are in `signoff/pending`, which CI prints.
+
+The design is not finished. OTA2's closed-loop lag on the direct step measured 2.2 ns at tt (0.28 T, scratch transient of int2 with its real loads), against the 0.05 T the loop compensation assumes, so the total loop delay lies past the range in which Rz and a2 can compensate it. The modulator converts DC within the limits at every corner, but its noise transfer function is not the designed one, which the model will have to show. `doc/design_notes.rst` has the details.
 
 ## Use
 
@@ -65,4 +96,4 @@ The tests, the sign-off of every configuration in `signoff/` and the list of ope
 
 Each figure of the specification is printed by a plain ngspice deck under `benches/`, named after the figure's prefix in `signoff/rosebay_droop.limits.toml`. The DC benches hand their code record to `rosebay_droop/dc_codes.py`, which takes the mean of 96 codes after 32 settling cycles for each input. Planted faults under `tests/faults/` must each fail a named row. The project's own review findings are in `doc/design_review.rst` and the design failures met on the way are in `doc/design_notes.rst`.
 
-CI_TIME
+The last full CI run took TIME_PLACEHOLDER of wall time on 8 cores.
