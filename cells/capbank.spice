@@ -22,37 +22,37 @@
 .param width_slow2 = {max(1, 1.08*unit*1.7e13)}
 
 * fixed part, no switch
-xcfixed a b sky130_fd_pr__cap_mim_m3_1 w={side_fixed} l={side_fixed}
+xcfixed a b sky130_fd_pr__cap_mim_m3_1 w={side_fixed} l={side_fixed} $ 0.64 of the nominal capacitance, never switched
 
 * trim bits
-xcbit0 a nbit0 sky130_fd_pr__cap_mim_m3_1 w={side_bit0} l={side_bit0}
-xnbit0 nbit0 on0 b vss sky130_fd_pr__nfet_01v8_lvt w={width_bit0} l=0.15 ad={width_bit0*0.29} as={width_bit0*0.29} pd={2*width_bit0+0.58} ps={2*width_bit0+0.58}
-xpbit0 nbit0 off0 b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_bit0} l=0.35 ad={width_bit0*0.58} as={width_bit0*0.58} pd={4*width_bit0+0.58} ps={4*width_bit0+0.58}
+xcbit0 a nbit0 sky130_fd_pr__cap_mim_m3_1 w={side_bit0} l={side_bit0} $ trim bit 0, 0.09 of nominal
+xnbit0 nbit0 on0 b vss sky130_fd_pr__nfet_01v8_lvt w={width_bit0} l=0.15 ad={width_bit0*0.29} as={width_bit0*0.29} pd={2*width_bit0+0.58} ps={2*width_bit0+0.58} $ lvt, conducts at 0.9 V at ss_cold
+xpbit0 nbit0 off0 b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_bit0} l=0.35 ad={width_bit0*0.58} as={width_bit0*0.58} pd={4*width_bit0+0.58} ps={4*width_bit0+0.58} $ lvt at its shortest length, twice the nmos width
 
-xcbit1 a nbit1 sky130_fd_pr__cap_mim_m3_1 w={side_bit1} l={side_bit1}
-xnbit1 nbit1 on1 b vss sky130_fd_pr__nfet_01v8_lvt w={width_bit1} l=0.15 ad={width_bit1*0.29} as={width_bit1*0.29} pd={2*width_bit1+0.58} ps={2*width_bit1+0.58}
-xpbit1 nbit1 off1 b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_bit1} l=0.35 ad={width_bit1*0.58} as={width_bit1*0.58} pd={4*width_bit1+0.58} ps={4*width_bit1+0.58}
+xcbit1 a nbit1 sky130_fd_pr__cap_mim_m3_1 w={side_bit1} l={side_bit1} $ trim bit 1, 0.18 of nominal
+xnbit1 nbit1 on1 b vss sky130_fd_pr__nfet_01v8_lvt w={width_bit1} l=0.15 ad={width_bit1*0.29} as={width_bit1*0.29} pd={2*width_bit1+0.58} ps={2*width_bit1+0.58} $ lvt, conducts at 0.9 V at ss_cold
+xpbit1 nbit1 off1 b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_bit1} l=0.35 ad={width_bit1*0.58} as={width_bit1*0.58} pd={4*width_bit1+0.58} ps={4*width_bit1+0.58} $ lvt at its shortest length, twice the nmos width
 
-xcbit2 a nbit2 sky130_fd_pr__cap_mim_m3_1 w={side_bit2} l={side_bit2}
-xnbit2 nbit2 on2 b vss sky130_fd_pr__nfet_01v8_lvt w={width_bit2} l=0.15 ad={width_bit2*0.29} as={width_bit2*0.29} pd={2*width_bit2+0.58} ps={2*width_bit2+0.58}
-xpbit2 nbit2 off2 b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_bit2} l=0.35 ad={width_bit2*0.58} as={width_bit2*0.58} pd={4*width_bit2+0.58} ps={4*width_bit2+0.58}
+xcbit2 a nbit2 sky130_fd_pr__cap_mim_m3_1 w={side_bit2} l={side_bit2} $ trim bit 2, 0.36 of nominal
+xnbit2 nbit2 on2 b vss sky130_fd_pr__nfet_01v8_lvt w={width_bit2} l=0.15 ad={width_bit2*0.29} as={width_bit2*0.29} pd={2*width_bit2+0.58} ps={2*width_bit2+0.58} $ lvt, conducts at 0.9 V at ss_cold
+xpbit2 nbit2 off2 b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_bit2} l=0.35 ad={width_bit2*0.58} as={width_bit2*0.58} pd={4*width_bit2+0.58} ps={4*width_bit2+0.58} $ lvt at its shortest length, twice the nmos width
 
 * slow-mode branches, three times the fast bank
-xcslow a nslow sky130_fd_pr__cap_mim_m3_1 w={side_slow} l={side_slow}
-xnslow nslow slow b vss sky130_fd_pr__nfet_01v8_lvt w={width_slow} l=0.15 ad={width_slow*0.29} as={width_slow*0.29} pd={2*width_slow+0.58} ps={2*width_slow+0.58}
-xpslow nslow fastbuf b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_slow} l=0.35 ad={width_slow*0.58} as={width_slow*0.58} pd={4*width_slow+0.58} ps={4*width_slow+0.58}
+xcslow a nslow sky130_fd_pr__cap_mim_m3_1 w={side_slow} l={side_slow} $ slow mode, three times the fixed part
+xnslow nslow slow b vss sky130_fd_pr__nfet_01v8_lvt w={width_slow} l=0.15 ad={width_slow*0.29} as={width_slow*0.29} pd={2*width_slow+0.58} ps={2*width_slow+0.58} $ lvt, conducts at 0.9 V at ss_cold
+xpslow nslow fastbuf b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_slow} l=0.35 ad={width_slow*0.58} as={width_slow*0.58} pd={4*width_slow+0.58} ps={4*width_slow+0.58} $ lvt at its shortest length, twice the nmos width
 
-xcslow0 a nslow0 sky130_fd_pr__cap_mim_m3_1 w={side_slow0} l={side_slow0}
-xnslow0 nslow0 slowon0 b vss sky130_fd_pr__nfet_01v8_lvt w={width_slow0} l=0.15 ad={width_slow0*0.29} as={width_slow0*0.29} pd={2*width_slow0+0.58} ps={2*width_slow0+0.58}
-xpslow0 nslow0 slowoff0 b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_slow0} l=0.35 ad={width_slow0*0.58} as={width_slow0*0.58} pd={4*width_slow0+0.58} ps={4*width_slow0+0.58}
+xcslow0 a nslow0 sky130_fd_pr__cap_mim_m3_1 w={side_slow0} l={side_slow0} $ slow-mode trim bit 0, three times bit 0
+xnslow0 nslow0 slowon0 b vss sky130_fd_pr__nfet_01v8_lvt w={width_slow0} l=0.15 ad={width_slow0*0.29} as={width_slow0*0.29} pd={2*width_slow0+0.58} ps={2*width_slow0+0.58} $ lvt, conducts at 0.9 V at ss_cold
+xpslow0 nslow0 slowoff0 b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_slow0} l=0.35 ad={width_slow0*0.58} as={width_slow0*0.58} pd={4*width_slow0+0.58} ps={4*width_slow0+0.58} $ lvt at its shortest length, twice the nmos width
 
-xcslow1 a nslow1 sky130_fd_pr__cap_mim_m3_1 w={side_slow1} l={side_slow1}
-xnslow1 nslow1 slowon1 b vss sky130_fd_pr__nfet_01v8_lvt w={width_slow1} l=0.15 ad={width_slow1*0.29} as={width_slow1*0.29} pd={2*width_slow1+0.58} ps={2*width_slow1+0.58}
-xpslow1 nslow1 slowoff1 b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_slow1} l=0.35 ad={width_slow1*0.58} as={width_slow1*0.58} pd={4*width_slow1+0.58} ps={4*width_slow1+0.58}
+xcslow1 a nslow1 sky130_fd_pr__cap_mim_m3_1 w={side_slow1} l={side_slow1} $ slow-mode trim bit 1, three times bit 1
+xnslow1 nslow1 slowon1 b vss sky130_fd_pr__nfet_01v8_lvt w={width_slow1} l=0.15 ad={width_slow1*0.29} as={width_slow1*0.29} pd={2*width_slow1+0.58} ps={2*width_slow1+0.58} $ lvt, conducts at 0.9 V at ss_cold
+xpslow1 nslow1 slowoff1 b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_slow1} l=0.35 ad={width_slow1*0.58} as={width_slow1*0.58} pd={4*width_slow1+0.58} ps={4*width_slow1+0.58} $ lvt at its shortest length, twice the nmos width
 
-xcslow2 a nslow2 sky130_fd_pr__cap_mim_m3_1 w={side_slow2} l={side_slow2}
-xnslow2 nslow2 slowon2 b vss sky130_fd_pr__nfet_01v8_lvt w={width_slow2} l=0.15 ad={width_slow2*0.29} as={width_slow2*0.29} pd={2*width_slow2+0.58} ps={2*width_slow2+0.58}
-xpslow2 nslow2 slowoff2 b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_slow2} l=0.35 ad={width_slow2*0.58} as={width_slow2*0.58} pd={4*width_slow2+0.58} ps={4*width_slow2+0.58}
+xcslow2 a nslow2 sky130_fd_pr__cap_mim_m3_1 w={side_slow2} l={side_slow2} $ slow-mode trim bit 2, three times bit 2
+xnslow2 nslow2 slowon2 b vss sky130_fd_pr__nfet_01v8_lvt w={width_slow2} l=0.15 ad={width_slow2*0.29} as={width_slow2*0.29} pd={2*width_slow2+0.58} ps={2*width_slow2+0.58} $ lvt, conducts at 0.9 V at ss_cold
+xpslow2 nslow2 slowoff2 b vdd sky130_fd_pr__pfet_01v8_lvt w={2*width_slow2} l=0.35 ad={width_slow2*0.58} as={width_slow2*0.58} pd={4*width_slow2+0.58} ps={4*width_slow2+0.58} $ lvt at its shortest length, twice the nmos width
 
 * switch drivers
 xiton0 trim0 off0 vdd vss capbank_inverter
@@ -75,13 +75,13 @@ xislow2 slowon2 slowoff2 vdd vss capbank_inverter
 
 .subckt capbank_inverter in out vdd vss
 * static control levels, minimum devices
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static control level
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, twice the nmos width
 .ends capbank_inverter
 
 .subckt capbank_nor in1 in2 out vdd vss
-xn1 out in1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn2 out in2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp1 mid in1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xp2 out in2 mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn1 out in1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static control level
+xn2 out in2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static control level
+xp1 mid in1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair at twice the inverter width
+xp2 out in2 mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair at twice the inverter width
 .ends capbank_nor

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The compensation assumed exactly half a period of loop delay. The retiming latch, the DAC driver and OTA2's closed-loop lag add about 0.09 T. At ff_hot with the RC product at 0.76 of nominal and trim code 4 the loop limit-cycles, and +0.5 of full scale reads 3.6 % of full scale low.
      - high
      - Rz and a2 are sized for the delay measured on the transistors. Each corner carries the trim code that a calibration picks for its RC product, and the benches drive the trim pins from it. The untrimmed extremes are a recorded make target.
-     - ``dc_fast`` rows ``dc_fast_pos`` and ``dc_fast_neg`` at all corners, the project row ``loop_delay`` on ``dc_fast.eld_ns``, and ``make untrimmed``
+     - ``dc_fast`` rows ``dc_fast_pos`` and ``dc_fast_neg`` at all corners, the project row ``loop_delay`` on ``dc_fast.eld_ns``, and ``make untrimmed``. OTA2's share of the delay is still far over its budget and is listed in ``signoff/pending``.
    * - R3
      - The Rs fault patched only the ota1 schematic. Once ota1 is drawn every bench simulates the extracted netlist, so the fault would no longer move ``pm_deg``.
      - high

@@ -96,4 +96,4 @@ The tests, the sign-off of every configuration in `signoff/` and the list of ope
 
 Each figure of the specification is printed by a plain ngspice deck under `benches/`, named after the figure's prefix in `signoff/rosebay_droop.limits.toml`. The DC benches hand their code record to `rosebay_droop/dc_codes.py`, which takes the mean of 96 codes after 32 settling cycles for each input. Planted faults under `tests/faults/` must each fail a named row. The project's own review findings are in `doc/design_review.rst` and the design failures met on the way are in `doc/design_notes.rst`.
 
-The last full CI run took TIME_PLACEHOLDER of wall time on 8 cores.
+The last full CI run (`.ci/run` in a fresh clone with an empty HOME) took 539 s of wall time on 8 cores.
