@@ -2,6 +2,8 @@ comparator: offset at three ladder thresholds, decision time and supply current
 .include ../cells/clkbuf.spice
 .include ../cells/ladder.spice
 .include ../cells/comparator.spice
+.include ../cells/dac1.spice
+.include ../cells/dac2.spice
 
 .param period = 7.8125n
 .param lsb = 0.142857
@@ -69,7 +71,7 @@ rz_cn inn_c z_cn 12.2k
 c2_cp z_cp sum 0.48p
 c2_cn z_cn sum 0.48p
 xc inp_c inn_c vcm vcm ck ckb d_c db_c vdd_c vss comparator
-cload_c d_c 0 20f
+cload_c d_c 0 40f
 
 * top comparator, threshold +3 LSB
 bsrc_tp src_tp 0 v = 0.9 + 0.5*({centre_t} + {span}*v(ramp))
@@ -81,7 +83,7 @@ rz_tn inn_t z_tn 12.2k
 c2_tp z_tp sum 0.48p
 c2_tn z_tn sum 0.48p
 xt inp_t inn_t refp3 refn3 ck ckb d_t db_t vdd vss comparator
-cload_t d_t 0 20f
+cload_t d_t 0 40f
 
 * bottom comparator, threshold -3 LSB, taps swapped
 bsrc_bp src_bp 0 v = 0.9 + 0.5*({centre_b} + {span}*v(ramp))
@@ -93,7 +95,14 @@ rz_bn inn_b z_bn 12.2k
 c2_bp z_bp sum 0.48p
 c2_bn z_bn sum 0.48p
 xb inp_b inn_b refn3 refp3 ck ckb d_b db_b vdd vss comparator
-cload_b d_b 0 20f
+cload_b d_b 0 40f
+
+* next stage of each code line: one DAC1 and one DAC2 driver input, with 30 fF of wire and 10 fF of
+* output load in cload above; the unused DAC inputs sit at a static code
+iunit1 vdd iref1 5.714u
+iunit2 vdd iref2 5.714u
+xdac1 d_b d_c d_t vdd 0 0 0 sum sum iref1 vdd vss dac1
+xdac2 d_b d_c d_t vdd 0 0 0 sum sum iref2 vdd vss dac2
 
 * values the control section needs
 .csparam period = {period}

@@ -1,5 +1,11 @@
-start-up of the bias cell with its amplifier loads
+start-up of the bias cell with its amplifier and V-to-I loads
 .include ../cells/bias.spice
+.include ../cells/ota1.spice
+.include ../cells/ota2.spice
+.include ../cells/vtoi.spice
+.include ../cells/dac1.spice
+.include ../cells/dac2.spice
+.include ../cells/ladder.spice
 
 * supply ramp
 * vlive adds the full supply for the operating point and is set to zero before the ramp.
@@ -11,13 +17,20 @@ rfast vdd fast 10k
 * bias under test
 xbias ibias1 ibias2 ibias3 fast vdd 0 bias
 
-* ota1 and ota2 input diodes, vtoi amplifier diode
+* loads: both amplifiers and the V-to-I converter with its own loads
+* The amplifiers' inputs sit at vcm and their sense pins on their outputs, as in the integrators.
 vprobe1 ibias1 load1 0
 vprobe2 ibias2 load2 0
 vprobe3 ibias3 load3 0
-xload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xota1 vcm vcm out1p out1n out1p out1n vcm load1 fast vdd 0 ota1
+xota2 vcm vcm out2p out2n out2p out2n vcm load2 fast vdd 0 ota2
+vreference referencesource 0 0.4
+rreference referencesource vref 1k
+creference vref 0 2p
+xvtoi vref load3 iu1 iu2 iu3 vcm vdd 0 vtoi
+xdac1 vdd vdd vdd vdd 0 0 0 vcm vcm iu1 vdd 0 dac1
+xdac2 vdd vdd vdd vdd 0 0 0 vcm vcm iu2 vdd 0 dac2
+xladder iu3 refp1 refp2 refp3 refn1 refn2 refn3 vcm 0 ladder
 
 * live state of the core for the operating point
 .nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd-0.8} v(xbias.y)={vdd} v(xbias.x)=0

@@ -1,34 +1,34 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first cut was built, with its cause and the fix taken. Figures come from schematic runs at the corner named.
+Each entry is a design failure met while the first cut was built, with its cause and the fix taken. Every figure comes from a schematic run at the corner named, either the bench named in the entry (``signoff sim``) or, where the entry says so, a scratch deck of the block alone that is not kept. None comes from a layout or the model.
 
 Devices
 -------
 
 Regular-Vt PMOS at analog current densities
-   pfet_01v8 at L ≥ 0.5 µm gave about 3.5 µA at 1 V source-gate voltage for W = 10 µm, and its threshold sits near 1.2 to 1.35 V at analog densities. Every analog PMOS in the IP is pfet_01v8_lvt.
+   In scratch device decks at tt, pfet_01v8 at L ≥ 0.5 µm gave about 3.5 µA at 1 V source-gate voltage for W = 10 µm, and its threshold sits near 1.2 to 1.35 V at analog densities. Every analog PMOS in the IP is pfet_01v8_lvt.
 
 Long narrow NMOS at the slow corner
-   An nfet_01v8 of W = 0.42 µm and L = 20 µm stopped ngspice at ss with a negative channel-length modulation parameter. The bias cell uses W = 0.5 µm and L = 16 µm instead.
+   An nfet_01v8 of W = 0.42 µm and L = 20 µm stopped ngspice at ss in the bias cell's scratch deck with a negative channel-length modulation parameter. The bias cell uses W = 0.5 µm and L = 16 µm instead.
 
 Capacitor banks
 ---------------
 
 Transmission gates at mid-rail
-   A regular-Vt transmission gate (10/0.15 and 20/0.15) measured 34 kΩ at 0.9 V at ss_cold and 1.62 V, because both devices are near threshold there. The bank's switches are LVT gates sized with their branch capacitance, and the bank measured 81 Ω in series with 0.80 pF at code 4 at ss_cold.
+   In a scratch deck of the gate alone, a regular-Vt transmission gate (10/0.15 and 20/0.15) measured 34 kΩ at 0.9 V at ss_cold and 1.62 V, because both devices are near threshold there. The bank's switches are LVT gates sized with their branch capacitance, and a scratch AC deck of the bank measured 81 Ω in series with 0.80 pF at code 4 at ss_cold.
 
 Amplifiers
 ----------
 
 Rs too large
-   With Rs at the first estimate, the Rs·Cm1 zero held the loop gain near 0 dB from 0.5 to 2 GHz, and at ss_cold it crossed again at 1.48 GHz with 36° of margin. Rs was cut to about 340 Ω in fast mode and 570 Ω in slow mode.
+   In ``ota1_loop``, with Rs at the first estimate, the Rs·Cm1 zero held the loop gain near 0 dB from 0.5 to 2 GHz, and at ss_cold it crossed again at 1.48 GHz with 36° of margin. Rs was cut to about 340 Ω in fast mode and 570 Ω in slow mode.
 
 Slow common-mode sense
-   The 20 kΩ sense resistors with the CMFB pair's gate capacitance put a pole near 400 MHz in the common-mode loop, for 47° of margin. A 128 fF MIM capacitor across each sense resistor raised it to 55° to 65°.
+   The 20 kΩ sense resistors with the CMFB pair's gate capacitance put a pole near 400 MHz in the common-mode loop, for 47° of margin in ``ota1_loop``. A 128 fF MIM capacitor across each sense resistor raised it to 55° to 65°.
 
 Output common-mode offset
-   A drain-voltage difference in the tail mirror put the output common mode 37 mV off vcm. Giving the CMFB two thirds of the first-stage load cut it to 13 to 31 mV.
+   A drain-voltage difference in the tail mirror put the output common mode 37 mV off vcm in the operating point of ``ota1_loop``. Giving the CMFB two thirds of the first-stage load cut it to 13 to 31 mV.
 
 Second operating point in the loop benches
    The 1 GH inductors tie the summing-node common mode to the output common mode at DC, so the loop benches had a second solution with the input pair off, the first-stage output at vdd and the outputs near 0 V, which ``op`` found at ss_cold and ff_hot. The fixed third of the first-stage load kept lifting the first-stage output even after the CMFB had shut its own part off. A copy of the CMFB balancing branch against a 17.5 µA sink now drives a node that pulls both first-stage outputs down only when more than 70 % of the CMFB tail flows to that side. In normal operation the node sits below 0.16 V and the pull-downs are off, and both loop benches find the live state at every corner without ``.nodeset`` on the amplifiers.
@@ -43,7 +43,7 @@ Floating comparator nodes in the operating point
    Newton stalled on the comparators' floating tail nodes in the OTA2 loop bench. ``.option rshunt=1e12`` fixes it without a visible change in the figures.
 
 OTA2 margin with the real loads
-   With the real DAC2 and quantizer as loads, ota2 had 48.2° at ff_hot. A longer fast-mode Rs and a smaller Cm2 lifted it to 62° or more at every corner.
+   With the real DAC2 and quantizer as loads, ota2 had 48.2° at ff_hot in ``ota2_loop``. A longer fast-mode Rs and a smaller Cm2 lifted it to 62° or more at every corner.
 
 Rs shorted keeps its margin
    With Rs shorted, ota1 kept 57.4° to 64.3° of phase margin at the four corners (``ota1_loop``, ``pm_rs_shorted_deg``), above the 50° limit, so the planted fault moves Rs towards open instead. Rs lifted off the output left its node with no DC path, and Rs drawn 500 µm long (about 115 kΩ) left the faulted loop bench without an operating point at ff_hot, where ngspice's fallback to a transient operating point never ended. A run that does not finish is no catch, so the fault is Rs drawn ten times too long (5 µm for 0.5 µm, about 1.4 kΩ). It took ``pm_deg`` to 46° at tt and 7.7° at ss_cold, and the faulted bench completed at every corner.
@@ -51,11 +51,14 @@ Rs shorted keeps its margin
 Operating point of the OTA1 loop bench
    The bench first shorted Rs with a 1 mΩ resistor for ``pm_rs_gain_deg``, and Newton found no operating point at ff_hot in a faulted copy. A 1 Ω short then failed the same way at ss_hot in the clean design. Rs carries no DC current, so the bench now shorts it with a 1 µF capacitor, which leaves the DC matrix untouched and is 0.16 Ω at the 1 MHz start of the sweep. Even then the faulted copy's first operating point failed at ff_hot. Nodesets at the common mode fixed the faulted copy but broke the clean one there, and more gmin or source steps helped neither. With ``.option gmin=1e-15`` both reach their operating points at all four corners and the clean figures are unchanged.
 
+Two-stage OTA2
+   A two-stage Miller version of ota2, tried for a faster direct path, found no operating point at tt in a scratch deck and was dropped.
+
 Quantizer
 ---------
 
 Comparator hysteresis
-   With the SR latch hung directly on the StrongARM outputs, the comparator showed ±13.5 mV of hysteresis, because the latch loaded the two outputs differently according to its stored state. Inverters now buffer both outputs into a NOR latch, and the hysteresis is below the 1 mV step of the bench.
+   With the SR latch hung directly on the StrongARM outputs, the comparator bench showed ±13.5 mV of hysteresis, because the latch loaded the two outputs differently according to its stored state. Inverters now buffer both outputs into a NOR latch, and the hysteresis is below the 1 mV step of the bench.
 
 Kickback on the ladder taps
    With only gate capacitance on the taps, each clocked tail pulled its tap down by about 300 mV, and the ±3 LSB comparators decided wrongly. A 2 pF MIM capacitor on each tap reduced the kick to about 10 mV. The remaining kick leaves about ±0.1 LSB of systematic offset on the outer comparators at tt.
@@ -65,6 +68,12 @@ Slow path from the clock to the code lines
 
 Faster ck chain moved the outer thresholds
    A stronger ck chain moved the +3 LSB offset at tt from 0.131 to 0.100 LSB and lengthened the decision from 0.43 to 0.45 ns, through the edge rate at the input pairs. Only ckb was made faster.
+
+Code-line load in the comparator bench
+   The comparator bench first loaded each code line with a 20 fF estimate. It now carries the real DAC1 and DAC2 driver inputs and 40 fF for the wire and the output load, as in the modulator. The offsets did not move, and the decision time at tt rose from 0.46 to 0.53 ns.
+
+Two-pass ramp
+   A coarse ramp followed by a fine one in a second run failed, because the decoupled ladder taps need about ten cycles to settle after each restart, and starting them from the first run's values left them about 2 mV off. The comparator bench uses a single ramp.
 
 Bench time step
    A ramp simulated with a 200 ps maximum step gave random decisions, and 100 ps moved the trip point by one 1 mV step. The comparator bench uses 50 ps.
@@ -84,6 +93,9 @@ Make-before-break lost with sharp code edges
 V-to-I copies at the ladder input
    The ladder's input sits at 1.12 V, and the first current copies lost 1.8 % there at ss_hot. Longer mirrors and wider cascodes hold every copy within 0.5 % from 0.6 to 1.15 V.
 
+Start-up bench loads
+   The start-up bench first loaded the bias outputs with lone diodes, which lack the mirror gates that hang on each amplifier's bias node. It now ramps the bias cell with both amplifiers and the V-to-I converter with its DACs and ladder. The rows still hold at every corner, and the planted start-up fault still reads 100 % at tt, ss_cold and ss_hot.
+
 V-to-I loop margin
    With a 1 pF compensation capacitor the V-to-I loop had 46.7° of phase margin. It uses 2 pF.
 
@@ -97,4 +109,7 @@ Benches
 -------
 
 Measures that combine other measures
-   A ``.meas ... param=`` line that combines two measures printed its value and then failed on ngspice's second pass through the measures, which voids the figure. The DC benches average the supply power directly, and compute the loop delay in the control section.
+   A ``.meas ... param=`` line that combined two measures printed its value and then failed on ngspice's second pass through the measures, and a ``.meas ... avg par(...)`` line lost its vector on that pass, which voided five corner runs of the DC benches. The DC benches take every measure in the control section now, before ``linearize`` changes the current plot.
+
+String tests in the control section
+   ``if $window eq pos`` read ``pos`` as a vector and stopped the DC bench on a short test run. The loop over the two windows is numbered.

@@ -76,7 +76,7 @@ The figures below come from one run of `signoff run signoff/rosebay_droop.toml` 
 
 The same run caught both planted faults (Rs ten times too long in ota1, and a start-up circuit that never acts). Figures from the loop benches that are printed but not held to a limit, such as OTA1's DC gain of 70.2 dB at tt and its input noise of 7.5 nV/√Hz at 1 MHz against 18.2 nV/√Hz of the input resistors (a `.noise` estimate), are printed by `ota1_loop` in the same run. The rows not met yet, with their reasons, are in `signoff/pending`, which CI prints.
 
-The design is not finished. OTA2's closed-loop lag on the direct step measured 2.2 ns at tt (0.28 T, scratch transient of int2 with its real loads), against the 0.05 T the loop compensation assumes, so the total loop delay lies past the range in which Rz and a2 can compensate it. The modulator converts DC within the limits at every corner, but its noise transfer function is not the designed one, which the model will have to show. `doc/design_notes.rst` has the details.
+The design is not finished. OTA2's closed-loop lag on the direct step measured 2.2 ns at tt (0.28 T, a scratch transient of the int2 schematic with its real loads), against the 0.05 T the loop compensation assumes, so the total loop delay lies past the range in which Rz and a2 can compensate it. The modulator converts DC within the limits at every corner, but its noise transfer function is not the designed one, which the model will have to show. `doc/design_notes.rst` has the details.
 
 ## Use
 
