@@ -11,7 +11,9 @@ comparator: offset at three ladder thresholds, decision time and supply current
 
 * ramp of +/-0.5 LSB about each threshold
 .param cycles = 64
-.param span = {lsb/2}
+.param span = {lsb}
+* The ramp spans one LSB either side of each threshold, so that an outer comparator with a large
+* offset still trips inside it.
 .param centre_c = 0
 .param centre_t = {3*lsb}
 .param centre_b = {-3*lsb}
@@ -121,7 +123,7 @@ tran 50p $&tstop
 
 * Each offset is taken at the rising ck edge before d first rises, with the inputs and taps read
 * just before that edge. The decision time is taken at the same edge, where the overdrive lies
-* between zero and one ramp step (2.2 mV).
+* between zero and one ramp step (4.5 mV).
 let failed = 0
 let decision = 0
 foreach name c t b

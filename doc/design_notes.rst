@@ -72,6 +72,9 @@ Faster ck chain moved the outer thresholds
 Code-line load in the comparator bench
    The comparator bench first loaded each code line with a 20 fF estimate. It now carries the real DAC1 and DAC2 driver inputs and 40 fF for the wire and the output load, as in the modulator. The offsets did not move, and the decision time at tt rose from 0.46 to 0.53 ns.
 
+Ramp span of the comparator bench
+   With the real code-line load, sample 7 at ss_cold moved the +3 LSB comparator's trip outside the bench's ramp of ±0.5 LSB, and the run gave no value, which failed all three offset rows in a CI run. The ramp now spans ±1 LSB over the same 64 cycles, so a step is 4.5 mV (0.031 LSB). All 30 samples at ss_cold then tripped, with sigmas of 0.098, 0.143 and 0.138 LSB for the centre, +3 LSB and −3 LSB comparators.
+
 Two-pass ramp
    A coarse ramp followed by a fine one in a second run failed, because the decoupled ladder taps need about ten cycles to settle after each restart, and starting them from the first run's values left them about 2 mV off. The comparator bench uses a single ramp.
 
