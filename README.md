@@ -45,7 +45,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices under `cells
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/rosebay_droop.toml` on the schematics (no block is drawn yet), at the four corners of the locked limits: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). Worst is the worst corner's value, and the mismatch rows give the sigma of 30 fixed-seed samples. No figure comes from an extracted layout or from the model yet.
+The figures below come from the last full CI run, `signoff run signoff/rosebay_droop.toml` in a fresh clone, on the schematics (no block is drawn yet), at the four corners of the locked limits: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). Worst is the worst corner's value, and the mismatch rows give the sigma of 30 fixed-seed samples. No figure comes from an extracted layout or from the model yet.
 
 | row | figure | limit | tt | worst | source |
 |---|---|---|---|---|---|
@@ -61,11 +61,11 @@ The figures below come from one run of `signoff run signoff/rosebay_droop.toml` 
 | ota2_cm_pm_slow | OTA2 CMFB loop phase margin, slow mode | ≥ 45° | 90.1° | 88.8° (ff_hot) | schematic |
 | vtoi_pm | V-to-I loop phase margin | ≥ 45° | 64.7° | 64.6° (ff_hot) | schematic |
 | bias_startup | bias settling after a 100 µs supply ramp | ≤ 10 µs | 0 µs | 0 µs | schematic |
-| bias_live | final bias current against the live operating point | ≤ 5 % | 0.035 % | 0.035 % (tt) | schematic |
-| comp_offset_sigma | centre comparator offset sigma | ≤ 0.2 LSB | 0.077 LSB | 0.094 LSB (ss_cold) | schematic, 30 samples |
-| comp_offset_top_sigma | +3 LSB comparator offset sigma | ≤ 0.2 LSB | 0.107 LSB | 0.145 LSB (ss_cold) | schematic, 30 samples |
-| comp_offset_bottom_sigma | −3 LSB comparator offset sigma | ≤ 0.2 LSB | 0.108 LSB | 0.136 LSB (ss_hot) | schematic, 30 samples |
-| comp_decision | comparator decision and SR latch | ≤ 2.5 ns | 0.46 ns | 0.65 ns (ss_cold) | schematic |
+| bias_live | final bias current against the live operating point | ≤ 5 % | below 0.001 % | below 0.001 % | schematic |
+| comp_offset_sigma | centre comparator offset sigma | ≤ 0.2 LSB | 0.082 LSB | 0.098 LSB (ss_cold) | schematic, 30 samples |
+| comp_offset_top_sigma | +3 LSB comparator offset sigma | ≤ 0.2 LSB | 0.107 LSB | 0.143 LSB (ss_cold) | schematic, 30 samples |
+| comp_offset_bottom_sigma | −3 LSB comparator offset sigma | ≤ 0.2 LSB | 0.104 LSB | 0.142 LSB (ss_hot) | schematic, 30 samples |
+| comp_decision | comparator decision and SR latch | ≤ 2.5 ns | 0.39 ns | 0.76 ns (ss_cold) | schematic |
 | dc_fast_pos | fast mode, +0.5 of full scale, mean-code error | ≤ 1 % FS | 0.35 % | 0.40 % (ss_hot) | schematic |
 | dc_fast_neg | fast mode, −0.5 of full scale, mean-code error | ≤ 1 % FS | 0.25 % | 0.25 % (tt) | schematic |
 | loop_delay | falling clock edge to DAC1 switching | ≤ 0.78 ns | 0.29 ns | 0.43 ns (ss_cold) | schematic |
@@ -96,4 +96,4 @@ The tests, the sign-off of every configuration in `signoff/` and the list of ope
 
 Each figure of the specification is printed by a plain ngspice deck under `benches/`, named after the figure's prefix in `signoff/rosebay_droop.limits.toml`. The DC benches hand their code record to `rosebay_droop/dc_codes.py`, which takes the mean of 96 codes after 32 settling cycles for each input. Planted faults under `tests/faults/` must each fail a named row. The project's own review findings are in `doc/design_review.rst` and the design failures met on the way are in `doc/design_notes.rst`.
 
-The last full CI run (`.ci/run` in a fresh clone with an empty HOME) took 539 s of wall time on 8 cores.
+The last full CI run (`.ci/run` in a fresh clone with an empty HOME) took 1120 s of wall time on 8 cores.
