@@ -1,0 +1,57 @@
+.include ../cells/rosebay_droop.spice
+
+* supply
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+
+* reference, from a high-impedance bench source
+vreference referencesource 0 0.4
+rreference referencesource vref 1k
+creference vref 0 2p
+
+* clock, 100 ps edges through 50 ohm
+vclock clocksource 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
+rclock clocksource clk 50
+
+* -6 dBFS tone in bin 17 of 2048, after 64 settling cycles
+.param settle_cycles=64 record_cycles=2048 tone_bin=17
+.param amplitude={0.4*pow(10, -6/20)} frequency={tone_bin/(record_cycles*period)}
+vinp inpsource 0 sin(0.9 {amplitude/2} {frequency} 0 0 0)
+vinn innsource 0 sin(0.9 {-amplitude/2} {frequency} 0 0 0)
+rinp inpsource inp 20
+rinn innsource inn 20
+
+* mode and trim pins
+vfast fastsource 0 {fast_level}
+rfast fastsource fast 1k
+vtrim0 trim0source 0 {vdd*(trim-2*floor(trim/2))}
+vtrim1 trim1source 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim2 trim2source 0 {vdd*floor(trim/4)}
+rtrim0 trim0source trim0 1k
+rtrim1 trim1source trim1 1k
+rtrim2 trim2source trim2 1k
+
+xdut inp inn vref clk fast trim0 trim1 trim2 d0 d1 d2 d3 d4 d5 d6 vdd 0 rosebay_droop
+
+* output load, the next stage's flip-flop inputs
+cload0 d0 0 10f
+cload1 d1 0 10f
+cload2 d2 0 10f
+cload3 d3 0 10f
+cload4 d4 0 10f
+cload5 d5 0 10f
+cload6 d6 0 10f
+
+.save v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+.tran {period/16} {(settle_cycles+record_cycles+1)*period}
+
+.control
+set num_threads=1
+run
+
+* code record for the post script
+set wr_singlescale
+set wr_vecnames
+linearize v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+wrdata sine_codes.txt v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+.endc

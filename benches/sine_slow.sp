@@ -1,0 +1,4 @@
+Rosebay-Droop sine conversion, slow mode
+.param period=31.25n fast_level=0
+.include sine_conversion.spice
+.end
