@@ -1,7 +1,9 @@
 CONFIG := signoff/rosebay_droop.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+EXTRA := benches/extra.toml
+CROSSED := ff_lowv_hot,ff_cold,ss_lowrc_hot,ss_lowrc_cold,ff_highrc_hot,ff_highrc_cold
 
-.PHONY: run test pytest signoff pending untrimmed clean
+.PHONY: run test pytest signoff pending untrimmed sine sine-slow crossed clean
 
 run:
 	signoff sim $(CONFIG) dc_fast --corner tt
@@ -23,3 +25,14 @@ clean:
 
 untrimmed:
 	signoff sim $(CONFIG) dc_fast --corner ff_hot,ss_hot --at trim=4 --out build/untrimmed
+
+sine:
+	signoff sim $(EXTRA) sine_fast --corner tt --out build/sine_fast
+
+sine-slow:
+	signoff sim $(EXTRA) sine_slow --corner tt --out build/sine_slow
+
+crossed:
+	set -e; for bench in ota1_loop ota2_loop direct_step vtoi_loop startup comparator dac_match; do \
+	    signoff sim $(EXTRA) $$bench --samples 0 --corner $(CROSSED) --out build/crossed/$$bench; done
+	signoff sim $(EXTRA) dc_slow --corner ss_cold,ff_hot --out build/crossed/dc_slow
