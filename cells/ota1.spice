@@ -39,7 +39,7 @@ xm9b outn v2b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58
 xm10b outn v1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ feedforward gmf, 3.5x the second stage
 
 * compensation
-xrs1a outp rma vss sky130_fd_pr__res_high_po w=1.41 l=0.5 $ rs in fast mode with the switch
+xrs1a outp rma vss sky130_fd_pr__res_high_po w=1.41 l=0.51 $ rs in fast mode with the switch, the shortest body drawn
 xrs2a rma ra vss sky130_fd_pr__res_high_po w=1.41 l=1 $ added in slow mode, where gm falls about 2.2x
 xmrna rma fastp ra vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shorts the slow part of rs, 100 ohm
 xmrpa rma fastn ra vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ shorts the slow part of rs
@@ -50,7 +50,7 @@ xcm1sa cba v1a sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ slow-mode part of cm1 for 
 xcm2a outp xa sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ cm2 sets the inner loop with gmt
 xmdna xa fastn cda vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ adds cm2 in slow mode, the source node sits near 0.25 v
 xcm2sa outp cda sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ slow-mode part of cm2
-xrs1b outn rmb vss sky130_fd_pr__res_high_po w=1.41 l=0.5 $ rs in fast mode with the switch
+xrs1b outn rmb vss sky130_fd_pr__res_high_po w=1.41 l=0.51 $ rs in fast mode with the switch, the shortest body drawn
 xrs2b rmb rb vss sky130_fd_pr__res_high_po w=1.41 l=1 $ added in slow mode, where gm falls about 2.2x
 xmrnb rmb fastp rb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shorts the slow part of rs, 100 ohm
 xmrpb rmb fastn rb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ shorts the slow part of rs
