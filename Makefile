@@ -1,7 +1,8 @@
 CONFIG := signoff/rosebay_droop.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= python3
 
-.PHONY: run test pytest signoff pending untrimmed clean layout
+.PHONY: run test pytest signoff pending untrimmed clean layout picture
 
 run:
 	signoff sim $(CONFIG) dc_fast --corner tt
@@ -24,10 +25,12 @@ clean:
 untrimmed:
 	signoff sim $(CONFIG) dc_fast --corner ff_hot,ss_hot --at trim=4 --out build/untrimmed
 
-layout: build/layout/ota1.gds
-
-build/layout/ota1.gds: layout/ota1.tcl
-	mkdir -p build/layout
+# The script takes seconds, so it runs every time and a patched copy is never judged on an old GDS.
+layout:
+	mkdir -p build/layout && rm -f build/layout/ota1.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ota1.tcl > magic.log 2>&1
 	@grep -i "stub clash\|error" build/layout/magic.log || true
 	test -s build/layout/ota1.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/ota1_png.py build/layout/ota1.gds doc/ota1_layout.png
