@@ -10,12 +10,4 @@ xamp sump sumn ampp ampn outp outn vcm ibias fast vdd vss ota1
 * integrating capacitors c1
 xc1p sump outn fast trim0 trim1 trim2 vdd vss capbank unit=0.78p
 xc1n sumn outp fast trim0 trim1 trim2 vdd vss capbank unit=0.78p
-
-* estimated wire loads
-csump sump vss 20f
-csumn sumn vss 20f
-campp ampp vss 30f
-campn ampn vss 30f
-coutp outp vss 30f
-coutn outn vss 30f
 .ends int1
