@@ -2,13 +2,15 @@ CONFIG := signoff/rosebay_droop.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EXTRA := benches/extra.toml
 CROSSED := ff_lowv_hot,ff_cold,ss_lowrc_hot,ss_lowrc_cold,ff_highrc_hot,ff_highrc_cold
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 
-.PHONY: run test pytest signoff pending untrimmed sine sine-slow crossed clean
+.PHONY: run test pytest signoff pending untrimmed sine sine-slow crossed clean layout picture
 
 run:
 	signoff sim $(CONFIG) dc_fast --corner tt
 
-test: pending pytest signoff
+test: layout pending pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -36,3 +38,13 @@ crossed:
 	set -e; for bench in ota1_loop ota2_loop direct_step vtoi_loop startup comparator dac_match; do \
 	    signoff sim $(EXTRA) $$bench --samples 0 --corner $(CROSSED) --out build/crossed/$$bench; done
 	signoff sim $(EXTRA) dc_slow --corner ss_cold,ff_hot --out build/crossed/dc_slow
+
+# The script takes seconds, so it runs every time and a patched copy is never judged on an old GDS.
+layout:
+	mkdir -p build/layout && rm -f build/layout/ota1.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ota1.tcl > magic.log 2>&1
+	@grep -i "stub clash\|error" build/layout/magic.log || true
+	test -s build/layout/ota1.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/ota1_png.py build/layout/ota1.gds doc/ota1_layout.png
