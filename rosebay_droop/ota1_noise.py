@@ -1,0 +1,102 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+RECORD = "ota1_noise.raw"
+
+# Contributions are matched by hierarchy, so the sum holds for any device names inside ota1,
+# including the renumbered devices of an extracted netlist.
+AMPLIFIER = ".xint1.xamp."
+INPUT_RESISTORS = (".xint1.xrinp.", ".xint1.xrinn.")
+TOTALS = ("onoise_spectrum", "inoise_spectrum", "onoise_total", "inoise_total")
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_record(path):
+    lines = Path(path).read_text().splitlines()
+    header = {}
+    names = []
+    values = []
+    position = 0
+    while position < len(lines):
+        line = lines[position]
+        position += 1
+        if line.startswith("Variables:"):
+            count = int(header.get("No. Variables", "0"))
+            if count < 1:
+                raise RecordError(f"{path}: no variables announced")
+            for _ in range(count):
+                if position >= len(lines):
+                    raise RecordError(f"{path}: the variable list ends early")
+                words = lines[position].split()
+                position += 1
+                if len(words) < 2:
+                    raise RecordError(f"{path}: garbled variable line {lines[position - 1]!r}")
+                names.append(words[1])
+        elif line.startswith("Values:"):
+            for line in lines[position:position + len(names)]:
+                words = line.split()
+                if not words:
+                    raise RecordError(f"{path}: empty line among the values")
+                try:
+                    values.append(float(words[-1]))
+                except ValueError:
+                    raise RecordError(f"{path}: not a number in {line.strip()!r}") from None
+            break
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            header[key.strip()] = value.strip()
+    if not names:
+        raise RecordError(f"{path}: no variables")
+    if len(values) != len(names):
+        raise RecordError(f"{path}: {len(values)} values for {len(names)} variables")
+    return dict(zip(names, values))
+
+
+def contribution_sum(record, patterns):
+    total = 0.0
+    found = 0
+    for name, value in record.items():
+        if name in TOTALS or not name.startswith("onoise"):
+            continue
+        if any(pattern in name for pattern in patterns):
+            total += value * value
+            found += 1
+    return total, found
+
+
+def measure(record):
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in record:
+            raise RecordError(f"{name} is missing")
+    if record["onoise_spectrum"] <= 0 or record["inoise_spectrum"] <= 0:
+        raise RecordError("the total noise is not positive")
+    gain = record["onoise_spectrum"] / record["inoise_spectrum"]
+
+    figures = {}
+    for figure, patterns in (("ota1_noise_nv", (AMPLIFIER,)), ("rin_noise_nv", INPUT_RESISTORS)):
+        total, found = contribution_sum(record, patterns)
+        if found == 0 or total <= 0:
+            raise RecordError(f"no noise contribution matches {', '.join(patterns)}")
+        figures[figure] = 1e9 * math.sqrt(total) / gain
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(read_record(folder / RECORD))
+    except (OSError, RecordError) as error:
+        print(f"ota1_noise: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
