@@ -50,6 +50,8 @@ def read_record(path):
         elif ":" in line:
             key, _, value = line.partition(":")
             header[key.strip()] = value.strip()
+    if "Noise Spectral Density" not in header.get("Plotname", ""):
+        raise RecordError(f"{path}: not a noise spectrum but {header.get('Plotname', 'no plot')!r}")
     if not names:
         raise RecordError(f"{path}: no variables")
     if len(values) != len(names):
@@ -57,14 +59,19 @@ def read_record(path):
     return dict(zip(names, values))
 
 
+def is_component(name, names):
+    # ngspice lists each device's total and then its parts under the total's name, such as
+    # ".id" and ".1overf" for a MOS or "_thermal" for a resistor; only totals are summed.
+    return any(name[:end] in names for end in range(len(name)) if name[end] in "._")
+
+
 def contribution_sum(record, patterns):
+    names = {name for name in record if name.startswith("onoise") and name not in TOTALS}
     total = 0.0
     found = 0
-    for name, value in record.items():
-        if name in TOTALS or not name.startswith("onoise"):
-            continue
-        if any(pattern in name for pattern in patterns):
-            total += value * value
+    for name in names:
+        if any(pattern in name for pattern in patterns) and not is_component(name, names):
+            total += record[name] ** 2
             found += 1
     return total, found
 

@@ -26,13 +26,18 @@ def write_record(path, contributions, output=2e-7, gain=4.0):
 
 
 def contributions(scale=1.0):
+    # device totals followed by their parts, which must not be counted again
     return {
-        "onoise_m.xint1.xamp.m3.msky130_fd_pr__nfet_01v8_lvt": 3e-8 * scale,
-        "onoise_m.xint1.xamp.m17.msky130_fd_pr__pfet_01v8_lvt": 4e-8 * scale,
+        "onoise.m.xint1.xamp.m3.msky130_fd_pr__nfet_01v8_lvt": 3e-8 * scale,
+        "onoise.m.xint1.xamp.m3.msky130_fd_pr__nfet_01v8_lvt.id": 2.9e-8 * scale,
+        "onoise.m.xint1.xamp.m3.msky130_fd_pr__nfet_01v8_lvt.1overf": 0.5e-8 * scale,
+        "onoise.m.xint1.xamp.m17.msky130_fd_pr__pfet_01v8_lvt": 4e-8 * scale,
         "onoise_r.xint1.xamp.xr2.rbody": 12e-8 * scale,
+        "onoise_r.xint1.xamp.xr2.rbody_thermal": 12e-8 * scale,
         "onoise_r.xint1.xrinp.rbody": 6e-8 * scale,
+        "onoise_r.xint1.xrinp.rbody_thermal": 6e-8 * scale,
         "onoise_r.xint1.xrinn.rbody": 8e-8 * scale,
-        "onoise_m.xint2.xamp.m3.msky130_fd_pr__nfet_01v8": 5e-7 * scale,
+        "onoise.m.xint2.xamp.m3.msky130_fd_pr__nfet_01v8": 5e-7 * scale,
     }
 
 
@@ -73,6 +78,13 @@ def test_truncated_record_fails(tmp_path):
     path = write_record(tmp_path / "noise.raw", contributions())
     path.write_text("\n".join(path.read_text().splitlines()[:-2]) + "\n")
     with pytest.raises(RecordError, match="values for"):
+        read_record(path)
+
+
+def test_integrated_noise_plot_fails(tmp_path):
+    path = write_record(tmp_path / "noise.raw", contributions())
+    path.write_text(path.read_text().replace("Noise Spectral Density Curves", "Integrated Noise"))
+    with pytest.raises(RecordError, match="not a noise spectrum"):
         read_record(path)
 
 
