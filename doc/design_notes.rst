@@ -102,6 +102,26 @@ Start-up bench loads
 V-to-I loop margin
    With a 1 pF compensation capacitor the V-to-I loop had 46.7° of phase margin. It uses 2 pF.
 
+Layout of ota1
+--------------
+
+Each entry below comes from ``signoff run signoff/ota1.toml --only drc,lvs,pex`` on the drawn ota1.
+
+PMOS gates left open
+   LVS found 41 PMOS devices in the layout against 19 in the schematic, because the script's gate bars joined only the upper row of the generator's gate contacts. Gate bars are now drawn on both rows.
+
+Small metal pads
+   The generator's unused gate contact pads, single-pad gate bars and lone via-stack pads broke the metal1 and metal3 minimum-area rules. Gate bars are at least 0.4 µm long on both rows, and lone via pads are 0.42 by 0.6 µm.
+
+Rs body too narrow
+   Rs drawn at l = 0.5 µm gives a 0.34 µm resistor body, under Magic's 0.35 µm minimum (P+poly.1a). Rs is l = 0.51 µm in both the schematic and the script, about 2 Ω more, because LVS compares sizes within 1 %.
+
+Stub spacing
+   Vertical stubs from the device rows to the routing channel broke metal2, metal3 and via2 spacing where pads of different nets, or pads of one net at both ends of a stub, came close. The script reports every pair of pads closer than the rules allow, and the stubs it named were moved.
+
+Dummies and split nets
+   The input-pair dummies had their gates on vss, so LVS kept them as devices. With gate, drain and source on tail they drop out of the match. A missing via at the foot of the cm stub split that net, and the vdd tap strip ran past the n-well, both found by LVS and DRC and mended in the script.
+
 Modulator
 ---------
 
