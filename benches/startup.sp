@@ -49,8 +49,9 @@ echo "i_live_ua = $&i_live_ua"
 echo "ibias1_live_ua = $&ibias1_live_ua"
 
 * ramp from 0 V
+* A 200 ns step is 3.6 mV of the supply ramp, and the start-up latch's own edges set smaller steps.
 alter vlive dc=0
-tran 20n 130u 0 50n
+tran 100n 130u 0 200n
 let iref = i(vprobe3)
 let final = -1
 meas tran final avg iref from=125u to=130u
