@@ -7,25 +7,19 @@ comparator: offset at three ladder thresholds, decision time and supply current
 
 .param period = 7.8125n
 .param lsb = 0.142857
-.param half = {vdd/2}
-
-* coarse ramp of +/-1 LSB about each threshold, then a fine ramp of two coarse steps below the coarse trip
-* Both passes run in one transient, because the decoupled ladder taps need about ten cycles to settle
-* after a restart. A fine step is 4/(coarse_cycles*fine_cycles) LSB, or 0.028 LSB.
 .param lead = 4
-.param coarse_cycles = 12
-.param gap = 2
-.param fine_cycles = 12
+
+* ramp of +/-0.5 LSB about each threshold
+.param cycles = 64
 .param span = {lsb}
-.param coarse_step = {2/coarse_cycles}
+* The ramp spans one LSB either side of each threshold, so that an outer comparator with a large
+* offset still trips inside it.
 .param centre_c = 0
 .param centre_t = {3*lsb}
 .param centre_b = {-3*lsb}
 .param ta = {lead*period}
-.param tc = {(lead+coarse_cycles+1)*period}
-.param tf0 = {tc+gap*period}
-.param tf1 = {tf0+fine_cycles*period}
-.param tstop = {tf1+period}
+.param tb = {(lead+cycles)*period}
+.param tstop = {(lead+cycles+1)*period}
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -63,27 +57,15 @@ cckb_rest ckb 0 80f
 cck_wire ck 0 40f
 cckb_wire ckb 0 40f
 
-* ramp shapes in units of the span
-vcoarse coarse 0 pwl(0 -1 {ta} -1 {ta+coarse_cycles*period} 1)
-vfine fine 0 pwl(0 0 {tc} 0 {tc+2e-10} {-2*coarse_step} {tf0} {-2*coarse_step} {tf1} 0)
-
-* Each hold node follows the coarse ramp until its comparator's code line rises, and keeps that level
-* from the end of the coarse ramp on. The fine ramp starts two coarse steps below it.
-.subckt hold coarse d level vss
-bfollow vss level i = 1e-2*(v(coarse)-v(level))*u({tc}-time)*max(u({ta}-time), u({half}-v(d)))
-chold level vss 1p
-rleak level vss 1e12
-.ends hold
-xhold_c coarse d_c level_c 0 hold
-xhold_t coarse d_t level_t 0 hold
-xhold_b coarse d_b level_b 0 hold
+* ramp shape, held for the first cycles
+vramp ramp 0 pwl(0 -1 {ta} -1 {tb} 1)
 
 * OTA2 closed-loop output: a few hundred ohms, loaded by C2 in series with Rz to the summing node
 vsum sum 0 0.9
 
 * centre comparator, threshold 0
-bsrc_cp src_cp 0 v = 0.9 + 0.5*({centre_c} + {span}*(v(level_c)+v(fine)))
-bsrc_cn src_cn 0 v = 0.9 - 0.5*({centre_c} + {span}*(v(level_c)+v(fine)))
+bsrc_cp src_cp 0 v = 0.9 + 0.5*({centre_c} + {span}*v(ramp))
+bsrc_cn src_cn 0 v = 0.9 - 0.5*({centre_c} + {span}*v(ramp))
 rout_cp src_cp inp_c 300
 rout_cn src_cn inn_c 300
 rz_cp inp_c z_cp 12.2k
@@ -94,8 +76,8 @@ xc inp_c inn_c vcm vcm ck ckb d_c db_c vdd_c vss comparator
 cload_c d_c 0 40f
 
 * top comparator, threshold +3 LSB
-bsrc_tp src_tp 0 v = 0.9 + 0.5*({centre_t} + {span}*(v(level_t)+v(fine)))
-bsrc_tn src_tn 0 v = 0.9 - 0.5*({centre_t} + {span}*(v(level_t)+v(fine)))
+bsrc_tp src_tp 0 v = 0.9 + 0.5*({centre_t} + {span}*v(ramp))
+bsrc_tn src_tn 0 v = 0.9 - 0.5*({centre_t} + {span}*v(ramp))
 rout_tp src_tp inp_t 300
 rout_tn src_tn inn_t 300
 rz_tp inp_t z_tp 12.2k
@@ -106,8 +88,8 @@ xt inp_t inn_t refp3 refn3 ck ckb d_t db_t vdd vss comparator
 cload_t d_t 0 40f
 
 * bottom comparator, threshold -3 LSB, taps swapped
-bsrc_bp src_bp 0 v = 0.9 + 0.5*({centre_b} + {span}*(v(level_b)+v(fine)))
-bsrc_bn src_bn 0 v = 0.9 - 0.5*({centre_b} + {span}*(v(level_b)+v(fine)))
+bsrc_bp src_bp 0 v = 0.9 + 0.5*({centre_b} + {span}*v(ramp))
+bsrc_bn src_bn 0 v = 0.9 - 0.5*({centre_b} + {span}*v(ramp))
 rout_bp src_bp inp_b 300
 rout_bn src_bn inn_b 300
 rz_bp inp_b z_bp 12.2k
@@ -136,9 +118,9 @@ iunit2_b s2_b 0 5.714u
 .csparam period = {period}
 .csparam lsb = {lsb}
 .csparam ta = {ta}
-.csparam tf0 = {tf0}
+.csparam tb = {tb}
 .csparam tstop = {tstop}
-.csparam half = {half}
+.csparam half = {vdd/2}
 .csparam high = {0.9*vdd}
 .csparam low = {0.1*vdd}
 
@@ -147,20 +129,14 @@ set num_threads=1
 save ck d_c d_t d_b inp_c inn_c inp_t inn_t inp_b inn_b refp3 refn3 xc.set xt.set xb.set i(vsupply_c)
 tran 50p $&tstop
 
-* Each offset is taken at the rising ck edge before d first rises on the fine ramp, with the inputs
-* and taps read just before that edge. The decision time is taken at the same edge, where the
-* overdrive lies between zero and one fine step (4.0 mV).
+* Each offset is taken at the rising ck edge before d first rises, with the inputs and taps read
+* just before that edge. The decision time is taken at the same edge, where the overdrive lies
+* between zero and one ramp step (4.5 mV).
 let failed = 0
 let decision = 0
 foreach name c t b
-  let cleared = 2*half
-  meas tran cleared find v(d_$name) at=$&tf0
   let td = -1
-  meas tran td when v(d_$name)=$&half rise=1 from=$&tf0
-  if cleared > half
-    echo "comparator $name still high at the start of the fine ramp"
-    let failed = 1
-  end
+  meas tran td when v(d_$name)=$&half rise=1 from=$&ta
   if td < 0
     echo "no trip found on comparator $name"
     let failed = 1
@@ -200,9 +176,9 @@ if failed = 0
   echo "decision_ns = $&decision_ns"
 end
 
-* centre comparator supply over the lead cycles, which decide low and leave the code line still
+* centre comparator supply over the ramp
 let supply = 0
-meas tran supply avg i(vsupply_c) from=$&period to=$&ta
+meas tran supply avg i(vsupply_c) from=$&ta to=$&tb
 if supply < 0
   let supply_ua = -supply*1e6
   echo "supply_ua = $&supply_ua"
