@@ -84,6 +84,10 @@ l2n sum2n out2p 1g
 .control
 set num_threads=1
 
+* The loop results are kept in the constant plot, since every analysis makes a plot of its own.
+let ugf_case = vector(5)*0
+let phase_case = vector(5)*0 - 1000
+
 * fast mode operating point
 op
 let op_cm_v = (v(out2p)+v(out2n))/2
@@ -91,133 +95,66 @@ let op_diff_mv = 1000*(v(out2p)-v(out2n))
 print op_cm_v op_diff_mv
 set op_fast_cm = "$&op_cm_v"
 
-* differential, voltage injection then current injection
-alter @vprobep[acmag]=1
-alter @vproben[acmag]=1
-alter @vproben[acphase]=180
-ac dec 20 1meg 10g
-let vx = (v(out2p)-v(out2n))/2
-alter @vprobep[acmag]=0
-alter @vproben[acmag]=0
-alter @iprobep[acmag]=1
-alter @iproben[acmag]=1
-alter @iproben[acphase]=180
-ac dec 20 1meg 10g
-let ix = (i(vprobep)-i(vproben))/2
-let tv = -(1+ac1.vx)/ac1.vx
-let ti = -ix/(1+ix)
-let t = (tv*ti-1)/(tv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let ugf = 0
-meas ac ugf when tdb=0 fall=last
-let ph = -1000
-meas ac ph find tph at=ugf
-set dm_fast_ugf = "$&ugf"
-set dm_fast_ph = "$&ph"
+* loop gain by Tian's method, voltage injection then current injection, for each case:
+* 1 fast differential, 2 fast common mode, 3 slow differential, 4 slow common mode
+foreach case 1 2 3 4
+  set phase = 180
+  set sign = -1
+  if $case = 2 | $case = 4
+    set phase = 0
+    set sign = 1
+  end
+  if $case = 3
+    alter vfast dc=0
+    op
+    let op_slow_cm_v = (v(out2p)+v(out2n))/2
+    let op_slow_diff_mv = 1000*(v(out2p)-v(out2n))
+    print op_slow_cm_v op_slow_diff_mv
+    set op_slow_cm = "$&op_slow_cm_v"
+  end
 
-* common mode
-alter @iprobep[acmag]=0
-alter @iproben[acmag]=0
-alter @vprobep[acmag]=1
-alter @vproben[acmag]=1
-alter @vproben[acphase]=0
-ac dec 20 1meg 10g
-let vx = (v(out2p)+v(out2n))/2
-alter @vprobep[acmag]=0
-alter @vproben[acmag]=0
-alter @iprobep[acmag]=1
-alter @iproben[acmag]=1
-alter @iproben[acphase]=0
-ac dec 20 1meg 10g
-let ix = (i(vprobep)+i(vproben))/2
-let tv = -(1+ac3.vx)/ac3.vx
-let ti = -ix/(1+ix)
-let t = (tv*ti-1)/(tv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let ugf = 0
-meas ac ugf when tdb=0 fall=last
-let ph = -1000
-meas ac ph find tph at=ugf
-set cm_fast_ugf = "$&ugf"
-set cm_fast_ph = "$&ph"
+  alter @vprobep[acmag]=1
+  alter @vproben[acmag]=1
+  alter @vproben[acphase]=$phase
+  ac dec 20 1meg 10g
+  let vx = (v(out2p)+$sign*v(out2n))/2
+  set voltage_plot = "$curplot"
+  alter @vprobep[acmag]=0
+  alter @vproben[acmag]=0
+  alter @iprobep[acmag]=1
+  alter @iproben[acmag]=1
+  alter @iproben[acphase]=$phase
+  ac dec 20 1meg 10g
+  let ix = (i(vprobep)+$sign*i(vproben))/2
+  alter @iprobep[acmag]=0
+  alter @iproben[acmag]=0
 
-* slow mode operating point
-alter vfast dc=0
-alter @iprobep[acmag]=0
-alter @iproben[acmag]=0
-op
-let op_slow_cm_v = (v(out2p)+v(out2n))/2
-let op_slow_diff_mv = 1000*(v(out2p)-v(out2n))
-print op_slow_cm_v op_slow_diff_mv
-set op_slow_cm = "$&op_slow_cm_v"
-
-* slow mode, differential
-alter @vprobep[acmag]=1
-alter @vproben[acmag]=1
-alter @vproben[acphase]=180
-ac dec 20 1meg 10g
-let vx = (v(out2p)-v(out2n))/2
-alter @vprobep[acmag]=0
-alter @vproben[acmag]=0
-alter @iprobep[acmag]=1
-alter @iproben[acmag]=1
-alter @iproben[acphase]=180
-ac dec 20 1meg 10g
-let ix = (i(vprobep)-i(vproben))/2
-let tv = -(1+ac5.vx)/ac5.vx
-let ti = -ix/(1+ix)
-let t = (tv*ti-1)/(tv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let ugf = 0
-meas ac ugf when tdb=0 fall=last
-let ph = -1000
-meas ac ph find tph at=ugf
-set dm_slow_ugf = "$&ugf"
-set dm_slow_ph = "$&ph"
-
-* slow mode, common mode
-alter @iprobep[acmag]=0
-alter @iproben[acmag]=0
-alter @vprobep[acmag]=1
-alter @vproben[acmag]=1
-alter @vproben[acphase]=0
-ac dec 20 1meg 10g
-let vx = (v(out2p)+v(out2n))/2
-alter @vprobep[acmag]=0
-alter @vproben[acmag]=0
-alter @iprobep[acmag]=1
-alter @iproben[acmag]=1
-alter @iproben[acphase]=0
-ac dec 20 1meg 10g
-let ix = (i(vprobep)+i(vproben))/2
-let tv = -(1+ac7.vx)/ac7.vx
-let ti = -ix/(1+ix)
-let t = (tv*ti-1)/(tv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let ugf = 0
-meas ac ugf when tdb=0 fall=last
-let ph = -1000
-meas ac ph find tph at=ugf
-set cm_slow_ugf = "$&ugf"
-set cm_slow_ph = "$&ph"
+  let tv = -(1+{$voltage_plot}.vx)/{$voltage_plot}.vx
+  let ti = -ix/(1+ix)
+  let t = (tv*ti-1)/(tv+ti+2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let ugf = 0
+  meas ac ugf when tdb=0 fall=last
+  let ph = -1000
+  meas ac ph find tph at=ugf
+  let const.ugf_case[$case] = ugf
+  let const.phase_case[$case] = ph
+end
 
 * figures, each only when its operating point is sane and its measure ran
 let fast_cm = $op_fast_cm
 let slow_cm = $op_slow_cm
 let fast_good = abs(fast_cm-0.9) lt 0.15
 let slow_good = abs(slow_cm-0.9) lt 0.15
-let dm_fast_ugf = $dm_fast_ugf
-let dm_fast_pm = 180+$dm_fast_ph
-let cm_fast_ugf = $cm_fast_ugf
-let cm_fast_pm = 180+$cm_fast_ph
-let dm_slow_ugf = $dm_slow_ugf
-let dm_slow_pm = 180+$dm_slow_ph
-let cm_slow_ugf = $cm_slow_ugf
-let cm_slow_pm = 180+$cm_slow_ph
+let dm_fast_ugf = const.ugf_case[1]
+let dm_fast_pm = 180+const.phase_case[1]
+let cm_fast_ugf = const.ugf_case[2]
+let cm_fast_pm = 180+const.phase_case[2]
+let dm_slow_ugf = const.ugf_case[3]
+let dm_slow_pm = 180+const.phase_case[3]
+let cm_slow_ugf = const.ugf_case[4]
+let cm_slow_pm = 180+const.phase_case[4]
 if fast_good and dm_fast_ugf gt 0 and dm_fast_pm gt -500
   let ugf_mhz = dm_fast_ugf/1e6
   let pm_deg = dm_fast_pm
