@@ -8,7 +8,6 @@ OTA1 loop gain by Tian's method in the first integrator, fast and slow mode
 cshortp amp1p xint1.xamp.ra 1e-21
 cshortn amp1n xint1.xamp.rb 1e-21
 
-
 .csparam high = {vdd}
 .save v(out1p) v(out1n) v(amp1p) v(amp1n) v(sum1p) v(sum1n) i(vprobep) i(vproben)
 
