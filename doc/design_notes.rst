@@ -136,3 +136,18 @@ Measures that combine other measures
 
 String tests in the control section
    ``if $window eq pos`` read ``pos`` as a vector and stopped the DC bench on a short test run. The loop over the two windows is numbered.
+
+Dead state in the loop benches
+   At ss, 1.62 V and 110 °C with low res and cap (a crossed corner), ``ota1_loop`` found an operating point with OTA1's outputs at 7.5 mV in fast mode. The 1 GH inductors tied each summing node to an output, so a state with the outputs near 0 V and the input pair off held itself, and the common-mode pull-down did not break it there. ``dc_fast`` converted normally at the same corner (0.65 % and 0.39 % of full scale), so the state belonged to the bench. The inductors now close each integrator through sources that carry only the differential output, which holds the summing nodes' common mode at 0.9 V. The live state was then found at every corner tried, and the tt figures moved by less than 1° (``ota1_loop``, extracted ota1).
+
+Operating points in the loop benches
+   Every ``op`` and ``ac`` in the loop benches starts from scratch and needs dynamic gmin stepping, about 2000 Newton iterations each, which sets most of their cost. Removing the quantizer from ``ota1_loop`` halved each operating point at tt, but at ff_hot no stepping method converged, and removing DAC1 from ``ota2_loop`` made gmin stepping fail in five of ten runs. Both loads stay. A larger ``itl1`` made the light ``ota1_pm`` deck slower, not faster.
+
+Comparator bench cost
+   The comparator bench was 77 % of the CI time. Its code lines are now loaded by the DAC switch pairs and drivers alone (``dac1_switch``, ``dac2_switch``), which are the whole of their load, and the ramp takes 32 steps of 0.063 LSB over ±1 LSB. At tt without mismatch the offsets moved by at most one step and the decision time at ss_cold fell from 0.76 to 0.56 ns, because the overdrive at the first trip is now up to 9 mV. A coarse ramp followed by a fine one in the same run was 3.6 times cheaper, but at ss_cold single samples moved by up to 0.11 LSB (sample 11, bottom comparator, 0.402 against 0.289 LSB), a dependence on the decision history that is not explained, so it was dropped. A 100 ps step moved ss_cold offsets by −0.06 to −0.34 LSB. A 25 ps step moved 7 of 18 ss_cold offsets by one or two 4.5 mV steps and decision times by up to 0.24 ns, so the ss_cold sigmas carry numerical error of about that size.
+
+DC bench cost
+   ``dc_fast`` takes about 61 time points a cycle, and about 38 of them fall within 0.5 ns after the two clock edges, where the comparators decide and the DACs switch. A maximum step of a quarter period removed 6 % of the points and no CPU time. The counts of its windows are fixed by the specification, so the DC benches keep their cost.
+
+Noise sum by hierarchy
+   The first post script that sums OTA1's ``.noise`` contributions by hierarchy also added ngspice's component vectors of each device (``.id``, ``.1overf``, ``_thermal``) to the device totals. It now sums device totals only and checks the plot name.
