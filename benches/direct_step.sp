@@ -1,0 +1,195 @@
+OTA2 closed-loop lag on the direct step of one DAC2 unit, fast and slow mode
+.include ../cells/bias.spice
+.include ../cells/vtoi.spice
+.include ../cells/capbank.spice
+.include ../cells/ota1.spice
+.include ../cells/ota2.spice
+.include ../cells/int1.spice
+.include ../cells/int2.spice
+.include ../cells/dac1.spice
+.include ../cells/dac2.spice
+.include ../cells/comparator.spice
+.include ../cells/clkbuf.spice
+.include ../cells/ladder.spice
+.include ../cells/quantizer.spice
+
+.param period=7.8125n fast_level={vdd}
+
+* supply
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+
+* reference, from a high-impedance bench source
+vreference referencesource 0 0.4
+rreference referencesource vref 1k
+creference vref 0 2p
+
+* mode and trim pins
+vfast fastsource 0 {fast_level}
+rfast fastsource fast 1k
+vtrim0 trim0source 0 {vdd*(trim-2*floor(trim/2))}
+vtrim1 trim1source 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim2 trim2source 0 {vdd*floor(trim/4)}
+rtrim0 trim0source trim0 1k
+rtrim1 trim1source trim1 1k
+rtrim2 trim2source trim2 1k
+
+* input at 0.9 V common mode through the source impedance
+vinp inpsource 0 0.9
+vinn innsource 0 0.9
+rinp inpsource inp 20
+rinn innsource inn 20
+
+* references as in the top level
+xbias ibias1 ibias2 ibias3 fast vdd 0 bias
+xvtoi vref ibias3 iu1 iu2 iu3 vcm vdd 0 vtoi
+
+* first integrator drives R2, with DAC1 at a static code of four
+vcodehigh codehigh 0 {vdd}
+rs0 codehigh s0 1k
+rs1 codehigh s1 1k
+rs2 codehigh s2 1k
+rs3 codehigh s3 1k
+rs4 0 s4 1k
+rs5 0 s5 1k
+rs6 0 s6 1k
+xint1 inp inn sum1p sum1n out1p out1n out1p out1n vcm ibias1 fast trim0 trim1 trim2 vdd 0 int1
+xdac1 s0 s1 s2 s3 s4 s5 s6 sum1p sum1n iu1 vdd 0 dac1
+
+* second integrator under test
+xint2 out1p out1n sum2p sum2n out2p out2n out2p out2n vcm ibias2 fast trim0 trim1 trim2 vdd 0 int2
+
+* quantizer on the second integrator, with its code lines loaded as in the modulator
+* The clock runs two cycles and then stays low, so that the comparators reset at the falling edge
+* that starts the step, and no later sampling kick lands on the ramp that the measure fits.
+vclock clocksource 0 pwl(0 0 {period/2} 0 {period/2+100p} {vdd} {period} {vdd} {period+100p} 0
++ {1.5*period} 0 {1.5*period+100p} {vdd} {2*period} {vdd} {2*period+100p} 0)
+rclock clocksource clk 50
+xquantizer out2p out2n clk iu3 vcm q0 q1 q2 q3 q4 q5 q6 vdd 0 quantizer
+cq0 q0 0 40f
+cq1 q1 0 40f
+cq2 q2 0 40f
+cq3 q3 0 40f
+cq4 q4 0 40f
+cq5 q5 0 40f
+cq6 q6 0 40f
+
+* DAC2 code four, then five: line d4 rises after the second falling clock edge
+* The bench source stands in for the comparator's clocked inverter, about 300 ohm with a 100 ps edge.
+rd0 codehigh d0 1k
+rd1 codehigh d1 1k
+rd2 codehigh d2 1k
+rd3 codehigh d3 1k
+vstep stepsource 0 pwl(0 0 {2*period+150p} 0 {2*period+250p} {vdd})
+rd4 stepsource d4 300
+rd5 0 d5 1k
+rd6 0 d6 1k
+xdac2 d0 d1 d2 d3 d4 d5 d6 sum2p sum2n iu2 vdd 0 dac2
+
+* code-line load: wire, output pin and a DAC1 driver sinking into bench nodes at the summing-node level
+cd0 d0 0 40f
+cd1 d1 0 40f
+cd2 d2 0 40f
+cd3 d3 0 40f
+cd4 d4 0 40f
+cd5 d5 0 40f
+cd6 d6 0 40f
+vline_sum line_sum 0 0.9
+rline_p line_sum line_p 1k
+rline_n line_sum line_n 1k
+iline_unit vdd line_iref 5.714u
+xdac1_line d0 d1 d2 d3 d4 d5 d6 line_p line_n line_iref vdd 0 dac1
+
+* The inductors fix the operating point against the unbalanced DAC codes. In the transient they keep
+* their operating-point currents, so both integrators hold still until the step.
+l1p sum1p out1n 10
+l1n sum1n out1p 10
+l2p sum2p out2n 10
+l2n sum2n out2p 10
+
+* Newton needs a path to ground at the comparators' floating tail nodes, and 1 Tohm is invisible to every figure.
+.option rshunt=1e12
+.nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd-0.8} v(xbias.y)={vdd} v(xbias.x)=0
+
+* Both integrators start at the common mode. Without this the operating point at tt once settled
+* with both outputs split to the rails.
+.nodeset v(out1p)=0.9 v(out1n)=0.9 v(out2p)=0.9 v(out2n)=0.9 v(sum1p)=0.9 v(sum1n)=0.9 v(sum2p)=0.9 v(sum2n)=0.9
+
+* With the clock low the comparators' set-reset latches also balance at mid-rail in the operating
+* point, from where the transient cannot start, so each starts from the code of a small input.
+.ic v(xquantizer.xcomp0.set)={vdd} v(xquantizer.xcomp0.setb)=0
+.ic v(xquantizer.xcomp1.set)={vdd} v(xquantizer.xcomp1.setb)=0
+.ic v(xquantizer.xcomp2.set)={vdd} v(xquantizer.xcomp2.setb)=0
+.ic v(xquantizer.xcomp3.set)={vdd} v(xquantizer.xcomp3.setb)=0
+.ic v(xquantizer.xcomp4.set)=0 v(xquantizer.xcomp4.setb)={vdd}
+.ic v(xquantizer.xcomp5.set)=0 v(xquantizer.xcomp5.setb)={vdd}
+.ic v(xquantizer.xcomp6.set)=0 v(xquantizer.xcomp6.setb)={vdd}
+.save v(out2p) v(out2n) v(xdac2.dp4) v(xdac2.dn4)
+
+.control
+set num_threads=1
+
+* Direct part of the step: a straight line through the settled ramp, one and 1.75 periods after
+* the switching instant, is the integrated part. Its value at the switching instant less the level
+* before the step is the step height, and the 50 % point is found on the output less that ramp.
+foreach mode 1 2
+  if $mode = 1
+    tran 10p 31.25n 0 10p
+    let period = 7.8125e-9
+  else
+    alterparam period=31.25n
+    alterparam fast_level=0
+    reset
+    tran 40p 125n 0 40p
+    let period = 31.25e-9
+  end
+
+  let vdiff = v(out2p)-v(out2n)
+  let gate = v(xdac2.dp4)-v(xdac2.dn4)
+  let edge = 2*period
+  let before_start = 1.75*period
+  let t_switch = -1
+  let v_before = -100
+  let v_first = -100
+  let v_second = -100
+  let t_half = -1
+  meas tran t_switch when gate=0 cross=1 from=$&edge
+  meas tran v_before avg vdiff from=$&before_start to=$&edge
+  if t_switch > 0
+    let first = t_switch+period
+    let second = t_switch+1.75*period
+    meas tran v_first find vdiff at=$&first
+    meas tran v_second find vdiff at=$&second
+  end
+  let found = 0
+  if t_switch > 0 and v_before > -100 and v_first > -100 and v_second > -100
+    let slope = (v_second-v_first)/(0.75*period)
+    let height = v_first-slope*period-v_before
+    if abs(height) > 1e-3
+      let direct = (vdiff-slope*(time-t_switch)-v_before)/height
+      meas tran t_half when direct=0.5 cross=1 from=$&t_switch
+      if t_half > 0
+        let found = 1
+        let lag_t = (t_half-t_switch)/period
+        let lag_ns = (t_half-t_switch)*1e9
+        let height_mv = 1000*height
+      end
+    end
+  end
+
+  if found = 1
+    if $mode = 1
+      echo "lag_fast_t = $&lag_t"
+      echo "lag_fast_ns = $&lag_ns"
+      echo "step_fast_mv = $&height_mv"
+    else
+      echo "lag_slow_t = $&lag_t"
+      echo "lag_slow_ns = $&lag_ns"
+      echo "step_slow_mv = $&height_mv"
+    end
+  else
+    echo "direct step: no switching instant, ramp or 50 % point found in mode $mode"
+  end
+end
+.endc
+.end
