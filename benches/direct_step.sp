@@ -86,44 +86,26 @@ rd5 0 d5 1k
 rd6 0 d6 1k
 xdac2 d0 d1 d2 d3 d4 d5 d6 sum2p sum2n iu2 vdd 0 dac2
 
-* code-line load: wire, output pin and a DAC1 driver sinking into bench nodes at the summing-node level
-cd0 d0 0 40f
-cd1 d1 0 40f
-cd2 d2 0 40f
-cd3 d3 0 40f
-cd4 d4 0 40f
-cd5 d5 0 40f
-cd6 d6 0 40f
-vline_sum line_sum 0 0.9
-rline_p line_sum line_p 1k
-rline_n line_sum line_n 1k
-iline_unit vdd line_iref 5.714u
-xdac1_line d0 d1 d2 d3 d4 d5 d6 line_p line_n line_iref vdd 0 dac1
+* code-line load: wire, output pin, and the gates of a DAC1 driver (about 12 fF)
+* A whole DAC1 here, sinking into a bench node, kept the operating point from converging at tt.
+cd0 d0 0 52f
+cd1 d1 0 52f
+cd2 d2 0 52f
+cd3 d3 0 52f
+cd4 d4 0 52f
+cd5 d5 0 52f
+cd6 d6 0 52f
 
-* The inductors fix the operating point against the unbalanced DAC codes. In the transient they keep
-* their operating-point currents, so both integrators hold still until the step.
+* The inductors fix the operating point against the unbalanced DAC codes. Over the transient their
+* currents drift by less than a nanoampere, so both integrators hold still until the step.
 l1p sum1p out1n 10
 l1n sum1n out1p 10
 l2p sum2p out2n 10
 l2n sum2n out2p 10
 
-* Newton needs a path to ground at the comparators' floating tail nodes, and 1 Tohm is invisible to every figure.
-.option rshunt=1e12
+* The loop benches' rshunt stops the transient at its first step here, together with the inductors.
+.option itl1=1000 itl4=100
 .nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd-0.8} v(xbias.y)={vdd} v(xbias.x)=0
-
-* Both integrators start at the common mode. Without this the operating point at tt once settled
-* with both outputs split to the rails.
-.nodeset v(out1p)=0.9 v(out1n)=0.9 v(out2p)=0.9 v(out2n)=0.9 v(sum1p)=0.9 v(sum1n)=0.9 v(sum2p)=0.9 v(sum2n)=0.9
-
-* With the clock low the comparators' set-reset latches also balance at mid-rail in the operating
-* point, from where the transient cannot start, so each starts from the code of a small input.
-.ic v(xquantizer.xcomp0.set)={vdd} v(xquantizer.xcomp0.setb)=0
-.ic v(xquantizer.xcomp1.set)={vdd} v(xquantizer.xcomp1.setb)=0
-.ic v(xquantizer.xcomp2.set)={vdd} v(xquantizer.xcomp2.setb)=0
-.ic v(xquantizer.xcomp3.set)={vdd} v(xquantizer.xcomp3.setb)=0
-.ic v(xquantizer.xcomp4.set)=0 v(xquantizer.xcomp4.setb)={vdd}
-.ic v(xquantizer.xcomp5.set)=0 v(xquantizer.xcomp5.setb)={vdd}
-.ic v(xquantizer.xcomp6.set)=0 v(xquantizer.xcomp6.setb)={vdd}
 .save v(out2p) v(out2n) v(xdac2.dp4) v(xdac2.dn4)
 
 .control
