@@ -1,18 +1,20 @@
 .subckt int2 inp inn sump sumn ampp ampn outp outn vcm ibias fast trim0 trim1 trim2 vdd vss
 
 * input resistors
-xr2p inp sump vss sky130_fd_pr__res_high_po w=1.41 l=55.24 $ r2, 13.0 kohm
-xr2n inn sumn vss sky130_fd_pr__res_high_po w=1.41 l=55.24 $ r2, 13.0 kohm
+* R2 and Rz are a third of their first values and C2 and the DAC2 units three times theirs, which
+* keeps every coefficient and puts the summing-node pole three times higher.
+xr2p inp sump vss sky130_fd_pr__res_high_po w=1.41 l=16.16 $ r2, 4.00 kohm for c = 1 with 1.5625 pf
+xr2n inn sumn vss sky130_fd_pr__res_high_po w=1.41 l=16.16 $ r2, 4.00 kohm for c = 1 with 1.5625 pf
 
 * amplifier, common-mode sense on the network side
 xamp sump sumn ampp ampn outp outn vcm ibias fast vdd vss ota2
 
 * integrating capacitors c2 in series with rz
-* Rz is drawn 150 ohm short of 12.2 kohm, the capacitor bank's switch resistance at tt.
-xc2p sump zp fast trim0 trim1 trim2 vdd vss capbank unit=0.48p
-xrzp zp outn vss sky130_fd_pr__res_high_po w=1.41 l=51.11 $ rz less the switch resistance
-xc2n sumn zn fast trim0 trim1 trim2 vdd vss capbank unit=0.48p
-xrzn zn outp vss sky130_fd_pr__res_high_po w=1.41 l=51.11 $ rz less the switch resistance
+* Rz is drawn 46 ohm short of 4.50 kohm, the capacitor bank's switch resistance at tt.
+xc2p sump zp fast trim0 trim1 trim2 vdd vss capbank unit=1.5625p
+xrzp zp outn vss sky130_fd_pr__res_high_po w=1.41 l=18.13 $ rz less the switch resistance, a2 tz = 1.08
+xc2n sumn zn fast trim0 trim1 trim2 vdd vss capbank unit=1.5625p
+xrzn zn outp vss sky130_fd_pr__res_high_po w=1.41 l=18.13 $ rz less the switch resistance, a2 tz = 1.08
 
 * estimated wire loads
 csump sump vss 20f

@@ -39,26 +39,26 @@ xm9b outn v2b vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.
 xm10b outn v1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ feedforward gmf, 4x the second stage
 
 * compensation
-xrs1a outp rma vss sky130_fd_pr__res_high_po w=1.41 l=5 $ rs in fast mode with the switch, long enough for 60 deg at tt
+xrs1a outp rma vss sky130_fd_pr__res_high_po w=1.41 l=9 $ rs in fast mode with the switch, about 2.4 kohm; longer lifts the gain above 500 MHz into a second crossing
 xrs2a rma ra vss sky130_fd_pr__res_high_po w=1.41 l=1 $ added in slow mode, where gm falls about 2.2x
 xmrna rma fastp ra vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shorts the slow part of rs, 100 ohm
 xmrpa rma fastn ra vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ shorts the slow part of rs
-xcm1a ra v1a sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ cm1 sets the gain-bandwidth with gm1
+xcm1a ra v1a sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ cm1 sets the gain-bandwidth with gm1, 0.45 pf for a 300 mhz loop
 xmcna ra fastn cba vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ adds cm1 in slow mode
 xmcpa ra fastp cba vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ adds cm1 in slow mode
 xcm1sa cba v1a sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ slow-mode part of cm1 for the higher feedback factor
-xcm2a outp xa sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ cm2 sets the inner loop with gmt, small for phase at ff_hot
+xcm2a outp xa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ cm2 sets the inner loop with gmt, small for phase at the faster crossing
 xmdna xa fastn cda vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ adds cm2 in slow mode, the source node sits near 0.25 v
 xcm2sa outp cda sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ slow-mode part of cm2
-xrs1b outn rmb vss sky130_fd_pr__res_high_po w=1.41 l=5 $ rs in fast mode with the switch, long enough for 60 deg at tt
+xrs1b outn rmb vss sky130_fd_pr__res_high_po w=1.41 l=9 $ rs in fast mode with the switch, about 2.4 kohm; longer lifts the gain above 500 MHz into a second crossing
 xrs2b rmb rb vss sky130_fd_pr__res_high_po w=1.41 l=1 $ added in slow mode, where gm falls about 2.2x
 xmrnb rmb fastp rb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shorts the slow part of rs, 100 ohm
 xmrpb rmb fastn rb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ shorts the slow part of rs
-xcm1b rb v1b sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ cm1 sets the gain-bandwidth with gm1
+xcm1b rb v1b sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ cm1 sets the gain-bandwidth with gm1, 0.45 pf for a 300 mhz loop
 xmcnb rb fastn cbb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ adds cm1 in slow mode
 xmcpb rb fastp cbb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ adds cm1 in slow mode
 xcm1sb cbb v1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ slow-mode part of cm1 for the higher feedback factor
-xcm2b outn xb sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ cm2 sets the inner loop with gmt, small for phase at ff_hot
+xcm2b outn xb sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ cm2 sets the inner loop with gmt, small for phase at the faster crossing
 xmdnb xb fastn cdb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ adds cm2 in slow mode, the source node sits near 0.25 v
 xcm2sb outn cdb sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ slow-mode part of cm2
 
@@ -76,6 +76,9 @@ xccn senn cm sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ bypass keeps the sense pole ou
 xmc1 cmfb cm ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cmfb pair
 xmc2 dc2 vcm ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cmfb pair
 xmct ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 ua tail
+* The smaller cm1 and longer rs give the common-mode path a high-frequency gain that crossed at
+* 790 MHz with 17 deg at ff_hot. A capacitor on the cmfb gates rolls it off.
+xccmfb cmfb vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 ff, 72 deg at ff_hot; 1 pf leaves only 34 deg
 xmd1 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense diode
 xmd2 dc2 dc2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balancing diode
 
