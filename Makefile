@@ -34,10 +34,11 @@ sine:
 sine-slow:
 	signoff sim $(EXTRA) sine_slow --corner tt --out build/sine_slow
 
+# Every bench runs even when an earlier one misses a row, and the target fails if any did.
 crossed:
-	set -e; for bench in ota1_loop ota2_loop direct_step vtoi_loop startup comparator dac_match; do \
-	    signoff sim $(EXTRA) $$bench --samples 0 --corner $(CROSSED) --out build/crossed/$$bench; done
-	signoff sim $(EXTRA) dc_slow --corner ss_cold,ff_hot --out build/crossed/dc_slow
+	status=0; for bench in ota1_loop ota2_loop direct_step vtoi_loop startup comparator dac_match; do \
+	    signoff sim $(EXTRA) $$bench --samples 0 --corner $(CROSSED) --out build/crossed/$$bench || status=1; done; \
+	signoff sim $(EXTRA) dc_slow --corner ss_cold,ff_hot --out build/crossed/dc_slow || status=1; exit $$status
 
 # The script takes seconds, so it runs every time and a patched copy is never judged on an old GDS.
 layout:

@@ -98,10 +98,18 @@ cd6 d6 0 52f
 
 * The inductors fix the operating point against the unbalanced DAC codes. Over the transient their
 * currents drift by less than a nanoampere, so both integrators hold still until the step.
-l1p sum1p out1n 10
-l1n sum1n out1p 10
-l2p sum2p out2n 10
-l2n sum2n out2p 10
+* Each integrator is closed for DC through sources that carry only its differential output, so
+* that the summing nodes' common mode stays at 0.9 V and a state with the outputs near 0 V can't
+* hold itself.
+vhold hold 0 0.9
+e1p hold1p hold out1n out1p 0.5
+e1n hold1n hold out1p out1n 0.5
+e2p hold2p hold out2n out2p 0.5
+e2n hold2n hold out2p out2n 0.5
+l1p sum1p hold1p 10
+l1n sum1n hold1n 10
+l2p sum2p hold2p 10
+l2n sum2n hold2n 10
 
 * The loop benches' rshunt stops the transient at its first step here, together with the inductors.
 .option itl1=1000 itl4=100

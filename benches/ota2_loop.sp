@@ -71,10 +71,18 @@ rclock clocksource clk 50
 xquantizer out2p out2n clk iu3 vcm q0 q1 q2 q3 q4 q5 q6 vdd 0 quantizer
 
 * The inductors fix the operating point against the unbalanced DAC code and are open above 1 Hz.
-l1p sum1p out1n 1g
-l1n sum1n out1p 1g
-l2p sum2p out2n 1g
-l2n sum2n out2p 1g
+* Each integrator is closed for DC through sources that carry only its differential output, so
+* that the summing nodes' common mode stays at 0.9 V and a state with the outputs near 0 V can't
+* hold itself.
+vhold hold 0 0.9
+e1p hold1p hold out1n out1p 0.5
+e1n hold1n hold out1p out1n 0.5
+e2p hold2p hold out2n out2p 0.5
+e2n hold2n hold out2p out2n 0.5
+l1p sum1p hold1p 1g
+l1n sum1n hold1n 1g
+l2p sum2p hold2p 1g
+l2n sum2n hold2n 1g
 
 * Newton needs a path to ground at the comparators' floating tail nodes, and 1 Tohm is invisible to every figure.
 .option rshunt=1e12
