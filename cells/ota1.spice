@@ -1,20 +1,23 @@
 .subckt ota1 inp inn outp outn senp senn vcm ibias fast vdd vss
 
 * bias
-xmbn ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode at 5 ua/um, the density of every nmos mirror
-xmbp1 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua for the pmos bias diode
+xmbn ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode at 2.5 ua/um, the density of every nmos mirror
+xmbp1 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 ua for the pmos bias diode
 xmbp2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos diode, 5 ua/um
 xmbt1 vbt pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua into the cascode bias diode
 xmbt2 vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode sets vbt one vgs above the gmt source
 
 * input stage
+* A tail in triode carries the summing-node common mode, which follows the outputs through c1, into
+* the first stage against the cmfb. At 5 ua/um the tail left saturation at ss, 1.62 v and 110 c with
+* low res, and the cm loop lost 11 degrees there, so the nmos mirrors run at 2.5 ua/um.
 xm1a v1a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.4 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ weak inversion for gm and headroom, area for offset
 xm1b v1b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.4 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ weak inversion for gm and headroom, area for offset
-xmt1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 300 ua tail
-xm3a v1a pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fixed third of the 150 ua load
-xm3b v1b pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fixed third of the 150 ua load
-xm4a v1a cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cmfb part of the load, 4x the sense diode
-xm4b v1b cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cmfb part of the load, 4x the sense diode
+xmt1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 300 ua tail, saturated even with the bias of low res at ss and 110 c
+xm3a v1a pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fixed two thirds of the 150 ua load
+xm3b v1b pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fixed two thirds of the 150 ua load
+xm4a v1a cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb third of the load, two units of the sense diode to keep the cm crossover below the ss poles
+xm4b v1b cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb third of the load, two units of the sense diode to keep the cm crossover below the ss poles
 
 * second stage
 xm5a m6a v1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 ua, sets the v1 level
@@ -28,9 +31,9 @@ xm8b v2b pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.5
 
 * transconductor gmt
 xmta v2a vbt xa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ common gate, 50 ua
-xmsa xa ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 ua sink
+xmsa xa ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 50 ua sink
 xmtb v2b vbt xb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ common gate, 50 ua
-xmsb xb ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 ua sink
+xmsb xb ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 50 ua sink
 
 * output stage
 xm9a outp v2a vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm3, 350 ua
@@ -75,7 +78,7 @@ xccp senp cm sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ bypass keeps the sense pole ou
 xccn senn cm sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ bypass keeps the sense pole out of the cm loop
 xmc1 cmfb cm ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cmfb pair
 xmc2 dc2 vcm ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cmfb pair
-xmct ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 ua tail
+xmct ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 50 ua tail
 xmd1 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense diode
 xmd2 dc2 dc2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balancing diode
 
@@ -86,7 +89,7 @@ xmd2 dc2 dc2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * tail flows there, with the output common mode some 40 mV or more below vcm, and then st rises and
 * pulls both first-stage outputs down.
 xsu_copy st dc2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the balancing diode
-xsu_sink st ibias vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 17.5 ua, 70 % of the largest copy current
+xsu_sink st ibias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 17.5 ua, 70 % of the largest copy current
 xsu_pa v1a st vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outruns the fixed load
 xsu_pb v1b st vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outruns the fixed load
 

@@ -249,6 +249,7 @@ proc mim {name side x top bottom} {
 }
 
 # nmos row
+mos xmsa_outer nfet_01v8 5 1 2 1.41 n xa ibias vss
 set x 4.0
 resistor xrs2a 1 [expr {$x + 1.0}] ra rma
 resistor xrs1a 0.51 [expr {$x + 4.0}] outp rma
@@ -264,9 +265,9 @@ foreach {name gen w l nf d g s} {
     xm6a nfet_01v8 4 0.15 1 m6a m6a vss
     xsu_pa nfet_01v8 4 0.15 1 v1a st vss
     xmbt2 nfet_01v8 1 1 1 vbt vbt vss
-    xmbn nfet_01v8 2 1 2 ibias ibias vss
-    xmbp1 nfet_01v8 2 1 2 pb ibias vss
-    xsu_sink nfet_01v8 3.5 1 1 st ibias vss
+    xmbn nfet_01v8 4 1 2 ibias ibias vss
+    xmbp1 nfet_01v8 4 1 2 pb ibias vss
+    xsu_sink nfet_01v8 7 1 1 st ibias vss
     xmct nfet_01v8 5 1 2 ctail ibias vss
     xmc1 nfet_01v8_lvt 4 0.5 2 cmfb cm ctail
     xmc2 nfet_01v8_lvt 4 0.5 2 dc2 vcm ctail
@@ -343,7 +344,21 @@ foreach {name gen w l nf d g s} {
 }
 resistor xrs1b 0.51 [expr {$x + 1.0}] outn rmb
 resistor xrs2b 1 [expr {$x + 4.0}] rb rmb
-set xend [expr {$x + 6.4}]
+set x [expr {$x + 6.4}]
+
+# The second halves of the tail and sink mirrors stand past the row's ends, so that the row keeps its places.
+# The a-side sink goes to the left end, since xa and xb share a track split at the middle.
+foreach {name gen w l nf d g s} {
+    xmct_outer nfet_01v8 5 1 2 ctail ibias vss
+    xmt1_outer nfet_01v8 7.5 1 8 tail ibias vss
+    xmsb_outer nfet_01v8 5 1 2 xb ibias vss
+} {
+    set span [expr {$nf * (($nf == 1 ? $l : max($l, 0.19)) + 0.29)}]
+    set x [expr {$x + $span / 2.0 + 1.3}]
+    mos $name $gen $w $l $nf $x n $d $g $s
+    set x [expr {$x + $span / 2.0 + 1.3}]
+}
+set xend $x
 set xmid [expr {$xp}]
 
 # pmos row, centred on the pair
@@ -353,7 +368,7 @@ set pmos {
     xm10a pfet_01v8_lvt 5 0.35 7 outp v1a vdd
     xm8a pfet_01v8_lvt 5 0.5 6 v2a pb vdd
     xm5a pfet_01v8_lvt 5 0.35 2 m6a v1a vdd
-    xm4a pfet_01v8_lvt 4 0.5 2 v1a cmfb vdd
+    xm4a pfet_01v8_lvt 2 0.5 2 v1a cmfb vdd
     xm3a pfet_01v8_lvt 5 0.5 2 v1a pb vdd
     xmbp2 pfet_01v8_lvt 2 0.5 2 pb pb vdd
     xmbt1 pfet_01v8_lvt 2 0.5 2 vbt pb vdd
@@ -363,7 +378,7 @@ set pmos {
     xmfp1 pfet_01v8 1 0.15 1 fastn fast vdd
     xmfp2 pfet_01v8 1 0.15 1 fastp fastn vdd
     xm3b pfet_01v8_lvt 5 0.5 2 v1b pb vdd
-    xm4b pfet_01v8_lvt 4 0.5 2 v1b cmfb vdd
+    xm4b pfet_01v8_lvt 2 0.5 2 v1b cmfb vdd
     xm5b pfet_01v8_lvt 5 0.35 2 m6b v1b vdd
     xm8b pfet_01v8_lvt 5 0.5 6 v2b pb vdd
     xm10b pfet_01v8_lvt 5 0.35 7 outn v1b vdd
@@ -383,6 +398,15 @@ foreach {name gen w l nf d g s} $pmos {
     set x [expr {$x + $span / 2.0 + 1.3}]
 }
 set xpmos_end $x
+
+# The fixed load's second half stands at the row ends, so that the row inside keeps its places.
+set span [expr {2 * (0.5 + 0.29)}]
+set x [expr {$xpmos - $span / 2.0 - 1.3}]
+mos xm3a_outer pfet_01v8_lvt 5 0.5 2 $x p v1a pb vdd
+set xpmos [expr {$x - $span / 2.0 - 1.3}]
+set x [expr {$xpmos_end + $span / 2.0 + 1.3}]
+mos xm3b_outer pfet_01v8_lvt 5 0.5 2 $x p v1b pb vdd
+set xpmos_end [expr {$x + $span / 2.0 + 1.3}]
 
 # capacitor row, centred on the pair
 set caps {xcm1a 18 ra v1a xcm1sa 10 cba v1a xcm2a 14 outp xa xcm2sa 7 outp cda
