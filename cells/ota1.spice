@@ -14,8 +14,8 @@ xmbt2 vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xm1a v1a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.4 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ weak inversion for gm and headroom, area for offset
 xm1b v1b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.4 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ weak inversion for gm and headroom, area for offset
 xmt1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 300 ua tail, saturated even with the bias of low res at ss and 110 c
-xm3a v1a pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fixed two thirds of the 150 ua load
-xm3b v1b pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fixed two thirds of the 150 ua load
+xm3a v1a pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=0.5 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ fixed two thirds of the 150 ua load, 15 % over to centre the cmfb pair
+xm3b v1b pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=0.5 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ fixed two thirds of the 150 ua load, 15 % over to centre the cmfb pair
 xm4a v1a cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb third of the load, two units of the sense diode to keep the cm crossover below the ss poles
 xm4b v1b cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb third of the load, two units of the sense diode to keep the cm crossover below the ss poles
 
@@ -74,8 +74,8 @@ xmfp2 fastp fastn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * common-mode feedback
 xrcp senp cm vss sky130_fd_pr__res_high_po w=1.41 l=85 $ 20 kohm sense
 xrcn senn cm vss sky130_fd_pr__res_high_po w=1.41 l=85 $ 20 kohm sense
-xccp senp cm sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ bypass keeps the sense pole out of the cm loop
-xccn senn cm sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ bypass keeps the sense pole out of the cm loop
+xccp senp cm sky130_fd_pr__cap_mim_m3_1 w=16 l=8 $ 256 ff bypass keeps the sense pole out of the cm loop
+xccn senn cm sky130_fd_pr__cap_mim_m3_1 w=16 l=8 $ 256 ff bypass keeps the sense pole out of the cm loop
 xmc1 cmfb cm ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cmfb pair
 xmc2 dc2 vcm ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cmfb pair
 xmct ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 50 ua tail

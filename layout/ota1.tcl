@@ -369,7 +369,7 @@ set pmos {
     xm8a pfet_01v8_lvt 5 0.5 6 v2a pb vdd
     xm5a pfet_01v8_lvt 5 0.35 2 m6a v1a vdd
     xm4a pfet_01v8_lvt 2 0.5 2 v1a cmfb vdd
-    xm3a pfet_01v8_lvt 5 0.5 2 v1a pb vdd
+    xm3a pfet_01v8_lvt 5.75 0.5 2 v1a pb vdd
     xmbp2 pfet_01v8_lvt 2 0.5 2 pb pb vdd
     xmbt1 pfet_01v8_lvt 2 0.5 2 vbt pb vdd
     xmd1 pfet_01v8_lvt 2 0.5 1 cmfb cmfb vdd
@@ -377,7 +377,7 @@ set pmos {
     xsu_copy pfet_01v8_lvt 1 0.5 1 st dc2 vdd
     xmfp1 pfet_01v8 1 0.15 1 fastn fast vdd
     xmfp2 pfet_01v8 1 0.15 1 fastp fastn vdd
-    xm3b pfet_01v8_lvt 5 0.5 2 v1b pb vdd
+    xm3b pfet_01v8_lvt 5.75 0.5 2 v1b pb vdd
     xm4b pfet_01v8_lvt 2 0.5 2 v1b cmfb vdd
     xm5b pfet_01v8_lvt 5 0.35 2 m6b v1b vdd
     xm8b pfet_01v8_lvt 5 0.5 6 v2b pb vdd
@@ -402,10 +402,10 @@ set xpmos_end $x
 # The fixed load's second half stands at the row ends, so that the row inside keeps its places.
 set span [expr {2 * (0.5 + 0.29)}]
 set x [expr {$xpmos - $span / 2.0 - 1.3}]
-mos xm3a_outer pfet_01v8_lvt 5 0.5 2 $x p v1a pb vdd
+mos xm3a_outer pfet_01v8_lvt 5.75 0.5 2 $x p v1a pb vdd
 set xpmos [expr {$x - $span / 2.0 - 1.3}]
 set x [expr {$xpmos_end + $span / 2.0 + 1.3}]
-mos xm3b_outer pfet_01v8_lvt 5 0.5 2 $x p v1b pb vdd
+mos xm3b_outer pfet_01v8_lvt 5.75 0.5 2 $x p v1b pb vdd
 set xpmos_end [expr {$x + $span / 2.0 + 1.3}]
 
 # capacitor row, centred on the pair
@@ -423,15 +423,16 @@ set ysenp -1.0
 set ysenn -2.0
 set ycm -3.0
 set xsense 5.0
+set wbypass 16
 foreach {name top y} {xccp senp -1.0 xccn senn -2.0} {
     set yc 5.5
-    place $name sky130_fd_pr__cap_mim_m3_1 [expr {$xsense + 4.93}] $yc 0 w 8 l 8
+    place $name sky130_fd_pr__cap_mim_m3_1 [expr {$xsense + 0.93 + $wbypass / 2.0}] $yc 0 w $wbypass l 8
     vwire m4 [expr {$xsense + 1.0}] [expr {$yc - 3.6}] $y
     via3 [expr {$xsense + 1.0}] $y
-    vwire m4 [expr {$xsense + 9.6}] [expr {$yc - 4.0}] $ycm
-    via3 [expr {$xsense + 9.6}] $ycm
+    vwire m4 [expr {$xsense + $wbypass + 1.6}] [expr {$yc - 4.0}] $ycm
+    via3 [expr {$xsense + $wbypass + 1.6}] $ycm
     set xcap($name) [expr {$xsense + 1.0}]
-    set xsense [expr {$xsense + 11.86}]
+    set xsense [expr {$xsense + $wbypass + 3.86}]
 }
 foreach {name top y yc xc} [list xrcp senp $ysenp 7.0 [expr {$xsense + 45.5}] xrcn senn $ysenn 3.5 [expr {$xsense + 48.0}]] {
     place $name sky130_fd_pr__res_high_po_1p41 $xc $yc 90 l 85 guard 0
