@@ -28,7 +28,7 @@ Slow common-mode sense
    The 20 kΩ sense resistors with the CMFB pair's gate capacitance put a pole near 400 MHz in the common-mode loop, for 47° of margin in ``ota1_loop``. A 128 fF MIM capacitor across each sense resistor raised it to 55° to 65°.
 
 Output common-mode offset
-   A drain-voltage difference in the tail mirror put the output common mode 37 mV off vcm in the operating point of ``ota1_loop``. Giving the CMFB two thirds of the first-stage load cut it to 13 to 31 mV.
+   A drain-voltage difference in the tail mirror put the output common mode 37 mV off vcm in the operating point of ``ota1_loop``. Giving the CMFB two thirds of the first-stage load cut it to 13 to 31 mV. The common-mode margin fix below returned the CMFB to one third of the load, with the fixed part 15 % wider than two thirds so that the CMFB pair sits near balance, and the offset is now −17 to +28 mV over the four corners and the six crossed ones (``ota1_loop``, extracted ota1).
 
 Second operating point in the loop benches
    The 1 GH inductors tie the summing-node common mode to the output common mode at DC, so the loop benches had a second solution with the input pair off, the first-stage output at vdd and the outputs near 0 V, which ``op`` found at ss_cold and ff_hot. The fixed third of the first-stage load kept lifting the first-stage output even after the CMFB had shut its own part off. A copy of the CMFB balancing branch against a 17.5 µA sink now drives a node that pulls both first-stage outputs down only when more than 70 % of the CMFB tail flows to that side. In normal operation the node sits below 0.16 V and the pull-downs are off, and both loop benches find the live state at every corner without ``.nodeset`` on the amplifiers.
@@ -44,6 +44,9 @@ Floating comparator nodes in the operating point
 
 OTA2 margin with the real loads
    With the real DAC2 and quantizer as loads, ota2 had 48.2° at ff_hot in ``ota2_loop``. A longer fast-mode Rs and a smaller Cm2 lifted it to 62° or more at every corner.
+
+OTA1 common-mode margin at low res
+   At ss, 1.62 V and 110 °C with low res and cap, ``ota1_loop`` gave a common-mode phase margin of 34.9° on the extracted ota1, against 45°. The beta multiplier gives 17.5 µA there against 9.9 µA at tt, and with that current the 300 µA tail left saturation (0.254 V across it against a saturation voltage of 0.29 V). Above a few MHz the summing nodes follow the output common mode through C1, and the tail then passed that common mode into the first-stage outputs against the CMFB. In a scratch deck of the schematic at that corner, holding the summing-node common mode with a capacitor lifted the margin from 41.5° to 53°, and a CMFB of one sense-diode unit fell to 20.9°, so the second path was the cause. A capacitor on the cmfb node made it worse (1 pF, 37.7° less), and a CMFB of two units with nothing else gained only 3° once extracted (37.9°). The NMOS mirrors of ota1 now run at 2.5 µA/µm (tail 120/1 µm), which keeps the tail saturated, the CMFB drives a third of the load, and the sense bypass is 256 fF. The margin is now 49.4° at that corner and 59.5° or more at the four locked corners (``ota1_loop``, extracted ota1).
 
 Rs shorted keeps its margin
    With Rs shorted, ota1 kept 57.4° to 64.3° of phase margin at the four corners (``ota1_loop``, ``pm_rs_shorted_deg``), above the 50° limit, so the planted fault moves Rs towards open instead. Rs lifted off the output left its node with no DC path, and Rs drawn 500 µm long (about 115 kΩ) left the faulted loop bench without an operating point at ff_hot, where ngspice's fallback to a transient operating point never ended. A run that does not finish is no catch, so the fault is Rs drawn ten times too long (5 µm for 0.5 µm, about 1.4 kΩ). It took ``pm_deg`` to 46° at tt and 7.7° at ss_cold, and the faulted bench completed at every corner.
