@@ -15,8 +15,9 @@ test: layout pending pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# Every configuration runs even when an earlier one fails, and the target fails if any did.
 signoff:
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first cut was built, with its cause and the fix taken. Every figure comes from a schematic run at the corner named, either the bench named in the entry (``signoff sim``) or, where the entry says so, a scratch deck of the block alone that is not kept. None comes from a layout or the model.
+Each entry is a design failure met while the design was built, with its cause and the fix taken. Every figure comes from a run at the corner named, either the bench named in the entry (``signoff sim``) or, where the entry says so, a scratch deck that is not kept. Figures are from schematics unless the entry names the extracted ota1, and none comes from the model.
 
 Devices
 -------
@@ -105,6 +105,18 @@ Start-up bench loads
 V-to-I loop margin
    With a 1 pF compensation capacitor the V-to-I loop had 46.7° of phase margin. It uses 2 pF.
 
+Direct path through OTA2
+   ``direct_step`` measured OTA2's lag on the direct step at 0.165 T at tt in fast mode and 0.182 T at ss_cold, against the 0.05 T that the loop compensation assumes, with OTA2's loop crossing at 124 MHz. Three attempts followed. Scaling R2 and Rz down by two and C2 and the DAC2 units up by two, with a smaller Cm1 and Cm2 and a longer Rs, gave 0.088 T at tt with the loop at 253 MHz and 70°. Scaling by three with Cm1 at 14 µm, Cm2 at 3 µm, Rs at 10 µm and smaller sense capacitors left the common-mode loop at −4.7° at tt, so the step oscillated, and the differential loop at 40° at ss_cold. The third attempt, kept, scales by three with Cm1 at 15 µm, Cm2 at 3 µm, Rs at 9 µm and a 128 fF capacitor on the CMFB gates, for a loop at 235 to 290 MHz with 70° or more and a lag of 0.085 T at tt and 0.111 T at ss_hot. The output still waits about 0.25 ns before it moves, which the amplifier's higher poles set, so a faster crossing alone does not reach 0.05 T, and the rows stay pending. The measured step is also 1.2 to 1.3 times 2·Iu·Rz (200 mV against 154 mV at tt), for a reason not found yet.
+
+OTA2 common-mode loop after the speed-up
+   The smaller Cm1 and longer Rs gave OTA2's common-mode path gain at high frequency, which crossed at 793 MHz with 16.6° at ff_hot (``ota2_loop``). A 128 fF capacitor on the CMFB gates rolls it off, for 72° there; 1 pF left only 34°. Rs at 10 µm gave a second crossing at 517 MHz with 28° at ss_cold, so Rs is 9 µm. A doubled output stage and a larger Cm2 both lowered the margin, a doubled gmt found no operating point, and DAC2 return sources at L = 2 µm crossed at 571 MHz with 8° at ss_cold.
+
+Loop delay and the loop coefficients
+   From the falling clock edge to DAC1 switching takes 0.291 ns at tt (``dc_fast``), and OTA2's direct lag adds 0.663 ns, so the delay after the sampling edge is 0.62 T, past the 0.60 T end of the loop table. a2 and Rz are set for its last row (a2 = 1.200, τz = 0.900, a2·τz = 1.08). A scratch behavioural loop with the measured lag, as a first-order lag or as a pure delay up to 0.65 T, gave 58.5 to 60.5 dB for all three rows of the table, within the scatter between runs, and the 0.60 row was the best of the three at a pure delay of 0.65 T.
+
+Sine record before the OTA2 change
+   ``make sine`` at tt in fast mode, on the first whole circuit with the ota1 schematic, gave 55.8 dB SNDR for a −6.00 dBFS tone in bin 17 of 2048, with the second and third harmonics at −67.4 and −62.9 dBc (schematic, noiseless devices, no mismatch). That run took 2 h 40 min of wall time on one core beside other simulations. The same run on the redesigned second integrator and the extracted ota1 has not completed, so the transistor SNDR after the change is not known yet.
+
 Layout of ota1
 --------------
 
@@ -130,6 +142,36 @@ Modulator
 
 Untrimmed extremes
    ``make untrimmed`` ran dc_fast with trim code 4 at ff_hot and ss_hot. Both converted, with errors of 0.39 % and 0.34 % of full scale (positive input) and loop delays of 0.46 ns and 0.84 ns. The trimmed ss_hot run (code 1) read 0.93 %, closer to the limit than the untrimmed one, which fits a loop whose delay is already past the compensated range.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at six crossings of the specification's ranges, outside CI, with ``make crossed`` (``benches/extra.toml``): ff at 1.62 V and 110 °C and ff at 1.98 V and −20 °C, both with low res and cap (trim 7); ss at 1.62 V with low res and cap (trim 7) at 110 °C and at −20 °C; and ff at 1.98 V with high res and cap at 110 °C (trim 1) and at −20 °C (trim 2). With low res and cap at −20 °C the RC product is 0.736 of nominal, past the reach of code 7, which leaves it 6.5 % low. All runs are schematic except ``ota1_loop``, which uses the extracted ota1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Bench
+     - Result at the crossed corners
+   * - ``ota1_loop``
+     - Before the common-mode fix the fast-mode operating point fell into the dead state at ss_lowrc_hot and the common-mode margin there was 34.9° once the bench was mended (entries above). After the fix every row holds at all six: common-mode margin 49.4° at ss_lowrc_hot and 57.8° or more elsewhere, phase margin 82.1° or more, unity-gain frequency 163 to 501 MHz.
+   * - ``ota2_loop``
+     - Every row holds: phase margin 72.2° or more (fast) and 62.9° or more (slow, ff_cold), common-mode margins 66.6° and 65.7° or more (ss_lowrc_hot).
+   * - ``direct_step``
+     - The lag is 0.080 to 0.095 T in fast mode and 0.065 to 0.105 T in slow mode at four crossings, over the 0.05 T of the pending rows as at the locked corners. At ff_cold and ff_highrc_hot the transient stopped at its first step with a time step too small, so those two give no figure and are listed in ``signoff/pending``.
+   * - ``vtoi_loop``
+     - Phase margin 52.8° (ss_lowrc_cold) to 77.1°.
+   * - ``startup``
+     - Settles within the ramp everywhere, with the final current within 0.0003 % of the live state. The reference current spans 6.7 µA (ff_highrc_cold) to 17.5 µA (ss_lowrc_hot), against 7.3 to 15.6 µA at the locked corners.
+   * - ``comparator``
+     - Decision within 0.66 ns (ss_lowrc_hot). Without mismatch the ±3 LSB thresholds sit 0.18 and −0.16 LSB off at ff and −20 °C, against about 0.1 LSB at tt, from the ladder taps' kickback. No row limits this systematic part (64-step ramp).
+   * - ``dac_match``
+     - The bench runs at all six. It gives no spread without mismatch, and the spread rows are sampled at tt and ss_cold.
+   * - ``dc_fast``
+     - At ss_lowrc_hot, before the OTA2 and OTA1 changes, the errors were 0.65 % and 0.39 % of full scale, with 9.08 mW and a loop delay of 0.396 ns.
+   * - ``dc_slow``
+     - At ss_cold and ff_hot, on the final design, the slow-mode errors were 0.045 % and 0.243 % of full scale at both inputs, with 1.26 mW and 3.84 mW.
 
 Benches
 -------
