@@ -14,11 +14,13 @@ Rosebay-Droop is a supply-droop digitizer for an AI accelerator, built as an ana
                               thermometer, NRZ, half a period late
 ```
 
-Both integrators are active-RC. Each uses a fully differential three-stage amplifier with transconductance and capacitive feedback compensation (TCFC) and its own common-mode feedback. A series resistor Rs in the outer Miller path, sized to 1/gm of the stage it wraps, cancels the right-half-plane zero that otherwise sits near crossover ("A 18-mW, 20-MHz bandwidth, 12-bit continuous-time ΣΔ modulator using a power-efficient multi-stage amplifier", Section 3.1). DAC2 reaches the quantizer both through C2 and directly through Rz, which compensates the half-period loop delay. A beta-multiplier bias with start-up feeds the amplifiers, and a V-to-I converter forces the bench reference across a res_high_po copy of the input resistors, so that the DAC unit current Iu = vref/(7·Rin) tracks them and the mean code equals vin/vref. The common-mode reference vcm = 0.9 V is Iu through 2.25·Rref.
+Both integrators are active-RC. Each uses a fully differential three-stage amplifier with transconductance and capacitive feedback compensation (TCFC) and its own common-mode feedback. A series resistor Rs in the outer Miller path, sized to 1/gm of the stage it wraps, cancels the right-half-plane zero that otherwise sits near crossover ("A 18-mW, 20-MHz bandwidth, 12-bit continuous-time ΣΔ modulator using a power-efficient multi-stage amplifier", Section 3.1). DAC2 reaches the quantizer both through C2 and directly through Rz, which compensates the loop delay. A beta-multiplier bias with start-up feeds the amplifiers, and a V-to-I converter forces the bench reference across a res_high_po copy of the input resistors, so that the DAC unit current Iu = vref/(7·Rin) tracks them and the mean code equals vin/vref. The common-mode reference vcm = 0.9 V is Iu through 2.25·Rref.
+
+The second integrator is scaled for speed. R2 (4.00 kΩ) and Rz (4.50 kΩ) are a third of the plan's values and C2 (1.5625 pF) and the DAC2 units (3·Iu) three times theirs, which keeps c and a2 and moves the summing-node pole up. The loop delay measured on the transistors, from the sampling edge to the end of OTA2's lag on the direct step, is 0.62 T at tt, past the loop table's range, so a2 = 1.200 and Rz are set for its last row, α = 0.60.
 
 Slow mode multiplies both integrating capacitors by four and divides the amplifier bias by four, and switches Rs, Cm1 and Cm2 inside each amplifier. The 3-bit trim scales both capacitors as C = Cnom·(0.64 + 0.09·code), with code 4 nominal. The IP has no logic.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices under `cells/`, with junction areas on every MOS and estimated wire loads. The levels above the leaf cells (`int1`, `int2`, `quantizer`, `rosebay_droop`) are plain subcircuit files.
+Every block is a hand-written SPICE subcircuit on the kit's devices under `cells/`, with junction areas on every MOS. The levels above the leaf cells (`int1`, `int2`, `quantizer`, `rosebay_droop`) are plain subcircuit files, and the blocks that are not drawn carry estimated wire loads. ota1 is drawn by `layout/ota1.tcl`, a Magic script that places the kit's device generators and wires them by explicit coordinates, and every bench simulates its extracted netlist.
 
 | cell | contents |
 |---|---|
@@ -27,9 +29,13 @@ Every block is a hand-written SPICE subcircuit on the kit's devices under `cells
 | comparator | StrongARM with paired signal and reference inputs, SR latch, retiming latch |
 | clkbuf | clock buffers for the seven comparators |
 | ladder | res_high_po threshold ladder fed by Iu, centred on vcm |
-| dac1, dac2 | seven cascoded unit sinks each, switch pairs, drivers, PMOS return sources |
+| dac1, dac2 | seven cascoded unit sinks each, with a switch cell (switch pair and driver) for every unit and PMOS return sources |
 | bias | beta multiplier with start-up and mode-switched outputs |
 | vtoi | V-to-I converter, Iu copies and vcm |
+
+![ota1 as drawn](doc/ota1_layout.png)
+
+The drawn ota1 is 172.3 by 73.2 µm (12,613 µm², from the GDS that `make layout` writes). Its input pair is one row of 18 fingers with end dummies, paired ABBAABBA so that both sides share a centroid. Rs and its mode switch sit near each end of the NMOS row, and Cm1 and Cm2 lie in a row above the PMOS devices.
 
 ## Ports
 
@@ -45,55 +51,108 @@ Every block is a hand-written SPICE subcircuit on the kit's devices under `cells
 
 ## Results
 
-The figures below come from the last full CI run, `signoff run signoff/rosebay_droop.toml` in a fresh clone, on the schematics (no block is drawn yet), at the four corners of the locked limits: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). Worst is the worst corner's value, and the mismatch rows give the sigma of 30 fixed-seed samples. No figure comes from an extracted layout or from the model yet.
+The figures below come from `.ci/run` in a fresh clone with an empty HOME (the last full run), at the four corners of the locked limits: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). Worst is the worst corner's value, and the rows with samples give the statistic of 30 fixed-seed samples. Every bench that holds the first integrator simulates the extracted ota1, with the other blocks as schematics. No figure comes from the model yet.
 
-| row | figure | limit | tt | worst | source |
+| row | figure | limit | tt | worst | netlists |
 |---|---|---|---|---|---|
-| ota1_ugf | OTA1 loop unity-gain frequency, fast mode | ≥ 150 MHz | 297.7 MHz | 218.1 MHz (ss_hot) | schematic |
-| ota1_pm | OTA1 loop phase margin, fast mode | ≥ 50° | 92.1° | 82.1° (ff_hot) | schematic |
-| ota1_pm_slow | OTA1 loop phase margin, slow mode | ≥ 50° | 93.0° | 89.4° (ff_hot) | schematic |
-| ota1_cm_pm | OTA1 CMFB loop phase margin, fast mode | ≥ 45° | 56.1° | 49.4° (ff_hot) | schematic |
-| ota1_cm_pm_slow | OTA1 CMFB loop phase margin, slow mode | ≥ 45° | 70.7° | 69.9° (ff_hot) | schematic |
-| rs_pm_gain (stretch) | phase margin gained by Rs, fast mode | ≥ 15° | 30.5° | 24.7° (ff_hot) | schematic |
-| ota2_pm | OTA2 loop phase margin, fast mode | ≥ 50° | 68.7° | 62.2° (ff_hot) | schematic |
-| ota2_pm_slow | OTA2 loop phase margin, slow mode | ≥ 50° | 72.9° | 64.5° (ff_hot) | schematic |
-| ota2_cm_pm | OTA2 CMFB loop phase margin, fast mode | ≥ 45° | 102.0° | 97.8° (ff_hot) | schematic |
-| ota2_cm_pm_slow | OTA2 CMFB loop phase margin, slow mode | ≥ 45° | 90.1° | 88.8° (ff_hot) | schematic |
+| ota1_pm | OTA1 loop phase margin, fast mode, in signoff/ota1.toml | ≥ 50° | 90.0° | 80.2° (ff_hot) | extracted ota1, light deck |
+| ota1_ugf | OTA1 loop unity-gain frequency, fast mode | ≥ 150 MHz | 272.7 MHz | 197.9 MHz (ss_hot) | schematic, ota1 extracted |
+| ota1_pm | OTA1 loop phase margin, fast mode | ≥ 50° | 90.0° | 80.2° (ff_hot) | schematic, ota1 extracted |
+| ota1_pm_slow | OTA1 loop phase margin, slow mode | ≥ 50° | 89.7° | 87.2° (ff_hot) | schematic, ota1 extracted |
+| ota1_cm_pm | OTA1 CMFB loop phase margin, fast mode | ≥ 45° | 63.6° | 59.6° (ff_hot) | schematic, ota1 extracted |
+| ota1_cm_pm_slow | OTA1 CMFB loop phase margin, slow mode | ≥ 45° | 74.7° | 74.7° (tt) | schematic, ota1 extracted |
+| rs_pm_gain | phase margin gained by Rs, fast mode (stretch) | ≥ 15° | 28.3° | 23.3° (ff_hot) | schematic, ota1 extracted |
+| ota2_pm | OTA2 loop phase margin, fast mode | ≥ 50° | 75.4° | 70.9° (ss_cold) | schematic, ota1 extracted |
+| ota2_pm_slow | OTA2 loop phase margin, slow mode | ≥ 50° | 70.6° | 62.9° (ff_hot) | schematic, ota1 extracted |
+| ota2_cm_pm | OTA2 CMFB loop phase margin, fast mode | ≥ 45° | 74.5° | 72.0° (ff_hot) | schematic, ota1 extracted |
+| ota2_cm_pm_slow | OTA2 CMFB loop phase margin, slow mode | ≥ 45° | 69.9° | 68.9° (ff_hot) | schematic, ota1 extracted |
+| direct_lag | OTA2 lag on the direct step, fast mode (not met) | ≤ 0.05 T | 0.084 T | 0.111 T (ss_hot) | schematic, ota1 extracted |
+| direct_lag_slow | OTA2 lag on the direct step, slow mode (not met) | ≤ 0.05 T | 0.084 T | 0.099 T (ss_hot) | schematic, ota1 extracted |
 | vtoi_pm | V-to-I loop phase margin | ≥ 45° | 64.7° | 64.6° (ff_hot) | schematic |
-| bias_startup | bias settling after a 100 µs supply ramp | ≤ 10 µs | 0 µs | 0 µs | schematic |
-| bias_live | final bias current against the live operating point | ≤ 5 % | below 0.001 % | below 0.001 % | schematic |
-| comp_offset_sigma | centre comparator offset sigma | ≤ 0.2 LSB | 0.082 LSB | 0.098 LSB (ss_cold) | schematic, 30 samples |
-| comp_offset_top_sigma | +3 LSB comparator offset sigma | ≤ 0.2 LSB | 0.107 LSB | 0.143 LSB (ss_cold) | schematic, 30 samples |
-| comp_offset_bottom_sigma | −3 LSB comparator offset sigma | ≤ 0.2 LSB | 0.104 LSB | 0.142 LSB (ss_hot) | schematic, 30 samples |
-| comp_decision | comparator decision and SR latch | ≤ 2.5 ns | 0.39 ns | 0.76 ns (ss_cold) | schematic |
-| dc_fast_pos | fast mode, +0.5 of full scale, mean-code error | ≤ 1 % FS | 0.35 % | 0.40 % (ss_hot) | schematic |
-| dc_fast_neg | fast mode, −0.5 of full scale, mean-code error | ≤ 1 % FS | 0.25 % | 0.25 % (tt) | schematic |
-| loop_delay | falling clock edge to DAC1 switching | ≤ 0.78 ns | 0.29 ns | 0.43 ns (ss_cold) | schematic |
-| power_fast | supply power, fast mode, tt only | ≤ 11 mW | 6.47 mW | | schematic |
-| dc_slow_pos | slow mode, +0.5 of full scale, tt only | ≤ 1 % FS | 0.050 % | | schematic |
-| dc_slow_neg | slow mode, −0.5 of full scale, tt only | ≤ 1 % FS | 0.050 % | | schematic |
-| sndr_fast, sndr_slow, model_gain | model rows | | not built | | model |
+| bias_startup | bias settling after a 100 µs supply ramp | ≤ 10 µs | 0 µs | 0 µs (tt) | schematic, ota1 extracted |
+| bias_live | final bias current against the live operating point | ≤ 5 % | 0.0000 % | 0.0003 % (ff_hot) | schematic, ota1 extracted |
+| comp_offset_sigma | centre comparator offset sigma, 30 samples | ≤ 0.2 LSB | 0.085 LSB | 0.089 LSB (ss_hot) | schematic |
+| comp_offset_top_sigma | +3 LSB comparator offset sigma, 30 samples | ≤ 0.2 LSB | 0.108 LSB | 0.145 LSB (ss_hot) | schematic |
+| comp_offset_bottom_sigma | −3 LSB comparator offset sigma, 30 samples | ≤ 0.2 LSB | 0.105 LSB | 0.149 LSB (ss_hot) | schematic |
+| comp_decision | comparator decision and SR latch | ≤ 2.5 ns | 0.40 ns | 0.60 ns (ss_hot) | schematic |
+| dac1_spread | DAC1 unit spread, mean of 30 samples (tt, ss_cold) | ≤ 0.07 % | 0.057 % | 0.068 % (ss_cold) | schematic |
+| dac2_spread | DAC2 unit spread, mean of 30 samples (tt, ss_cold) | ≤ 0.5 % | 0.194 % | 0.231 % (ss_cold) | schematic |
+| dc_fast_pos | fast mode, +0.5 of full scale, mean-code error | ≤ 1 % FS | 0.25 % | 0.69 % (ff_hot) | schematic, ota1 extracted |
+| dc_fast_neg | fast mode, −0.5 of full scale, mean-code error | ≤ 1 % FS | 0.05 % | 0.39 % (ff_hot) | schematic, ota1 extracted |
+| loop_delay | falling clock edge to DAC1 switching | ≤ 0.78 ns | 0.29 ns | 0.43 ns (ss_cold) | schematic, ota1 extracted |
+| power_fast | supply power, fast mode, tt only | ≤ 11 mW | 6.39 mW |  | schematic, ota1 extracted |
+| dc_slow_pos | slow mode, +0.5 of full scale, tt only | ≤ 1 % FS | 0.050 % |  | schematic, ota1 extracted |
+| dc_slow_neg | slow mode, −0.5 of full scale, tt only | ≤ 1 % FS | 0.099 % |  | schematic, ota1 extracted |
 
-The same run caught both planted faults (Rs ten times too long in ota1, and a start-up circuit that never acts). Figures from the loop benches that are printed but not held to a limit, such as OTA1's DC gain of 70.2 dB at tt and its input noise of 7.5 nV/√Hz at 1 MHz against 18.2 nV/√Hz of the input resistors (a `.noise` estimate), are printed by `ota1_loop` in the same run. The rows not met yet, with their reasons, are in `signoff/pending`, which CI prints.
+`signoff/ota1.toml` ends in SIGNOFF PASS: zero DRC errors in the KLayout and Magic decks, an LVS match of 67 devices and 11 ports, 839 fF of extracted wiring capacitance, an area of 12,613 µm², and `ota1_pm` met on the extracted netlist. `signoff/rosebay_droop.toml` ends in SIGNOFF OPEN, with the two direct-lag rows and the three model rows failing, all listed in `signoff/pending`.
 
-The design is not finished. OTA2's closed-loop lag on the direct step measured 2.2 ns at tt (0.28 T, a scratch transient of the int2 schematic with its real loads), against the 0.05 T the loop compensation assumes, so the total loop delay lies past the range in which Rz and a2 can compensate it. The modulator converts DC within the limits at every corner, but its noise transfer function is not the designed one, which the model will have to show. `doc/design_notes.rst` has the details.
+All three planted faults were caught in the same run. The Rs fault (Rs ten times too long in the schematic and the layout script) took `ota1_pm` to 13.2° at ss_cold, the metal bridge across Rs failed LVS, and the disabled start-up left the bias 100 % off its live state at ss_cold.
+
+The loop benches print figures that no row holds. OTA1's DC gain is 71.8 dB at tt and 65.4 dB at ff_hot, and its input noise at 1 MHz is 7.9 nV/√Hz at tt and 10.1 nV/√Hz at ff_hot against 18.2 and 19.5 nV/√Hz of the input resistors (a `.noise` estimate). Supply power in fast mode is 11.62 mW at ff_hot, where no limit applies, and 3.95 mW at ss_cold.
+
+OTA2's lag on the direct step is 0.084 to 0.111 T against the 0.05 T that the loop compensation assumes, after three design attempts, so its rows stay open. The total delay after the sampling edge is 0.62 T at tt, and a2 and Rz are set for the loop table's last row, α = 0.60. `make sine` on the first whole circuit, before the second integrator was redesigned, gave 55.8 dB SNDR at tt in fast mode for a −6.00 dBFS tone (schematic, noiseless devices, no mismatch). The same run on the present design has not completed. The crossed corners of the specification's ranges, their results and the design failures met on the way are in `doc/design_notes.rst`.
 
 ## Use
 
-The tools are ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's sign-off command, which is required. Only a run that ends in SIGNOFF PASS is signed off. Items not met yet are listed in `signoff/pending`, and a run with open items ends in SIGNOFF OPEN.
+The tools are ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout, Python 3 with pytest and NumPy, and `signoff`, the project's sign-off command, which is required. Only a run that ends in SIGNOFF PASS is signed off. Items not met yet are listed in `signoff/pending`, and a run with open items ends in SIGNOFF OPEN.
 
 The whole modulator converting in fast mode at the typical corner, printing its mean codes, conversion errors and supply power:
 
     make run
 
-The tests, the sign-off of every configuration in `signoff/` and the list of open items, as CI runs them:
+The layout of ota1, built from its script into `build/layout/ota1.gds`, and the tests, the sign-off of every configuration in `signoff/` and the list of open items, as CI runs them:
 
     make test
 
-`make untrimmed` runs the fast-mode DC bench with trim code 4 at ff_hot and ss_hot, the untrimmed extremes, and is not part of CI.
+The targets below are not part of CI.
+
+| target | what it runs |
+|---|---|
+| `make layout` | the Magic script of ota1 |
+| `make picture` | `doc/ota1_layout.png` from the built GDS |
+| `make sine`, `make sine-slow` | the whole modulator at tt with a −6 dBFS tone in bin 17 of 2048 samples after 64 settling cycles, and its SNDR from `rosebay_droop/spectrum.py` |
+| `make crossed` | each block's shortest bench at the six crossed corners of `benches/extra.toml`, and `dc_slow` at ss_cold and ff_hot |
+| `make untrimmed` | the fast-mode DC bench with trim code 4 at ff_hot and ss_hot |
 
 ## Verification
 
-Each figure of the specification is printed by a plain ngspice deck under `benches/`, named after the figure's prefix in `signoff/rosebay_droop.limits.toml`. The DC benches hand their code record to `rosebay_droop/dc_codes.py`, which takes the mean of 96 codes after 32 settling cycles for each input. Planted faults under `tests/faults/` must each fail a named row. The project's own review findings are in `doc/design_review.rst` and the design failures met on the way are in `doc/design_notes.rst`.
+Each figure of the specification is printed by a plain ngspice deck under `benches/`, named after the figure's prefix in `signoff/rosebay_droop.limits.toml`. The DC benches hand their code record to `rosebay_droop/dc_codes.py`, which takes the mean of 96 codes after 32 settling cycles for each input. `ota1_loop` hands its `.noise` plot to `rosebay_droop/ota1_noise.py`, which sums every contribution inside OTA1 by hierarchy, so the estimate holds for the extracted netlist too. The loop benches close each integrator for DC through 1 GH inductors fed by sources that carry only the differential output, so the operating point exists with an unbalanced DAC code, the summing nodes stay at 0.9 V, and the inductors are open at the test frequencies.
 
-The last full CI run (`.ci/run` in a fresh clone with an empty HOME) took 1120 s of wall time on 8 cores.
+`signoff/ota1.toml` signs off the drawn ota1 alone: DRC, LVS, extraction and the locked `ota1_pm` row on a light deck of the same loop network (`benches/ota1_pm.sp`). The rest of that bench comes from the other cells' schematics as the deck's own subcircuits, and signoff notes those devices as in no layout. `signoff/rosebay_droop.toml` judges every row with the extracted ota1 and the other blocks as schematics.
+
+Planted faults under `tests/faults/` must each fail a named item.
+
+| fault | configuration | must fail |
+|---|---|---|
+| `ota1_rs_long`: Rs drawn 5.1 µm long instead of 0.51 µm, in the schematic and the layout script | ota1 | `spec:ota1_pm` |
+| `ota1_rs_bridge`: a metal4 bar across Rs in the layout script alone | ota1 | `lvs:ota1` |
+| `bias_no_startup`: the start-up pull-down gate tied to vss | rosebay_droop | `spec:bias_live` |
+
+The project's own review findings are in `doc/design_review.rst` and the design failures met on the way are in `doc/design_notes.rst`.
+
+Each bench's wall time a run, taken from the run folders of the CI run above, with eight runs or more in parallel on 8 cores:
+
+| bench | runs in CI | time a run |
+|---|---|---|
+| comparator | 124 | 27 to 37 s |
+| dac_match | 60 | 9 to 17 s |
+| ota1_loop (full deck) | 4 | 120 to 207 s |
+| ota1_loop (light deck in ota1.toml) | 4, and 4 more under the Rs fault | 27 to 42 s |
+| ota2_loop | 4 | 86 to 145 s |
+| direct_step | 4 | 241 to 290 s |
+| vtoi_loop | 4 | 11 to 14 s |
+| startup | 4, and 4 more under the start-up fault | 17 to 22 s |
+| dc_fast | 4 | 1029 to 1122 s |
+| dc_slow | 1 | 1207 s |
+
+### CI time
+
+Both runs are `.ci/run` in a fresh clone with an empty HOME on the same 8-core machine, timed with `time`.
+
+| run | wall time | user time | beside it |
+|---|---|---|---|
+| this design | 33 min 12 s | 205 min 21 s | the first-circuit run below at nice 19, taking idle cycles only |
+| this design, the run before the DAC2 range fix | 39 min 49 s | 207 min 12 s | the first-circuit run at nice 19, and up to three crossed-corner and sine runs |
+| the first whole circuit (commit 85a0446) | not finished | over 183 min when this was written, about 366 min in all by its per-run times | run at nice 19 beside the two runs above |
+
+The user time is about 56 % of the first whole circuit's estimated total, against the 35 % aimed at, and the wall time is over the 25 minutes aimed at on 8 cores, so both stand in `signoff/pending` as `ci_cpu_time`. By the run folders' times, the four `dc_fast` runs and the `dc_slow` run take about 40 % of it, because their window counts are set by the specification and about 38 of their 61 time points a cycle fall where the comparators decide and the DACs switch. The 124 comparator runs take about a third, with the 50 ps step that their offsets need at ss_cold. On a two-core machine as slow as this one the run would take about 105 minutes of wall time, inside the 120-minute cut with little room.
