@@ -153,6 +153,6 @@ Every run below is `.ci/run` in a fresh clone with an empty HOME on the same 8-c
 |---|---|---|---|
 | this design | 33 min 12 s | 205 min 21 s | the first-circuit run below at nice 19, taking idle cycles only |
 | this design, the run before the DAC2 range fix | 39 min 49 s | 207 min 12 s | the first-circuit run at nice 19, and up to three crossed-corner and sine runs |
-| the first whole circuit (commit 85a0446) | 154 min 7 s | 372 min 36 s | the two runs above, at nice 19 beside them and alone after them (its wall time means nothing) |
+| the first whole circuit (commit 85a0446) | 154 min 7 s | 372 min 36 s | the two runs above, at nice 19 beside them and alone after them so its wall time is not comparable |
 
 The user time is 55 % of the first whole circuit's, against the 35 % aimed at, and the wall time is over the 25 minutes aimed at on 8 cores, so both stand in `signoff/pending` as `ci_cpu_time`. By the run folders' times, the four `dc_fast` runs and the `dc_slow` run take about 40 % of it, because their window counts are set by the specification and about 38 of their 61 time points a cycle fall where the comparators decide and the DACs switch. The 124 comparator runs take about a third, with the 50 ps step that their offsets need at ss_cold. On a two-core machine as slow as this one the run would take about 105 minutes of wall time, inside the 120-minute cut with little room.
