@@ -5,7 +5,7 @@ CROSSED := ff_lowv_hot,ff_cold,ss_lowrc_hot,ss_lowrc_cold,ff_highrc_hot,ff_highr
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: run test pytest signoff pending untrimmed sine sine-slow crossed clean layout picture
+.PHONY: run test pytest signoff pending untrimmed sine sine-slow crossed clean layout picture plots
 
 run:
 	signoff sim $(CONFIG) dc_fast --corner tt
@@ -50,3 +50,9 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) layout/ota1_png.py build/layout/ota1.gds doc/ota1_layout.png
+
+# The spectra need make sine and make sine-slow first. A missed row still leaves its figures for the plots.
+plots: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/plots/model || test -s build/plots/model/spec/model/tt/model_parameters.json
+	signoff sim $(CONFIG) ota1_loop --corner tt --out build/plots/ota1_loop || test -s build/plots/ota1_loop/spec/ota1_loop/tt/ota1_loop_gain_1.txt
+	PYTHONPATH=$(CURDIR) python3 doc/plots.py

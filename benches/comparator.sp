@@ -9,12 +9,12 @@ comparator: offset at three ladder thresholds, decision time and supply current
 .param lsb = 0.142857
 .param lead = 4
 
-* ramp of +/-1 LSB about each threshold, 32 steps of 0.063 LSB
-.param cycles = 32
+* ramp of +/-1 LSB about each threshold, 16 steps of 0.125 LSB
+.param cycles = 16
 .param span = {lsb}
 * The ramp spans one LSB either side of each threshold, so that an outer comparator with a large
-* offset still trips inside it. Its steps add 0.018 LSB rms of rounding to each offset, which is
-* small against the sigma it measures.
+* offset still trips inside it. Its steps add 0.036 LSB rms of rounding to each offset, which adds
+* in quadrature to the sigma it measures and raises a sigma of 0.15 LSB by 0.004 LSB.
 .param centre_c = 0
 .param centre_t = {3*lsb}
 .param centre_b = {-3*lsb}
@@ -132,7 +132,7 @@ tran 50p $&tstop
 
 * Each offset is taken at the rising ck edge before d first rises, with the inputs and taps read
 * just before that edge. The decision time is taken at the same edge, where the overdrive lies
-* between zero and one ramp step (9 mV).
+* between zero and one ramp step (18 mV).
 let failed = 0
 let decision = 0
 foreach name c t b

@@ -86,12 +86,20 @@ let iu2_ua = mean2*1e6
 let sum_offset_mv = worst_offset*1e3
 print iu1_ua iu2_ua sum_offset_mv
 
-* The figures need unit currents near Iu in DAC1 and near three times Iu in DAC2, and summing nodes
+* The figures need unit currents near Iu in DAC1 and near 2.4 times Iu in DAC2, and summing nodes
 * near 0.9 V in every run.
 if mean1 > 4e-6 and mean1 < 8e-6 and mean2 > 12e-6 and mean2 < 24e-6 and worst_offset < 0.01
   let dac1_spread_pct = 100*spread1/mean1
   let dac2_spread_pct = 100*spread2/mean2
   print dac1_spread_pct dac2_spread_pct
+
+  * each unit, for the behavioural model
+  foreach k 0 1 2 3 4 5 6
+    let unit_na = unit1[$k]*1e9
+    echo "dac1_unit{$k}_na = $&unit_na"
+    let unit_na = unit2[$k]*1e9
+    echo "dac2_unit{$k}_na = $&unit_na"
+  end
 else
   echo "unit currents or summing nodes out of range"
 end

@@ -124,13 +124,13 @@ set num_threads=1
 * before the step is the step height, and the 50 % point is found on the output less that ramp.
 foreach mode 1 2
   if $mode = 1
-    tran 10p 31.25n 0 10p
+    tran 25p 31.25n 0 25p
     let period = 7.8125e-9
   else
     alterparam period=31.25n
     alterparam fast_level=0
     reset
-    tran 40p 125n 0 40p
+    tran 100p 125n 0 100p
     let period = 31.25e-9
   end
 

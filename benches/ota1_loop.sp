@@ -81,6 +81,12 @@ foreach case 1 2 3 4 5
   let t = (tv*ti-1)/(tv+ti+2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  * the differential loops of both modes, for the datasheet
+  if $case = 1 | $case = 4
+    set wr_singlescale
+    set wr_vecnames
+    wrdata ota1_loop_gain_{$case}.txt tdb tph
+  end
   let ugf = 0
   meas ac ugf when tdb=0 fall=last
   let ph = -1000

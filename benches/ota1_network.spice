@@ -33,7 +33,7 @@ rtrim2 trim2source trim2 1k
 
 * input at 0.9 V common mode through the source impedance
 vinp inpsource 0 0.9 ac 0
-vinn innsource 0 0.9
+vinn innsource 0 0.9 ac 0
 rinp inpsource inp 20
 rinn innsource inn 20
 
@@ -48,8 +48,10 @@ vproben amp1n out1n dc 0 ac 0
 iprobep 0 out1p dc 0 ac 0
 iproben 0 out1n dc 0 ac 0
 
-* second integrator as the load
-xint2 out1p out1n sum2p sum2n out2p out2n out2p out2n vcm ibias2 fast trim0 trim1 trim2 vdd 0 int2
+* second integrator as the load, through meters of the current in R2
+vmeter2p out1p in2p 0
+vmeter2n out1n in2n 0
+xint2 in2p in2n sum2p sum2n out2p out2n out2p out2n vcm ibias2 fast trim0 trim1 trim2 vdd 0 int2
 
 * both DACs at a static code of four of seven units
 vcodehigh codehigh 0 {vdd}

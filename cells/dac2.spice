@@ -19,8 +19,9 @@ xswn outn dn s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 .subckt dac2 d0 d1 d2 d3 d4 d5 d6 outp outn iref vdd vss
 
 * reference diode
-* The units sink three times iu, so that R2 and Rz can be a third of their first values and the
-* summing-node pole sits three times higher for the same coefficients.
+* The units sink 2.4 times iu. The capacitor bank's switch capacitance between C2 and Rz makes the
+* direct step see 1.35 times Rz in fast mode, so the units are 0.8 of the 3 iu that the coefficient
+* table asks for. That sets a2 tz near 1.2 in fast mode and a2 near 1.0.
 xref_cas iref ncas rc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode, same density as the units
 xref_s0 rc iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; replica of the unit stack
 
@@ -34,44 +35,44 @@ xnc_src ncas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8 ad=1.885 as=1.885 
 xnc_diode ncas ncas nt vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half-width cascode replica
 xnc_drop nt ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; triode drop sets the stack drain near 0.5 v
 
-* return sources, 10.5 iu each side
-xret_p outp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=136.5 l=8 ad=39.58 as=39.58 pd=273.6 ps=273.6  ; 21 half-units, same overdrive as the sinks
-xret_n outn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=136.5 l=8 ad=39.58 as=39.58 pd=273.6 ps=273.6  ; 21 half-units, same overdrive as the sinks
+* return sources, 8.4 iu each side
+xret_p outp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=109.2 l=8 ad=31.67 as=31.67 pd=219 ps=219  ; 16.8 half-units, same overdrive as the sinks
+xret_n outn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=109.2 l=8 ad=31.67 as=31.67 pd=219 ps=219  ; 16.8 half-units, same overdrive as the sinks
 
 * unit 0
 xu0_switch d0 dp0 dn0 outp outn s0 vdd vss dac2_switch
-xu0_cas s0 ncas m0 vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; cascode holds the stack drain, same density as the sink
-xu0_s0 m0 iref vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=8.3 ad=3.306 as=3.306 pd=23.38 ps=23.38  ; unit sink, three times the reference diode
+xu0_cas s0 ncas m0 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
+xu0_s0 m0 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
 * unit 1
 xu1_switch d1 dp1 dn1 outp outn s1 vdd vss dac2_switch
-xu1_cas s1 ncas m1 vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; cascode holds the stack drain, same density as the sink
-xu1_s0 m1 iref vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=8.3 ad=3.306 as=3.306 pd=23.38 ps=23.38  ; unit sink, three times the reference diode
+xu1_cas s1 ncas m1 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
+xu1_s0 m1 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
 * unit 2
 xu2_switch d2 dp2 dn2 outp outn s2 vdd vss dac2_switch
-xu2_cas s2 ncas m2 vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; cascode holds the stack drain, same density as the sink
-xu2_s0 m2 iref vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=8.3 ad=3.306 as=3.306 pd=23.38 ps=23.38  ; unit sink, three times the reference diode
+xu2_cas s2 ncas m2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
+xu2_s0 m2 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
 * unit 3
 xu3_switch d3 dp3 dn3 outp outn s3 vdd vss dac2_switch
-xu3_cas s3 ncas m3 vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; cascode holds the stack drain, same density as the sink
-xu3_s0 m3 iref vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=8.3 ad=3.306 as=3.306 pd=23.38 ps=23.38  ; unit sink, three times the reference diode
+xu3_cas s3 ncas m3 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
+xu3_s0 m3 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
 * unit 4
 xu4_switch d4 dp4 dn4 outp outn s4 vdd vss dac2_switch
-xu4_cas s4 ncas m4 vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; cascode holds the stack drain, same density as the sink
-xu4_s0 m4 iref vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=8.3 ad=3.306 as=3.306 pd=23.38 ps=23.38  ; unit sink, three times the reference diode
+xu4_cas s4 ncas m4 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
+xu4_s0 m4 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
 * unit 5
 xu5_switch d5 dp5 dn5 outp outn s5 vdd vss dac2_switch
-xu5_cas s5 ncas m5 vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; cascode holds the stack drain, same density as the sink
-xu5_s0 m5 iref vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=8.3 ad=3.306 as=3.306 pd=23.38 ps=23.38  ; unit sink, three times the reference diode
+xu5_cas s5 ncas m5 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
+xu5_s0 m5 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
 * unit 6
 xu6_switch d6 dp6 dn6 outp outn s6 vdd vss dac2_switch
-xu6_cas s6 ncas m6 vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; cascode holds the stack drain, same density as the sink
-xu6_s0 m6 iref vss vss sky130_fd_pr__nfet_01v8 w=11.4 l=8.3 ad=3.306 as=3.306 pd=23.38 ps=23.38  ; unit sink, three times the reference diode
+xu6_cas s6 ncas m6 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
+xu6_s0 m6 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
 * estimated wire load
 c_outp outp vss 20f

@@ -16,7 +16,8 @@ class RecordError(ValueError):
     pass
 
 
-def read_record(path):
+def read_spectra(path):
+    """Every variable of an ASCII noise spectrum, as a list with one value for each frequency point."""
     lines = Path(path).read_text().splitlines()
     header = {}
     names = []
@@ -38,10 +39,11 @@ def read_record(path):
                     raise RecordError(f"{path}: garbled variable line {lines[position - 1]!r}")
                 names.append(words[1])
         elif line.startswith("Values:"):
-            for line in lines[position:position + len(names)]:
+            # ngspice puts a blank line after each frequency point
+            for line in lines[position:]:
                 words = line.split()
                 if not words:
-                    raise RecordError(f"{path}: empty line among the values")
+                    continue
                 try:
                     values.append(float(words[-1]))
                 except ValueError:
@@ -54,9 +56,14 @@ def read_record(path):
         raise RecordError(f"{path}: not a noise spectrum but {header.get('Plotname', 'no plot')!r}")
     if not names:
         raise RecordError(f"{path}: no variables")
-    if len(values) != len(names):
-        raise RecordError(f"{path}: {len(values)} values for {len(names)} variables")
-    return dict(zip(names, values))
+    points = int(header.get("No. Points", "0"))
+    if points < 1 or len(values) != points * len(names):
+        raise RecordError(f"{path}: {len(values)} values for {points} points of {len(names)} variables")
+    return {name: values[index::len(names)] for index, name in enumerate(names)}
+
+
+def read_record(path):
+    return {name: series[0] for name, series in read_spectra(path).items()}
 
 
 def is_component(name, names):

@@ -1,0 +1,142 @@
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from rosebay_droop import model, model_bench
+from rosebay_droop.dc_codes import measure as measure_codes
+from rosebay_droop.dc_codes import read_record as read_codes
+from rosebay_droop.spectrum import analyse, power_spectrum
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+DOC = ROOT / "doc"
+MODEL_RUN = BUILD / "plots/model/spec/model/tt"
+LOOP_RUN = BUILD / "plots/ota1_loop/spec/ota1_loop/tt"
+MODES = ("fast", "slow")
+SIZE = (6.4, 3.6)
+VDD = 1.8
+
+
+def model_figures():
+    return json.loads((MODEL_RUN / "model_parameters.json").read_text())
+
+
+def transistor_spectrum(mode):
+    lines = (BUILD / f"sine_{mode}/spec/sine_{mode}/tt/sine_spectrum.txt").read_text().splitlines()[1:]
+    return np.array([[float(word) for word in line.split()] for line in lines if line.strip()])
+
+
+def spectrum_plot(figures):
+    figure, axes = plt.subplots(1, 2, figsize=(9.6, 3.6), sharey=True)
+    for axis, mode in zip(axes, MODES):
+        loop = model_bench.build_loop(figures, mode)
+        samples = model_bench.sine_record(loop, 1, tone_bin=model_bench.SHORT_TONE_BIN,
+                                          length=model_bench.SHORT_RECORD_LENGTH)
+        power, _ = power_spectrum(samples, "blackman_harris")
+        bins = np.arange(len(power))
+        band = model_bench.SHORT_RECORD_LENGTH // (2 * model_bench.OVERSAMPLING_RATIO)
+        model_sndr = analyse(samples, band)["sndr_db"]
+        transistors = transistor_spectrum(mode)
+        transistor_sndr = transistor_sndr_db(mode)
+        axis.semilogx(transistors[1:, 0] / len(samples), transistors[1:, 1], lw=0.7,
+                      label=f"transistors, schematic ({transistor_sndr:.1f} dB)")
+        axis.semilogx(bins[1:] / len(samples), 10 * np.log10(np.maximum(2 * power[1:], 1e-30)), lw=0.7,
+                      label=f"model ({model_sndr:.1f} dB)")
+        axis.axvline(band / len(samples), color="grey", lw=0.6, ls="--")
+        axis.set_title(f"{mode} mode, -6 dBFS tone, tt")
+        axis.set_xlabel("frequency / sample rate")
+        axis.set_ylim(-140, 5)
+        axis.grid(True, which="both", lw=0.3)
+        axis.legend(fontsize=7, loc="lower right")
+    axes[0].set_ylabel("power (dBFS, Blackman-Harris)")
+    save(figure, "spectrum.png")
+
+
+def transistor_sndr_db(mode):
+    log = (BUILD / f"sine_{mode}/spec/sine_{mode}/tt/post.log").read_text()
+    for line in log.splitlines():
+        if line.startswith("sndr_db ="):
+            return float(line.split("=")[1])
+    raise SystemExit(f"no sndr_db in the {mode}-mode sine run")
+
+
+def level_plot(figures):
+    figure, axis = plt.subplots(figsize=SIZE)
+    levels = np.arange(-60, 1, 6.0)
+    for mode in MODES:
+        loop = model_bench.build_loop(figures, mode)
+        band = model_bench.RECORD_LENGTH // (2 * model_bench.OVERSAMPLING_RATIO)
+        sndr = [analyse(model_bench.sine_record(loop, 1, amplitude_dbfs=level), band)["sndr_db"] for level in levels]
+        axis.plot(levels, sndr, marker="o", ms=3, label=f"{mode} mode")
+    axis.axhline(54, color="grey", lw=0.6, ls="--")
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR (dB)")
+    axis.set_title("SNDR against input level, model at tt")
+    axis.grid(True, lw=0.3)
+    axis.legend(fontsize=8)
+    save(figure, "sndr_level.png")
+
+
+def transfer_plot(figures):
+    figure, axis = plt.subplots(figsize=SIZE)
+    loop = model_bench.build_loop(figures, "fast")
+    inputs = np.linspace(-0.9, 0.9, 37)
+    cycles = model_bench.DC_SETTLING + model_bench.DC_MEASURED
+    means = []
+    for level in inputs:
+        codes = model.simulate(loop, cycles, dc=level * model.FULL_SCALE, jitter=False, noise=False)
+        means.append(codes[model_bench.DC_SETTLING:].mean())
+    axis.plot(inputs, np.array(means) - inputs, marker="o", ms=3, label="model, fast mode")
+    codes = measure_codes(read_codes(MODEL_RUN / "dc_codes.txt"), VDD)
+    axis.plot([0.5, -0.5], [codes["signed_error_pos_pct"] / 50, codes["signed_error_neg_pct"] / 50], "s",
+              label="transistors, schematic with extracted ota1")
+    axis.set_xlabel("input (full scale)")
+    axis.set_ylabel("mean code less input (full scale)")
+    axis.set_title("DC transfer error, mean of 96 codes after 32, tt")
+    axis.grid(True, lw=0.3)
+    axis.legend(fontsize=8)
+    save(figure, "dc_transfer.png")
+
+
+def loop_gain_plot():
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+    for case, label in (("1", "fast mode"), ("4", "slow mode")):
+        path = LOOP_RUN / f"ota1_loop_gain_{case}.txt"
+        rows = np.array([[float(word) for word in line.split()] for line in path.read_text().splitlines()[1:]
+                         if line.strip()])
+        gain.semilogx(rows[:, 0], rows[:, 1], label=label)
+        phase.semilogx(rows[:, 0], rows[:, 2], label=label)
+    gain.axhline(0, color="grey", lw=0.6)
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (degrees)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.set_title("OTA1 differential loop gain, Tian's method, extracted ota1 at tt")
+    for axis in (gain, phase):
+        axis.grid(True, which="both", lw=0.3)
+        axis.legend(fontsize=8)
+    save(figure, "ota1_loop_gain.png")
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=100)
+    plt.close(figure)
+
+
+def main():
+    figures = model_figures()
+    spectrum_plot(figures)
+    level_plot(figures)
+    transfer_plot(figures)
+    loop_gain_plot()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

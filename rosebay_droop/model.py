@@ -1,0 +1,215 @@
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+LEVELS = 7
+FULL_SCALE = 0.4
+STATES = ("vc1", "a1", "vo1", "vc2", "a2", "vo2", "sine", "cosine")
+INPUTS = ("i1", "i2", "v_extra")
+
+
+@dataclass(frozen=True)
+class Amplifier:
+    """Open-loop gain A0 / ((1 + s/p1) (1 + s/p2)), with p1 = gbw / A0."""
+
+    gain: float
+    gbw_hz: float
+    pole2_hz: float
+
+
+IDEAL_AMPLIFIER = Amplifier(gain=1e7, gbw_hz=1e13, pole2_hz=1e14)
+
+
+@dataclass(frozen=True)
+class Loop:
+    """One mode of the modulator in physical units, differential voltages and currents.
+
+    The resonator is a conductance from the second integrator's output back to the first summing
+    node, which the plan keeps in reserve; the circuit has none, so it is zero unless a study sets it.
+    """
+
+    period: float
+    rin: float
+    c1: float
+    r2: float
+    c2: float
+    rz: float
+    dac1: tuple
+    dac2: tuple
+    thresholds: tuple
+    delay: float
+    amplifier1: Amplifier = IDEAL_AMPLIFIER
+    amplifier2: Amplifier = IDEAL_AMPLIFIER
+    jitter_rms: float = 0.0
+    noise_density: float = 0.0
+    resonator: float = 0.0
+
+
+def ideal_loop(period=7.8125e-9, alpha=0.6):
+    """The loop of the coefficient table, ideal in every part, for a total delay of alpha periods."""
+    table = {0.50: (1.354, 0.646), 0.55: (1.298, 0.752), 0.60: (1.200, 0.900)}
+    a2, tz = table[round(alpha, 2)]
+    v2u = 0.5
+    rin, r2 = 10e3, 4e3
+    unit1 = FULL_SCALE / (LEVELS * rin)
+    c2 = 1.5625e-12 * period / 7.8125e-9
+    unit2 = a2 * c2 * v2u / (LEVELS * period)
+    c1 = FULL_SCALE * period**2 / (rin * r2 * c2 * v2u)
+    lsb = 2 * v2u / LEVELS
+    return Loop(period=period, rin=rin, c1=c1, r2=r2, c2=c2, rz=tz * period / c2,
+                dac1=(unit1,) * LEVELS, dac2=(unit2,) * LEVELS,
+                thresholds=tuple((k - 3) * lsb for k in range(LEVELS)), delay=alpha * period)
+
+
+def state_equations(loop, tone_frequency):
+    """Matrices M and B of dx/dt = M x + B w, with x as STATES and w as INPUTS.
+
+    The input voltage is u = sine + v_extra. Each amplifier's output is vo = A(s) vx with vx its
+    differential summing-node voltage; the integrating capacitor of the first stage joins the summing
+    node to the opposite output, and the second stage's feedback is C2 in series with Rz.
+    """
+    index = {name: k for k, name in enumerate(STATES)}
+    inputs = {name: k for k, name in enumerate(INPUTS)}
+    m = np.zeros((len(STATES), len(STATES)))
+    b = np.zeros((len(STATES), len(INPUTS)))
+
+    # first integrator, vx1 = -vo1 - vc1
+    vx1 = np.zeros(len(STATES))
+    vx1[index["vo1"]] = -1
+    vx1[index["vc1"]] = -1
+    u = np.zeros(len(STATES))
+    u[index["sine"]] = 1
+    m[index["vc1"]] = -(u - vx1) / (loop.rin * loop.c1)
+
+    # resonator conductance from the second output back to the first summing node, NTF zero at
+    # sqrt(G / (R2 C1 C2))
+    m[index["vc1"], index["vo2"]] += loop.resonator / loop.c1
+    b[index["vc1"], inputs["v_extra"]] = -1 / (loop.rin * loop.c1)
+    b[index["vc1"], inputs["i1"]] = -1 / loop.c1
+
+    # second integrator, from vo2 = -vx2 - vc2 + Rz ((vo1 - vx2)/R2 + i2)
+    ratio = loop.rz / loop.r2
+    vx2 = np.zeros(len(STATES))
+    vx2[index["vo2"]] = -1 / (1 + ratio)
+    vx2[index["vc2"]] = -1 / (1 + ratio)
+    vx2[index["vo1"]] = ratio / (1 + ratio)
+    vx2_from_i2 = loop.rz / (1 + ratio)
+    vo1 = np.zeros(len(STATES))
+    vo1[index["vo1"]] = 1
+    m[index["vc2"]] = -(vo1 - vx2) / (loop.r2 * loop.c2)
+    b[index["vc2"], inputs["i2"]] = -(1 - vx2_from_i2 / loop.r2) / loop.c2
+
+    # amplifiers, two poles each
+    for stage, vx, amplifier in ((1, vx1, loop.amplifier1), (2, vx2, loop.amplifier2)):
+        first = 2 * math.pi * amplifier.gbw_hz / amplifier.gain
+        second = 2 * math.pi * amplifier.pole2_hz
+        a, out = index[f"a{stage}"], index[f"vo{stage}"]
+        m[a] = first * amplifier.gain * vx
+        m[a, a] -= first
+        if stage == 2:
+            b[a, inputs["i2"]] = first * amplifier.gain * vx2_from_i2
+        m[out, a] += second
+        m[out, out] -= second
+
+    # input tone, a free oscillator
+    omega = 2 * math.pi * tone_frequency
+    m[index["sine"], index["cosine"]] = omega
+    m[index["cosine"], index["sine"]] = -omega
+    return m, b
+
+
+def expm(matrix):
+    # scaling and squaring with a Taylor series, enough for the small stiff systems here
+    norm = np.linalg.norm(matrix, 1)
+    squarings = max(0, int(math.ceil(math.log2(norm / 0.25))) if norm > 0.25 else 0)
+    scaled = matrix / 2**squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for order in range(1, 14):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+class Stepper:
+    """Exact solution of the linear loop over an interval with constant DAC currents and input offset."""
+
+    def __init__(self, m, b):
+        self.size = len(m)
+        self.augmented = np.zeros((self.size + b.shape[1],) * 2)
+        self.augmented[:self.size, :self.size] = m
+        self.augmented[:self.size, self.size:] = b
+        self.cache = {}
+
+    def matrices(self, duration):
+        key = round(duration * 1e18)
+        if key not in self.cache:
+            if len(self.cache) > 4096:
+                self.cache.clear()
+            full = expm(self.augmented * duration)
+            self.cache[key] = (full[:self.size, :self.size], full[:self.size, self.size:])
+        return self.cache[key]
+
+    def step(self, state, inputs, duration):
+        transition, forcing = self.matrices(duration)
+        return transition @ state + forcing @ inputs
+
+
+def dac_currents(units, code_bits):
+    # A unit whose code bit is high sinks its current from the positive summing node.
+    return -float(np.dot(units, 2 * code_bits - 1))
+
+
+def simulate(loop, cycles, amplitude=0.0, tone_frequency=0.0, phase=0.0, dc=0.0, seed=1,
+             jitter=True, noise=True):
+    """Run the loop for a number of clock cycles and return the output code of each, from -1 to +1.
+
+    The comparators sample vo2 at each rising edge; both DACs take the new code at the delayed
+    edge, with its jitter, and hold it for one period (NRZ). The DC input may be one value or one
+    value for each cycle.
+    """
+    m, b = state_equations(loop, tone_frequency)
+    stepper = Stepper(m, b)
+    rng = np.random.default_rng(seed)
+    units1 = np.asarray(loop.dac1, dtype=float)
+    units2 = np.asarray(loop.dac2, dtype=float)
+    thresholds = np.asarray(loop.thresholds, dtype=float)
+
+    state = np.zeros(len(STATES))
+    state[STATES.index("sine")] = amplitude * math.sin(phase)
+    state[STATES.index("cosine")] = amplitude * math.cos(phase)
+    bits = (thresholds < 0).astype(float)
+    vo2 = STATES.index("vo2")
+    codes = np.empty(cycles)
+    dc_levels = np.broadcast_to(np.asarray(dc, dtype=float), (cycles,))
+    sigma_jitter = loop.jitter_rms if jitter else 0.0
+
+    def noise_voltage(duration):
+        # white input noise of one-sided density S held for a time d has variance S/(2 d)
+        if not noise or loop.noise_density <= 0:
+            return 0.0
+        return rng.normal(0.0, math.sqrt(loop.noise_density / (2 * duration)))
+
+    for n in range(cycles):
+        new_bits = (state[vo2] > thresholds).astype(float)
+        codes[n] = (2 * new_bits.sum() - LEVELS) / LEVELS
+
+        # old code until the DAC edge, then the new code until the next sampling edge
+        edge = loop.delay + (rng.normal(0.0, sigma_jitter) if sigma_jitter > 0 else 0.0)
+        for duration, held in ((edge, bits), (loop.period - edge, new_bits)):
+            inputs = np.array([dac_currents(units1, held), dac_currents(units2, held),
+                               dc_levels[n] + noise_voltage(duration)])
+            state = stepper.step(state, inputs, duration)
+        bits = new_bits
+    return codes
+
+
+def coherent_frequency(loop, tone_bin, record_length):
+    return tone_bin / (record_length * loop.period)
+
+
+def with_changes(loop, **changes):
+    return replace(loop, **changes)
