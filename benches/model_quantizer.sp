@@ -11,9 +11,11 @@ Comparator thresholds and loop delay for the behavioural model
 .param lsb = 0.142857
 .param iu = 5.714u
 
-* ramp of +/-0.75 LSB about each threshold in 12 steps of 0.125 LSB, then a drop below every threshold
+* ramp of +/-0.75 LSB about each threshold in 8 steps of 0.1875 LSB, then a drop below every threshold
+* The steps add 0.054 LSB rms of rounding to each threshold, which the loop shapes away with the
+* offsets themselves. A 100 ps time step gave the same thresholds at tt as 50 ps, within 0.1 mV.
 .param lead = 1
-.param cycles = 12
+.param cycles = 8
 .param ta = {lead*period}
 .param tb = {(lead+cycles)*period}
 .param tstop = {(lead+cycles+1.5)*period}
@@ -188,7 +190,7 @@ tran 100p $&tstop
 * rising and falling code edges of all seven lines.
 let failed = 0
 let delay_worst = 0
-let step = lsb/8
+let step = 1.5*lsb/8
 foreach k 0 1 2 3 4 5 6
   let td = -1
   meas tran td when v(d$k)=$&half rise=1 from=$&ta

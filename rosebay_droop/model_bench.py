@@ -18,21 +18,25 @@ from rosebay_droop.spectrum import SpectrumError, analyse
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 PERIOD = {"fast": 7.8125e-9, "slow": 31.25e-9}
-BAND_HZ = {"fast": 4e6, "slow": 1e6}
 JITTER_RMS = 5e-12
 
 # Tone and record of the SNDR rows. A record of 2048 samples scatters by 1.6 dB rms from one noise
 # and jitter seed to the next, and one of 8192 by 0.4 to 0.8 dB, so the rows take the longer one. The
-# transistor sine run keeps 2048 samples with the tone in bin 17, the same frequency.
+# transistor sine run keeps 2048 samples with the tone in bin 17, 1.5 % higher in frequency.
 TONE_BIN = 67
 RECORD_LENGTH = 8192
 SETTLING_CYCLES = 64
 OVERSAMPLING_RATIO = 16
 TONE_DBFS = -6.0
+
+# the transistor sine run's record, for the comparison in the run without mismatch
 SHORT_TONE_BIN = 17
 SHORT_RECORD_LENGTH = 2048
 
-# DC conversion of the transistor bench, +0.5 then -0.5 of full scale
+# DC conversion of the transistor bench, +0.5 then -0.5 of full scale. The gain row is judged at the
+# typical corner without mismatch, and the transistor run costs as much as a dc_fast run, so no other
+# run makes it.
+GAIN_CORNER = "tt"
 DC_INPUT = 0.2
 DC_SETTLING = 32
 DC_MEASURED = 96
@@ -196,9 +200,11 @@ def main():
         figures = block_figures(folder, header, netlist)
         loops = {mode: build_loop(figures, mode) for mode in PERIOD}
         results = {mode: sndr(loops[mode], seed + 1) for mode in PERIOD}
-        short = {mode: sndr(loops[mode], seed + 1, SHORT_TONE_BIN, SHORT_RECORD_LENGTH) for mode in PERIOD}
-        gains = None
+        short = {}
         if not seed_text:
+            short = {mode: sndr(loops[mode], seed + 1, SHORT_TONE_BIN, SHORT_RECORD_LENGTH) for mode in PERIOD}
+        gains = None
+        if not seed_text and os.environ.get("SIGNOFF_CORNER") == GAIN_CORNER:
             gains = (model_gain(loops["fast"]), transistor_gain(folder, header, netlist, vdd))
     except (KeyError, ValueError, OSError, DeckError, ModelError, RecordError, NoiseRecordError,
             SpectrumError) as error:
@@ -225,7 +231,8 @@ def main():
     for mode in PERIOD:
         print(f"sndr_{mode}_db = {results[mode]['sndr_db']:.4g}")
         print(f"signal_{mode}_dbfs = {results[mode]['signal_dbfs']:.4g}")
-        print(f"sndr_{mode}_short_db = {short[mode]['sndr_db']:.4g}")
+        if mode in short:
+            print(f"sndr_{mode}_short_db = {short[mode]['sndr_db']:.4g}")
     if gains is not None:
         model_value, transistor_value = gains
         print(f"gain_model = {model_value:.5g}")

@@ -16,7 +16,7 @@ Rosebay-Droop is a supply-droop digitizer for an AI accelerator, built as an ana
 
 Both integrators are active-RC. Each uses a fully differential three-stage amplifier with transconductance and capacitive feedback compensation (TCFC) and its own common-mode feedback. A series resistor Rs in the outer Miller path, sized to 1/gm of the stage it wraps, cancels the right-half-plane zero that otherwise sits near crossover ("A 18-mW, 20-MHz bandwidth, 12-bit continuous-time ΣΔ modulator using a power-efficient multi-stage amplifier", Section 3.1). DAC2 reaches the quantizer both through C2 and directly through Rz, which compensates the loop delay. A beta-multiplier bias with start-up feeds the amplifiers, and a V-to-I converter forces the bench reference across a res_high_po copy of the input resistors, so that the DAC unit current Iu = vref/(7·Rin) tracks them and the mean code equals vin/vref. The common-mode reference vcm = 0.9 V is Iu through 2.25·Rref.
 
-The second integrator is scaled for speed. R2 (4.00 kΩ) and Rz (4.50 kΩ) are a third of the plan's values and C2 (1.5625 pF) and the DAC2 units (3·Iu) three times theirs, which keeps c and a2 and moves the summing-node pole up. The loop delay measured on the transistors, from the sampling edge to the end of OTA2's lag on the direct step, is 0.62 T at tt, past the loop table's range, so a2 = 1.200 and Rz are set for its last row, α = 0.60.
+The second integrator is scaled for speed. R2 (4.00 kΩ) and Rz (4.50 kΩ) are a third of the plan's values and C2 (1.5625 pF) three times its value, which keeps c and moves the summing-node pole up. The capacitor bank's switches put about 0.55 pF (fast mode) on the node between C2 and Rz, whose charge comes through Rz but never reaches the summing node, so the direct step sees Rz·(1 + Cp/C2), 6.06 kΩ in fast mode and 5.35 kΩ in slow mode at tt. The DAC2 units are therefore 2.4·Iu rather than the 3·Iu of the loop table, which gives a2·τz = 1.23 in fast mode and 1.09 in slow mode, with a2 = 1.00 (both from the model's loop run at tt). The loop delay measured on the transistors, from the sampling edge to the end of OTA2's lag on the direct step, is about 0.62 T at tt.
 
 Slow mode multiplies both integrating capacitors by four and divides the amplifier bias by four, and switches Rs, Cm1 and Cm2 inside each amplifier. The 3-bit trim scales both capacitors as C = Cnom·(0.64 + 0.09·code), with code 4 nominal. The IP has no logic.
 
@@ -113,10 +113,13 @@ The targets below are not part of CI.
 | `make sine`, `make sine-slow` | the whole modulator at tt with a −6 dBFS tone in bin 17 of 2048 samples after 64 settling cycles, and its SNDR from `rosebay_droop/spectrum.py` |
 | `make crossed` | each block's shortest bench at the six crossed corners of `benches/extra.toml`, and `dc_slow` at ss_cold and ff_hot |
 | `make untrimmed` | the fast-mode DC bench with trim code 4 at ff_hot and ss_hot |
+| `make plots` | the model and `ota1_loop` at tt, then the datasheet's plots from them and from the two sine runs (`doc/plots.py`, which needs matplotlib) |
 
 ## Verification
 
 Each figure of the specification is printed by a plain ngspice deck under `benches/`, named after the figure's prefix in `signoff/rosebay_droop.limits.toml`. The DC benches hand their code record to `rosebay_droop/dc_codes.py`, which takes the mean of 96 codes after 32 settling cycles for each input. `ota1_loop` hands its `.noise` plot to `rosebay_droop/ota1_noise.py`, which sums every contribution inside OTA1 by hierarchy, so the estimate holds for the extracted netlist too. The loop benches close each integrator for DC through 1 GH inductors fed by sources that carry only the differential output, so the operating point exists with an unbalanced DAC code, the summing nodes stay at 0.9 V, and the inductors are open at the test frequencies.
+
+The behavioural model is the command bench `model` (`rosebay_droop/model_bench.py`). At its corner and mismatch sample it runs three decks through the sign-off's header and netlist. `benches/model_loop.sp` takes the integrators' network values, each amplifier's gain in place (fitted as a DC gain, a gain-bandwidth and a second pole) and the `.noise` density of the input resistors, OTA1 and DAC1's sinks and return sources over the band, in both modes. `benches/dac_match.sp` gives the current of each unit of DAC1 and DAC2, and `benches/model_quantizer.sp` the threshold of each comparator and the delay from the falling clock edge to the DAC switches. `rosebay_droop/model.py` then integrates the continuous-time loop exactly between clock edges, with both DACs' NRZ pulses delayed by the measured delay and 5 ps rms of jitter, and the SNDR is taken from an 8192-sample record with a −6 dBFS tone in bin 67. In the run without mismatch at tt, the bench also runs the transistor DC conversion of `dc_fast` and compares the mean-code gain between −0.5 and +0.5 of full scale. Every figure it prints is a model figure, and its noise densities are `.noise` estimates.
 
 `signoff/ota1.toml` signs off the drawn ota1 alone: DRC, LVS, extraction and the locked `ota1_pm` row on a light deck of the same loop network (`benches/ota1_pm.sp`). The rest of that bench comes from the other cells' schematics as the deck's own subcircuits, and signoff notes those devices as in no layout. `signoff/rosebay_droop.toml` judges every row with the extracted ota1 and the other blocks as schematics.
 
@@ -127,6 +130,7 @@ Planted faults under `tests/faults/` must each fail a named item.
 | `ota1_rs_long`: Rs drawn 5.1 µm long instead of 0.51 µm, in the schematic and the layout script | ota1 | `spec:ota1_pm` |
 | `ota1_rs_bridge`: a metal4 bar across Rs in the layout script alone | ota1 | `lvs:ota1` |
 | `bias_no_startup`: the start-up pull-down gate tied to vss | rosebay_droop | `spec:bias_live` |
+| `dac1_unit_wide`: the three devices of DAC1 unit 3 drawn 10 % wider | rosebay_droop | `spec:sndr_fast` |
 
 The project's own review findings are in `doc/design_review.rst` and the design failures met on the way are in `doc/design_notes.rst`.
 
