@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while the design was built, with its cause and the fix taken. Every figure comes from a run at the corner named, either the bench named in the entry (``signoff sim``) or, where the entry says so, a scratch deck that is not kept. Figures are from schematics unless the entry names the extracted ota1, and none comes from the model.
+Each entry is a design failure met while the design was built, with its cause and the fix taken. Every figure comes from a run at the corner named, either the bench named in the entry (``signoff sim``) or, where the entry says so, a scratch deck that is not kept. Figures are from schematics unless the entry names the extracted ota1 or the model.
 
 Devices
 -------
@@ -112,7 +112,7 @@ OTA2 common-mode loop after the speed-up
    The smaller Cm1 and longer Rs gave OTA2's common-mode path gain at high frequency, which crossed at 793 MHz with 16.6° at ff_hot (``ota2_loop``). A 128 fF capacitor on the CMFB gates rolls it off, for 72° there; 1 pF left only 34°. Rs at 10 µm gave a second crossing at 517 MHz with 28° at ss_cold, so Rs is 9 µm. A doubled output stage and a larger Cm2 both lowered the margin, a doubled gmt found no operating point, and DAC2 return sources at L = 2 µm crossed at 571 MHz with 8° at ss_cold.
 
 Direct term through the C2 bank
-   The model's loop run (``benches/model_loop.sp``) found the second integrator's feedback branch at 6.06 kΩ plus 1.587 pF in fast mode at tt, where Rz and its switch are drawn for 4.50 kΩ, and at 5.35 kΩ with 6.31 pF in slow mode. The capacitor bank's switches put their junction and channel capacitance, about 0.55 pF in fast mode and 1.2 pF in slow mode, on the node between C2 and Rz. Since C2 ends at the virtual ground, that capacitance is in parallel with C2 for the current through Rz but its charge never reaches the summing node, so the direct step sees Rz·(1 + Cp/C2). ``direct_step`` agreed, with a 200 mV step for two DAC2 units of 18.16 µA (5.5 kΩ). With a2·τz at 1.54 instead of 1.08 the model gave 51.5 dB SNDR at tt in fast mode and 56.1 dB in slow mode (2048-sample records). Drawing Rz at 3.15 kΩ instead raised OTA2's feedback factor at high frequency, and its loop crossed at 554 MHz with 40.1° at tt (``ota2_loop``). The DAC2 units were cut from 3 Iu to 2.4 Iu instead, which leaves OTA2's loop as it was (75.3° at tt), sets a2·τz to 1.23 in fast mode and 1.09 in slow mode and a2 to 1.00. In the model with the tt block figures, the mean of eight 8192-sample records rose to 57.7 dB in fast mode and 58.7 dB in slow mode.
+   The model's loop run (``benches/model_loop.sp``) found the second integrator's feedback branch at 6.06 kΩ plus 1.587 pF in fast mode at tt, where Rz and its switch are drawn for 4.50 kΩ, and at 5.35 kΩ with 6.31 pF in slow mode. The capacitor bank's switches put their junction and channel capacitance, about 0.55 pF in fast mode and 1.2 pF in slow mode, on the node between C2 and Rz. Since C2 ends at the virtual ground, that capacitance is in parallel with C2 for the current through Rz but its charge never reaches the summing node, so the direct step sees Rz·(1 + Cp/C2). ``direct_step`` agreed, with a 200 mV step for two DAC2 units of 18.16 µA (5.5 kΩ). With a2·τz at 1.54 instead of 1.08 the model bench gave 51.5 dB SNDR at tt in fast mode and 56.1 dB in slow mode (2048-sample records). Drawing Rz at 3.15 kΩ instead raised OTA2's feedback factor at high frequency, and its loop crossed at 554 MHz with 40.1° at tt (``ota2_loop``). The DAC2 units were cut from 3 Iu to 2.4 Iu instead, which leaves OTA2's loop as it was (75.3° at tt), sets a2·τz to 1.23 in fast mode and 1.09 in slow mode and a2 to 1.00. In a scratch script of the model with the tt block figures, the mean of eight 8192-sample records rose to 57.7 dB in fast mode and 58.7 dB in slow mode.
 
 Loop delay and the loop coefficients
    From the falling clock edge to DAC1 switching takes 0.291 ns at tt (``dc_fast``), and OTA2's direct lag adds 0.663 ns, so the delay after the sampling edge is 0.62 T, past the 0.60 T end of the loop table. a2 and Rz are set for its last row (a2 = 1.200, τz = 0.900, a2·τz = 1.08). A scratch behavioural loop with the measured lag, as a first-order lag or as a pure delay up to 0.65 T, gave 58.5 to 60.5 dB for all three rows of the table, within the scatter between runs, and the 0.60 row was the best of the three at a pure delay of 0.65 T.
@@ -145,6 +145,9 @@ Modulator
 
 Untrimmed extremes
    ``make untrimmed`` ran dc_fast with trim code 4 at ff_hot and ss_hot. Both converted, with errors of 0.39 % and 0.34 % of full scale (positive input) and loop delays of 0.46 ns and 0.84 ns. The trimmed ss_hot run (code 1) read 0.93 %, closer to the limit than the untrimmed one, which fits a loop whose delay is already past the compensated range.
+
+Stretch SNDR and the resonator
+   The model at ss_hot gave 56.5 to 58.0 dB in fast mode over five mismatch samples (``signoff sim ... model --corner ss_hot``), short of the 57 dB stretch row in four of them. The plan's reserve, a conductance from the second integrator's output back to the first summing node, was tried in the model alone, in a scratch script that is not kept, with the block figures of the tt run without mismatch and of ss_hot sample 3, as the mean of four 8192-sample records each. With the NTF zero at 0.77 of the band edge (a 530 to 670 kΩ resistor each side) fast mode gained 1.1 dB at tt and 1.8 dB at ss_hot, less than the 2 dB that would justify building it. At 0.58 of the band edge (930 kΩ to 1.2 MΩ, the zero that minimizes in-band quantization noise for this order) it gained 2.9 and 3.0 dB, and slow mode 2.7 and 4.2 dB. The resonator is not built. Moving the zero from the plan's place is an architecture change that needs its review first, and it is listed in ``signoff/pending``.
 
 Crossed corners
 ---------------
@@ -192,10 +195,19 @@ Operating points in the loop benches
    Every ``op`` and ``ac`` in the loop benches starts from scratch and needs dynamic gmin stepping, about 2000 Newton iterations each, which sets most of their cost. Removing the quantizer from ``ota1_loop`` halved each operating point at tt, but at ff_hot no stepping method converged, and removing DAC1 from ``ota2_loop`` made gmin stepping fail in five of ten runs. Both loads stay. A larger ``itl1`` made the light ``ota1_pm`` deck slower, not faster.
 
 Comparator bench cost
-   The comparator bench was 77 % of the CI time. Its code lines are now loaded by the DAC switch pairs and drivers alone (``dac1_switch``, ``dac2_switch``), which are the whole of their load, and the ramp takes 32 steps of 0.063 LSB over ±1 LSB. At tt without mismatch the offsets moved by at most one step and the decision time at ss_cold fell from 0.76 to 0.56 ns, because the overdrive at the first trip is now up to 9 mV. A coarse ramp followed by a fine one in the same run was 3.6 times cheaper, but at ss_cold single samples moved by up to 0.11 LSB (sample 11, bottom comparator, 0.402 against 0.289 LSB), a dependence on the decision history that is not explained, so it was dropped. A 100 ps step moved ss_cold offsets by −0.06 to −0.34 LSB. A 25 ps step moved 7 of 18 ss_cold offsets by one or two 4.5 mV steps and decision times by up to 0.24 ns, so the ss_cold sigmas carry numerical error of about that size.
+   The comparator bench was 77 % of the CI time. Its code lines are now loaded by the DAC switch pairs and drivers alone (``dac1_switch``, ``dac2_switch``), which are the whole of their load, and the ramp takes 32 steps of 0.063 LSB over ±1 LSB. At tt without mismatch the offsets moved by at most one step and the decision time at ss_cold fell from 0.76 to 0.56 ns, because the overdrive at the first trip is now up to 9 mV. A coarse ramp followed by a fine one in the same run was 3.6 times cheaper, but at ss_cold single samples moved by up to 0.11 LSB (sample 11, bottom comparator, 0.402 against 0.289 LSB), a dependence on the decision history that is not explained, so it was dropped. A 100 ps step moved ss_cold offsets by −0.06 to −0.34 LSB. A 25 ps step moved 7 of 18 ss_cold offsets by one or two 4.5 mV steps and decision times by up to 0.24 ns, so the ss_cold sigmas carry numerical error of about that size. The ramp later went to 16 steps of 0.125 LSB over the same span, which halves the transient. At ss_hot with 30 samples the three sigmas read 0.096, 0.149 and 0.156 LSB against 0.089, 0.145 and 0.149 LSB with 32 steps (``signoff sim ... comparator --corner ss_hot``), close to the 0.004 LSB that the coarser rounding adds.
 
 DC bench cost
-   ``dc_fast`` takes about 61 time points a cycle, and about 38 of them fall within 0.5 ns after the two clock edges, where the comparators decide and the DACs switch. A maximum step of a quarter period removed 6 % of the points and no CPU time. The counts of its windows are fixed by the specification, so the DC benches keep their cost.
+   ``dc_fast`` takes about 61 time points a cycle, and about 38 of them fall within 0.5 ns after the two clock edges, where the comparators decide and the DACs switch. A maximum step of a quarter period removed 6 % of the points and no CPU time. The counts of its windows are fixed by the specification, so the DC benches keep their cost. A relative tolerance of 3e-3 moved one code of 96 and the loop delay by 14 ps at tt, and a truncation-error factor of 20 gave the same codes but ran longer than the default run beside it, so neither was kept.
+
+Direct-step bench cost
+   Maximum steps of 25 ps (fast mode) and 100 ps (slow mode) instead of 10 ps and 40 ps halved ``direct_step`` at tt (105 s against 226 s under the same load) and moved the lag from 0.0836 to 0.0823 T in fast mode and from 0.0828 to 0.0827 T in slow mode.
+
+Model bench cost
+   Each analysis of the model's loop deck finds its own operating point, and each needs dynamic gmin stepping of about 790 Newton iterations, as in the loop benches. The deck therefore runs no separate ``op``, takes its AC at seven frequencies and its noise at four, and needs four operating points in all. A larger ``itl1``, fewer true gmin steps and source stepping were all slower, and source stepping found a false operating point. The quantizer deck ramps each comparator over ±0.75 LSB in 8 steps at a 100 ps maximum step, which gave the same thresholds at tt as 50 ps within 0.1 mV. The transistor DC conversion runs only at tt without mismatch, where its row is judged.
+
+Parallel runs
+   Alone, the ``dc_fast`` deck took 537 s of CPU time at tt, and with eight runs beside it on the 8-core machine 1029 to 1122 s of wall time, nearly all of it CPU time. CI therefore runs half as many simulations as cores at once.
 
 Noise sum by hierarchy
    The first post script that sums OTA1's ``.noise`` contributions by hierarchy also added ngspice's component vectors of each device (``.id``, ``.1overf``, ``_thermal``) to the device totals. It now sums device totals only and checks the plot name.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added two cases later. Rows R13 to R16 are cases that the first whole circuit and the crossed corners showed. Each finding below has a failing case that was worked by hand or with a behavioural loop, a severity, the fix taken into the design, and the bench, row or fault that shows the fix holds. Rows marked pending are listed in ``signoff/pending`` until they are met.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added two cases later. Rows R13 to R17 are cases that the first whole circuit, the crossed corners and the model showed. Each finding below has a failing case that was worked by hand or with a behavioural loop, a severity, the fix taken into the design, and the bench, row or fault that shows the fix holds. Rows marked pending are listed in ``signoff/pending`` until they are met.
 
 .. list-table::
    :header-rows: 1
@@ -75,12 +75,12 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R13
      - OTA2's closed-loop lag on the direct step came to 0.17 T at tt (``direct_step``, first circuit) against the 0.05 T that the loop compensation assumes, because its loop crossed at 109 to 124 MHz. The DC rows cannot see this. A behavioural loop with a first-order lag on the quantizer input gave 59.1 dB at 0.2 T and 53.0 dB at 0.28 T.
      - high
-     - R2 and Rz are a third of their first values and C2 and the DAC2 units three times theirs, which keeps every coefficient, and OTA2's loop now crosses at 235 to 290 MHz. The lag fell to 0.085 to 0.111 T, still over the budget after three attempts. Rz and a2 are set for α = 0.60, the nearest row of the loop table to the measured 0.62.
+     - R2 and Rz are a third of their first values and C2 and the DAC2 units three times theirs, which keeps every coefficient, and OTA2's loop now crosses at 235 to 290 MHz. The lag fell to 0.085 to 0.111 T, still over the budget after three attempts. Rz and a2 were set for α = 0.60, the nearest row of the loop table to the measured 0.62, and the DAC2 units later went to 2.4 Iu (R17).
      - project rows ``direct_lag`` and ``direct_lag_slow`` (pending), ``make sine``
    * - R14
      - CI took 59 minutes and 357 CPU minutes on an 8-core machine, with the comparator bench at 77 % of the time. A two-core machine would pass the 120-minute cut before the layout and the model were added.
      - high
-     - The comparator bench loads its code lines with the DAC switch cells alone and ramps in 32 steps, the loop benches loop one Tian block over their cases, and the drawn ota1 is judged with a light deck of its one row. The DC benches keep their locked counts and their cost.
+     - The comparator bench loads its code lines with the DAC switch cells alone and ramps in 32 steps (later 16), the loop benches loop one Tian block over their cases, and the drawn ota1 is judged with a light deck of its one row. The DC benches keep their locked counts and their cost. Later the comparator ramp went to 16 steps, the direct-step bench to a 25 ps step, and CI to half as many simulations as cores at once.
      - the CI times recorded in the README
    * - R15
      - At ss, 1.62 V and 110 °C with low res and cap, the OTA1 loop bench found an operating point with the outputs at 7.5 mV, because its DC inductors tied the summing nodes to the outputs. The stability figures at that corner described a dead amplifier.
@@ -92,3 +92,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - high
      - The tail had left saturation there, so the summing-node common mode reached the first stage through it. OTA1's NMOS mirrors now run at half the current density, the CMFB drives a third of the first-stage load, and the sense bypass is 256 fF, for 49.4° at that corner and 59.5° or more at the locked corners.
      - ``ota1_cm_pm`` at four corners, ``make crossed``
+   * - R17
+     - The C2 bank's switches sit on the node between C2 and Rz, and their capacitance (about 0.55 pF in fast mode and 1.2 pF in slow mode at tt) takes charge through Rz that never reaches the summing node. The direct step sees 1.35·Rz in fast mode and 1.19·Rz in slow mode, so a2·τz was 1.54 with DAC2 units of 3 Iu, and the model gave 51.5 dB SNDR at tt in fast mode.
+     - high
+     - The DAC2 units are 2.4 Iu, for a2·τz of 1.23 in fast mode and 1.09 in slow mode and a2 of 1.00. A shorter Rz would have done the same but raised OTA2's feedback factor at high frequency (40° at tt).
+     - rows ``sndr_fast`` and ``sndr_slow`` (model), ``direct_step`` step height, ``ota2_loop``

@@ -75,12 +75,7 @@ def level_plot(figures):
         sndr = [analyse(model_bench.sine_record(loop, 1, amplitude_dbfs=level), band)["sndr_db"] for level in levels]
         axis.plot(levels, sndr, marker="o", ms=3, label=f"{mode} mode")
     axis.axhline(54, color="grey", lw=0.6, ls="--")
-    axis.set_xlabel("input level (dBFS)")
-    axis.set_ylabel("SNDR (dB)")
-    axis.set_title("SNDR against input level, model at tt")
-    axis.grid(True, lw=0.3)
-    axis.legend(fontsize=8)
-    save(figure, "sndr_level.png")
+    finish(figure, axis, "input level (dBFS)", "SNDR (dB)", "SNDR against input level, model at tt", "sndr_level.png")
 
 
 def transfer_plot(figures):
@@ -96,12 +91,8 @@ def transfer_plot(figures):
     codes = measure_codes(read_codes(MODEL_RUN / "dc_codes.txt"), VDD)
     axis.plot([0.5, -0.5], [codes["signed_error_pos_pct"] / 50, codes["signed_error_neg_pct"] / 50], "s",
               label="transistors, schematic with extracted ota1")
-    axis.set_xlabel("input (full scale)")
-    axis.set_ylabel("mean code less input (full scale)")
-    axis.set_title("DC transfer error, mean of 96 codes after 32, tt")
-    axis.grid(True, lw=0.3)
-    axis.legend(fontsize=8)
-    save(figure, "dc_transfer.png")
+    finish(figure, axis, "input (full scale)", "mean code less input (full scale)",
+           "DC transfer error, mean of 96 codes after 32, tt", "dc_transfer.png")
 
 
 def loop_gain_plot():
@@ -121,6 +112,15 @@ def loop_gain_plot():
         axis.grid(True, which="both", lw=0.3)
         axis.legend(fontsize=8)
     save(figure, "ota1_loop_gain.png")
+
+
+def finish(figure, axis, xlabel, ylabel, title, name):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, lw=0.3)
+    axis.legend(fontsize=8)
+    save(figure, name)
 
 
 def save(figure, name):
