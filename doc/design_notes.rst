@@ -204,7 +204,7 @@ Direct-step bench cost
    Maximum steps of 25 ps (fast mode) and 100 ps (slow mode) instead of 10 ps and 40 ps halved ``direct_step`` at tt (105 s against 226 s under the same load) and moved the lag from 0.0836 to 0.0823 T in fast mode and from 0.0828 to 0.0827 T in slow mode.
 
 Model bench cost
-   Each analysis of the model's loop deck finds its own operating point, and each needs dynamic gmin stepping of about 790 Newton iterations, as in the loop benches. The deck therefore runs no separate ``op``, takes its AC at seven frequencies and its noise at four, and needs four operating points in all. A larger ``itl1``, fewer true gmin steps and source stepping were all slower, and source stepping found a false operating point. The quantizer deck ramps each comparator over ±0.75 LSB in 8 steps at a 100 ps maximum step, which gave the same thresholds at tt as 50 ps within 0.1 mV. The transistor DC conversion runs only at tt without mismatch, where its row is judged.
+   Each analysis of the model's loop deck finds its own operating point, and each needs dynamic gmin stepping of about 790 Newton iterations, as in the loop benches. The deck therefore runs no separate ``op``, takes its AC at seven frequencies and its noise at four, and needs four operating points in all. A larger ``itl1``, fewer true gmin steps and source stepping were all slower, and source stepping found a false operating point. The quantizer deck ramps each comparator over ±0.75 LSB in 8 steps at a 100 ps maximum step, which gave the same thresholds at tt as 50 ps within 0.1 mV. The transistor DC conversion runs only in the run without mismatch at each corner, where its row is judged. A first version ran it at tt alone, and the row failed at the other three corners for want of a figure.
 
 Parallel runs
    Alone, the ``dc_fast`` deck took 537 s of CPU time at tt, and with eight runs beside it on the 8-core machine 1029 to 1122 s of wall time, nearly all of it CPU time. CI therefore runs half as many simulations as cores at once.

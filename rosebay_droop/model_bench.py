@@ -33,10 +33,9 @@ TONE_DBFS = -6.0
 SHORT_TONE_BIN = 17
 SHORT_RECORD_LENGTH = 2048
 
-# DC conversion of the transistor bench, +0.5 then -0.5 of full scale. The gain row is judged at the
-# typical corner without mismatch, and the transistor run costs as much as a dc_fast run, so no other
-# run makes it.
-GAIN_CORNER = "tt"
+# DC conversion of the transistor bench, +0.5 then -0.5 of full scale. The gain row is judged at each
+# corner without mismatch, and the transistor run costs as much as a dc_fast run, so the mismatch
+# samples skip it.
 DC_INPUT = 0.2
 DC_SETTLING = 32
 DC_MEASURED = 96
@@ -204,7 +203,7 @@ def main():
         if not seed_text:
             short = {mode: sndr(loops[mode], seed + 1, SHORT_TONE_BIN, SHORT_RECORD_LENGTH) for mode in PERIOD}
         gains = None
-        if not seed_text and os.environ.get("SIGNOFF_CORNER") == GAIN_CORNER:
+        if not seed_text:
             gains = (model_gain(loops["fast"]), transistor_gain(folder, header, netlist, vdd))
     except (KeyError, ValueError, OSError, DeckError, ModelError, RecordError, NoiseRecordError,
             SpectrumError) as error:
