@@ -97,19 +97,127 @@ Performance
 
 Each figure below comes from one run of ``.ci/run`` in a fresh clone, at the four locked corners: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). The run column says whether the figure comes from the model, from schematics or from the extracted layout of ota1. Rows with samples give the worst sample, or the statistic that the row names, of fixed-seed mismatch runs.
 
-@@PERFORMANCE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 20 22
+
+   * - Figure
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Run
+   * - first-integrator amplifier, loop unity-gain frequency (Tian), fast mode
+     - ≥ 150 MHz
+     - 272.7 MHz
+     - 197.9 MHz (ss_hot)
+     - extracted ota1 in the schematic network
+   * - the same amplifier, loop phase margin, fast mode
+     - ≥ 50°
+     - 90.0°
+     - 80.2° (ff_hot)
+     - extracted ota1
+   * - the same, slow mode
+     - ≥ 50°
+     - 89.7°
+     - 87.2° (ff_hot)
+     - extracted ota1
+   * - the same, common-mode loop, fast and slow mode
+     - ≥ 45°
+     - 63.6°, 74.7°
+     - 59.6° (ff_hot), 74.7° (tt)
+     - extracted ota1
+   * - phase margin that Rs gains over Rs shorted (stretch)
+     - ≥ 15°
+     - 28.3°
+     - 23.3° (ff_hot)
+     - extracted ota1
+   * - second-integrator amplifier, loop phase margin, fast and slow mode
+     - ≥ 50°
+     - 75.3°, 70.8°
+     - 70.2° (ss_cold), 63.1° (ff_hot)
+     - schematic
+   * - mean of 96 codes after 32, fast mode, ±0.5 of full scale
+     - ≤ 1 % FS
+     - 0.10 %, 0.05 %
+     - 0.39 % (ff_hot)
+     - schematic, ota1 extracted
+   * - the same, slow mode, tt only
+     - ≤ 1 % FS
+     - 0.10 %, 0.10 %
+     -
+     - schematic, ota1 extracted
+   * - comparator offset sigma at the centre, +3 and −3 LSB thresholds, 30 samples, untrimmed
+     - ≤ 0.2 LSB
+     - 0.076, 0.114, 0.124 LSB
+     - 0.156 LSB (ss_hot, −3 LSB)
+     - schematic
+   * - SNDR, fast mode, −6 dBFS tone, five mismatch samples
+     - ≥ 54 dB
+     - 56.7 dB
+     - 55.1 dB (ss_hot)
+     - model
+   * - SNDR, slow mode, the same
+     - ≥ 54 dB
+     - 56.8 dB
+     - 56.4 dB (ff_hot)
+     - model
+   * - SNDR, fast mode (stretch)
+     - ≥ 57 dB
+     - 56.7 dB
+     - 55.1 dB (ss_hot), not met
+     - model
+   * - mean-code gain, model against transistors
+     - ≤ 2 %
+     - 0.30 %
+     - 0.90 % (ff_hot)
+     - model and schematic, ota1 extracted
+   * - power, fast mode
+     - ≤ 11 mW at tt
+     - 6.33 mW
+     -
+     - schematic, ota1 extracted
+   * - delay from the falling clock edge to DAC1 switching
+     - ≤ 0.78 ns
+     - 0.29 ns
+     - 0.43 ns (ss_cold)
+     - schematic, ota1 extracted
+   * - OTA2 lag on the direct step, fast and slow mode (not met)
+     - ≤ 0.05 T
+     - 0.082 T, 0.083 T
+     - 0.111 T, 0.097 T (ss_hot)
+     - schematic, ota1 extracted
+
+The SNDR rows take an 8192-sample record with the tone in bin 67 (1.05 MHz in fast mode) and a Blackman-Harris window. Each model run takes its block figures from simulations of the same corner and mismatch sample, and adds the thermal noise of the input resistors, OTA1 and DAC1 as a ``.noise`` estimate, and 5 ps rms of jitter on the DAC edges. The V-to-I, start-up and DAC matching rows of the sign-off are in the README.
 
 Power
 -----
 
-@@POWER@@
+Supply power in fast mode is 6.33 mW at tt, 11.46 mW at ff_hot (1.98 V, 110 °C), 5.40 mW at ss_hot and 3.90 mW at ss_cold (``dc_fast``, schematic with the extracted ota1). Only the typical figure has a limit.
 
 Model and transistors
 ---------------------
 
-@@COMPARISON@@
+The model takes every parameter from block simulations of the same corner and sample, and is held to the transistors on the mean-code gain between −0.5 and +0.5 of full scale. That gain agrees within 0.30 % at tt and 0.90 % at ff_hot (limit 2 %), from the model's own transistor DC conversion in each run without mismatch.
 
-.. image:: spectrum.png
+On the 2048-sample record of ``make sine``, with the tone in bin 17, the model gives 55.4 dB in fast mode and 59.3 dB in slow mode at tt without mismatch. The transistor runs of the present design did not finish before this release, so the side-by-side SNDR and the spectrum plot lack their transistor side. The first whole circuit's transistor run gave 55.8 dB in fast mode, with DAC2 units of Iu, Rz of 13.5 kΩ and OTA2's lag at 0.17 T, a different loop from the one modelled here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record at tt, −6 dBFS
+     - Fast mode
+     - Slow mode
+   * - model, 8192 samples, bin 67 (the rows' record)
+     - 58.6 dB
+     - 57.6 dB
+   * - model, 2048 samples, bin 17 (the ``make sine`` record)
+     - 55.4 dB
+     - 59.3 dB
+   * - transistors, 2048 samples, bin 17
+     - not finished
+     - not finished
+
+A single 2048-sample record scatters by about 1.6 dB rms from one noise and jitter seed to the next in the model, and an 8192-sample record by 0.4 to 0.8 dB, which is why the rows take the longer record.
 
 .. image:: sndr_level.png
 
@@ -142,10 +250,10 @@ The trim code scales both integrating capacitors as C = Cnom·(0.64 + 0.09·code
 Amplifier and layout
 --------------------
 
-@@AMPLIFIER@@
+The first-integrator amplifier is drawn. It measures 172.3 µm by 73.2 µm (12,613 µm²), with 839 fF of extracted wiring capacitance, and its extracted netlist is simulated in every bench that holds it. In place in its integrator at tt, the model's fit gives it 65.5 dB of DC gain and a gain-bandwidth of 526 MHz in fast mode (63.0 dB and 124 MHz in slow mode). Its input-referred noise at 1 MHz is 7.9 nV/√Hz against 18.2 nV/√Hz of the input resistors (``ota1_loop``, a ``.noise`` estimate).
 
 .. image:: ota1_loop_gain.png
 
 .. image:: ota1_layout.png
 
-The plots are made by ``make plots`` (``doc/plots.py``) from the model and ``ota1_loop`` at tt and from the two ``make sine`` runs, and the layout picture by ``make picture``.
+The plots are drawn by ``doc/plots.py``, and ``make plots`` runs the model and ``ota1_loop`` at tt for it first. Those in this release were drawn from the tt runs of both benches in the last CI run. The spectrum plot also needs the two ``make sine`` runs, which had not finished, so it is not drawn yet. The layout picture comes from ``make picture``.

@@ -112,13 +112,13 @@ OTA2 common-mode loop after the speed-up
    The smaller Cm1 and longer Rs gave OTA2's common-mode path gain at high frequency, which crossed at 793 MHz with 16.6° at ff_hot (``ota2_loop``). A 128 fF capacitor on the CMFB gates rolls it off, for 72° there; 1 pF left only 34°. Rs at 10 µm gave a second crossing at 517 MHz with 28° at ss_cold, so Rs is 9 µm. A doubled output stage and a larger Cm2 both lowered the margin, a doubled gmt found no operating point, and DAC2 return sources at L = 2 µm crossed at 571 MHz with 8° at ss_cold.
 
 Direct term through the C2 bank
-   The model's loop run (``benches/model_loop.sp``) found the second integrator's feedback branch at 6.06 kΩ plus 1.587 pF in fast mode at tt, where Rz and its switch are drawn for 4.50 kΩ, and at 5.35 kΩ with 6.31 pF in slow mode. The capacitor bank's switches put their junction and channel capacitance, about 0.55 pF in fast mode and 1.2 pF in slow mode, on the node between C2 and Rz. Since C2 ends at the virtual ground, that capacitance is in parallel with C2 for the current through Rz but its charge never reaches the summing node, so the direct step sees Rz·(1 + Cp/C2). ``direct_step`` agreed, with a 200 mV step for two DAC2 units of 18.16 µA (5.5 kΩ). With a2·τz at 1.54 instead of 1.08 the model bench gave 51.5 dB SNDR at tt in fast mode and 56.1 dB in slow mode (2048-sample records). Drawing Rz at 3.15 kΩ instead raised OTA2's feedback factor at high frequency, and its loop crossed at 554 MHz with 40.1° at tt (``ota2_loop``). The DAC2 units were cut from 3 Iu to 2.4 Iu instead, which leaves OTA2's loop as it was (75.3° at tt), sets a2·τz to 1.23 in fast mode and 1.09 in slow mode and a2 to 1.00. In a scratch script of the model with the tt block figures, the mean of eight 8192-sample records rose to 57.7 dB in fast mode and 58.7 dB in slow mode.
+   The model's loop run (``benches/model_loop.sp``) found the second integrator's feedback branch at 6.06 kΩ plus 1.587 pF in fast mode at tt, where Rz and its switch are drawn for 4.50 kΩ, and at 5.35 kΩ with 6.31 pF in slow mode. The capacitor bank's switches put their junction and channel capacitance, about 0.55 pF in fast mode and 1.2 pF in slow mode, on the node between C2 and Rz. Since C2 ends at the virtual ground, that capacitance is in parallel with C2 for the current through Rz but its charge never reaches the summing node, so the direct step sees Rz·(1 + Cp/C2). ``direct_step`` agreed, with a 200 mV step for two DAC2 units of 18.16 µA (5.5 kΩ). With a2·τz at 1.54 instead of 1.08 the model bench gave 51.5 dB SNDR at tt in fast mode and 56.1 dB in slow mode (2048-sample records). Drawing Rz at 3.15 kΩ instead raised OTA2's feedback factor at high frequency, and its loop crossed at 554 MHz with 40.1° at tt (``ota2_loop``). The DAC2 units were cut from 3 Iu to 2.4 Iu instead, which leaves OTA2's loop as it was (75.3° at tt), sets a2·τz to 1.23 in fast mode and 1.09 in slow mode and a2 to 1.00. In a scratch script of the model with the tt block figures, the mean of eight 8192-sample records rose to 57.7 dB in fast mode and 58.7 dB in slow mode. In the last CI run the model rows read 55.1 to 58.5 dB in fast mode and 56.4 to 59.9 dB in slow mode over 20 mismatch samples.
 
 Loop delay and the loop coefficients
    From the falling clock edge to DAC1 switching takes 0.291 ns at tt (``dc_fast``), and OTA2's direct lag adds 0.663 ns, so the delay after the sampling edge is 0.62 T, past the 0.60 T end of the loop table. a2 and Rz are set for its last row (a2 = 1.200, τz = 0.900, a2·τz = 1.08). A scratch behavioural loop with the measured lag, as a first-order lag or as a pure delay up to 0.65 T, gave 58.5 to 60.5 dB for all three rows of the table, within the scatter between runs, and the 0.60 row was the best of the three at a pure delay of 0.65 T.
 
 Sine record before the OTA2 change
-   ``make sine`` at tt in fast mode, on the first whole circuit with the ota1 schematic, gave 55.8 dB SNDR for a −6.00 dBFS tone in bin 17 of 2048, with the second and third harmonics at −67.4 and −62.9 dBc (schematic, noiseless devices, no mismatch). That run took 2 h 40 min of wall time on one core beside other simulations. The same run on the redesigned second integrator and the extracted ota1 has not completed, so the transistor SNDR after the change is not known yet.
+   ``make sine`` at tt in fast mode, on the first whole circuit with the ota1 schematic, gave 55.8 dB SNDR for a −6.00 dBFS tone in bin 17 of 2048, with the second and third harmonics at −67.4 and −62.9 dBc (schematic, noiseless devices, no mismatch). That run took 2 h 40 min of wall time on one core beside other simulations. The same runs on the present design (DAC2 units at 2.4 Iu, extracted ota1), in both modes, ran 3 h 30 min of wall time beside two CI runs without finishing, so the transistor SNDR after the change is not known yet. A run of the first circuit's design started beside them was stopped to free a core for CI.
 
 Layout of ota1
 --------------

@@ -131,10 +131,12 @@ def save(figure, name):
 
 def main():
     figures = model_figures()
-    spectrum_plot(figures)
     level_plot(figures)
     transfer_plot(figures)
     loop_gain_plot()
+
+    # last, because it needs the two long transistor sine runs
+    spectrum_plot(figures)
     return 0
 
 

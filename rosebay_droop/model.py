@@ -26,7 +26,7 @@ class Loop:
     """One mode of the modulator in physical units, differential voltages and currents.
 
     The resonator is a conductance from the second integrator's output back to the first summing
-    node, which the plan keeps in reserve; the circuit has none, so it is zero unless a study sets it.
+    node, held in reserve for the stretch SNDR. The circuit has none, so it is zero unless a study sets it.
     """
 
     period: float

@@ -51,9 +51,9 @@ The drawn ota1 is 172.3 by 73.2 µm (12,613 µm², from the GDS that `make layou
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone with an empty HOME (the last full run), at the four corners of the locked limits: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). Worst is the worst corner's value, and the rows with samples give the statistic of 30 fixed-seed samples. Every bench that holds the first integrator simulates the extracted ota1, with the other blocks as schematics. No figure comes from the model yet.
+The figures below come from `.ci/run` in a fresh clone with an empty HOME (the last full run, commit f14669d), at the four corners of the locked limits: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). Worst is the worst corner's value, and the rows with samples give the worst sample or the statistic that the row names. Every bench that holds the first integrator simulates the extracted ota1, with the other blocks as schematics. The model rows come from the model bench, whose block runs use the same netlists.
 
-| row | figure | limit | tt | worst | netlists |
+| row | figure | limit | tt | worst | run |
 |---|---|---|---|---|---|
 | ota1_pm | OTA1 loop phase margin, fast mode, in signoff/ota1.toml | ≥ 50° | 90.0° | 80.2° (ff_hot) | extracted ota1, light deck |
 | ota1_ugf | OTA1 loop unity-gain frequency, fast mode | ≥ 150 MHz | 272.7 MHz | 197.9 MHz (ss_hot) | schematic, ota1 extracted |
@@ -62,39 +62,43 @@ The figures below come from `.ci/run` in a fresh clone with an empty HOME (the l
 | ota1_cm_pm | OTA1 CMFB loop phase margin, fast mode | ≥ 45° | 63.6° | 59.6° (ff_hot) | schematic, ota1 extracted |
 | ota1_cm_pm_slow | OTA1 CMFB loop phase margin, slow mode | ≥ 45° | 74.7° | 74.7° (tt) | schematic, ota1 extracted |
 | rs_pm_gain | phase margin gained by Rs, fast mode (stretch) | ≥ 15° | 28.3° | 23.3° (ff_hot) | schematic, ota1 extracted |
-| ota2_pm | OTA2 loop phase margin, fast mode | ≥ 50° | 75.4° | 70.9° (ss_cold) | schematic, ota1 extracted |
-| ota2_pm_slow | OTA2 loop phase margin, slow mode | ≥ 50° | 70.6° | 62.9° (ff_hot) | schematic, ota1 extracted |
-| ota2_cm_pm | OTA2 CMFB loop phase margin, fast mode | ≥ 45° | 74.5° | 72.0° (ff_hot) | schematic, ota1 extracted |
+| ota2_pm | OTA2 loop phase margin, fast mode | ≥ 50° | 75.3° | 70.2° (ss_cold) | schematic, ota1 extracted |
+| ota2_pm_slow | OTA2 loop phase margin, slow mode | ≥ 50° | 70.8° | 63.1° (ff_hot) | schematic, ota1 extracted |
+| ota2_cm_pm | OTA2 CMFB loop phase margin, fast mode | ≥ 45° | 74.5° | 71.9° (ff_hot) | schematic, ota1 extracted |
 | ota2_cm_pm_slow | OTA2 CMFB loop phase margin, slow mode | ≥ 45° | 69.9° | 68.9° (ff_hot) | schematic, ota1 extracted |
-| direct_lag | OTA2 lag on the direct step, fast mode (not met) | ≤ 0.05 T | 0.084 T | 0.111 T (ss_hot) | schematic, ota1 extracted |
-| direct_lag_slow | OTA2 lag on the direct step, slow mode (not met) | ≤ 0.05 T | 0.084 T | 0.099 T (ss_hot) | schematic, ota1 extracted |
+| direct_lag | OTA2 lag on the direct step, fast mode (not met) | ≤ 0.05 T | 0.082 T | 0.111 T (ss_hot) | schematic, ota1 extracted |
+| direct_lag_slow | OTA2 lag on the direct step, slow mode (not met) | ≤ 0.05 T | 0.083 T | 0.097 T (ss_hot) | schematic, ota1 extracted |
 | vtoi_pm | V-to-I loop phase margin | ≥ 45° | 64.7° | 64.6° (ff_hot) | schematic |
 | bias_startup | bias settling after a 100 µs supply ramp | ≤ 10 µs | 0 µs | 0 µs (tt) | schematic, ota1 extracted |
 | bias_live | final bias current against the live operating point | ≤ 5 % | 0.0000 % | 0.0003 % (ff_hot) | schematic, ota1 extracted |
-| comp_offset_sigma | centre comparator offset sigma, 30 samples | ≤ 0.2 LSB | 0.085 LSB | 0.089 LSB (ss_hot) | schematic |
-| comp_offset_top_sigma | +3 LSB comparator offset sigma, 30 samples | ≤ 0.2 LSB | 0.108 LSB | 0.145 LSB (ss_hot) | schematic |
-| comp_offset_bottom_sigma | −3 LSB comparator offset sigma, 30 samples | ≤ 0.2 LSB | 0.105 LSB | 0.149 LSB (ss_hot) | schematic |
-| comp_decision | comparator decision and SR latch | ≤ 2.5 ns | 0.40 ns | 0.60 ns (ss_hot) | schematic |
+| comp_offset_sigma | centre comparator offset sigma, 30 samples | ≤ 0.2 LSB | 0.076 LSB | 0.100 LSB (ff_hot) | schematic |
+| comp_offset_top_sigma | +3 LSB comparator offset sigma, 30 samples | ≤ 0.2 LSB | 0.114 LSB | 0.149 LSB (ss_hot) | schematic |
+| comp_offset_bottom_sigma | −3 LSB comparator offset sigma, 30 samples | ≤ 0.2 LSB | 0.124 LSB | 0.156 LSB (ss_hot) | schematic |
+| comp_decision | comparator decision and SR latch | ≤ 2.5 ns | 0.39 ns | 0.62 ns (ss_hot) | schematic |
 | dac1_spread | DAC1 unit spread, mean of 30 samples (tt, ss_cold) | ≤ 0.07 % | 0.057 % | 0.068 % (ss_cold) | schematic |
-| dac2_spread | DAC2 unit spread, mean of 30 samples (tt, ss_cold) | ≤ 0.5 % | 0.194 % | 0.231 % (ss_cold) | schematic |
-| dc_fast_pos | fast mode, +0.5 of full scale, mean-code error | ≤ 1 % FS | 0.25 % | 0.69 % (ff_hot) | schematic, ota1 extracted |
-| dc_fast_neg | fast mode, −0.5 of full scale, mean-code error | ≤ 1 % FS | 0.05 % | 0.39 % (ff_hot) | schematic, ota1 extracted |
+| dac2_spread | DAC2 unit spread, mean of 30 samples (tt, ss_cold) | ≤ 0.5 % | 0.218 % | 0.260 % (ss_cold) | schematic |
+| dc_fast_pos | fast mode, +0.5 of full scale, mean-code error | ≤ 1 % FS | 0.10 % | 0.39 % (ff_hot) | schematic, ota1 extracted |
+| dc_fast_neg | fast mode, −0.5 of full scale, mean-code error | ≤ 1 % FS | 0.05 % | 0.10 % (ss_cold) | schematic, ota1 extracted |
 | loop_delay | falling clock edge to DAC1 switching | ≤ 0.78 ns | 0.29 ns | 0.43 ns (ss_cold) | schematic, ota1 extracted |
-| power_fast | supply power, fast mode, tt only | ≤ 11 mW | 6.39 mW |  | schematic, ota1 extracted |
-| dc_slow_pos | slow mode, +0.5 of full scale, tt only | ≤ 1 % FS | 0.050 % |  | schematic, ota1 extracted |
+| power_fast | supply power, fast mode, tt only | ≤ 11 mW | 6.33 mW |  | schematic, ota1 extracted |
+| dc_slow_pos | slow mode, +0.5 of full scale, tt only | ≤ 1 % FS | 0.099 % |  | schematic, ota1 extracted |
 | dc_slow_neg | slow mode, −0.5 of full scale, tt only | ≤ 1 % FS | 0.099 % |  | schematic, ota1 extracted |
+| sndr_fast | SNDR, fast mode, −6 dBFS, 5 samples | ≥ 54 dB | 56.7 dB | 55.1 dB (ss_hot) | model |
+| sndr_slow | SNDR, slow mode, −6 dBFS, 5 samples | ≥ 54 dB | 56.8 dB | 56.4 dB (ff_hot) | model |
+| sndr_fast_stretch | SNDR, fast mode (stretch, not met) | ≥ 57 dB | 56.7 dB | 55.1 dB (ss_hot) | model |
+| model_gain | mean-code gain, model against transistors | ≤ 2 % | 0.30 % | 0.90 % (ff_hot) | model and schematic, ota1 extracted |
 
-`signoff/ota1.toml` ends in SIGNOFF PASS: zero DRC errors in the KLayout and Magic decks, an LVS match of 67 devices and 11 ports, 839 fF of extracted wiring capacitance, an area of 12,613 µm², and `ota1_pm` met on the extracted netlist. `signoff/rosebay_droop.toml` ends in SIGNOFF OPEN, with the two direct-lag rows and the three model rows failing, all listed in `signoff/pending`.
+`signoff/ota1.toml` ends in SIGNOFF PASS: zero DRC errors in the KLayout and Magic decks, an LVS match of 67 devices and 11 ports, 839 fF of extracted wiring capacitance, an area of 12,613 µm², and `ota1_pm` met on the extracted netlist. `signoff/rosebay_droop.toml` ends in SIGNOFF OPEN, with the two direct-lag rows failing, both listed in `signoff/pending`. The stretch row `sndr_fast_stretch` is printed as missed in 9 of its 20 samples and gates nothing.
 
-All three planted faults were caught in the same run. The Rs fault (Rs ten times too long in the schematic and the layout script) took `ota1_pm` to 13.2° at ss_cold, the metal bridge across Rs failed LVS, and the disabled start-up left the bias 100 % off its live state at ss_cold.
+All four planted faults were caught in the same run. The Rs fault (Rs ten times too long in the schematic and the layout script) took `ota1_pm` to 13.2° at ss_cold, the metal bridge across Rs failed LVS, the disabled start-up left the bias 100 % off its live state at ss_cold, and the 10 % wide DAC1 unit took the model's fast-mode SNDR to 41.7 to 44.3 dB in all 20 samples.
 
-The loop benches print figures that no row holds. OTA1's DC gain is 71.8 dB at tt and 65.4 dB at ff_hot, and its input noise at 1 MHz is 7.9 nV/√Hz at tt and 10.1 nV/√Hz at ff_hot against 18.2 and 19.5 nV/√Hz of the input resistors (a `.noise` estimate). Supply power in fast mode is 11.62 mW at ff_hot, where no limit applies, and 3.95 mW at ss_cold.
+The model's block runs print figures that no row holds. At tt OTA1 has 65.5 dB of gain in place and a gain-bandwidth of 526 MHz in fast mode, OTA2 55.1 dB and 738 MHz, and the delay from the falling clock edge to the DAC switches is 0.29 ns. Over the band, the input-referred noise is 18.2 nV/√Hz from the input resistors, 6.9 nV/√Hz from OTA1 and 34.8 nV/√Hz from DAC1's unit sinks and return sources, 39.9 nV/√Hz with every source (fast mode, `.noise` estimates). DAC1 dominates, which the plan's noise budget did not expect. The loop benches also print OTA1's DC gain under Tian's injection, 71.8 dB at tt and 65.4 dB at ff_hot, and its input noise at 1 MHz, 7.9 nV/√Hz at tt (a `.noise` estimate). Supply power in fast mode is 11.46 mW at ff_hot, where no limit applies, and 3.90 mW at ss_cold.
 
-OTA2's lag on the direct step is 0.084 to 0.111 T against the 0.05 T that the loop compensation assumes, after three design attempts, so its rows stay open. The total delay after the sampling edge is 0.62 T at tt, and a2 and Rz are set for the loop table's last row, α = 0.60. `make sine` on the first whole circuit, before the second integrator was redesigned, gave 55.8 dB SNDR at tt in fast mode for a −6.00 dBFS tone (schematic, noiseless devices, no mismatch). The same run on the present design has not completed. The crossed corners of the specification's ranges, their results and the design failures met on the way are in `doc/design_notes.rst`.
+The model and the transistors are compared in `doc/datasheet.rst`. On the 2048-sample record of `make sine`, with the tone in bin 17, the model gives 55.4 dB in fast mode and 59.3 dB in slow mode at tt, without mismatch. The transistor runs of the present design did not finish before this release, so that comparison stands in `signoff/pending` as `sine_redesign`. OTA2's lag on the direct step is 0.082 to 0.111 T against the 0.05 T that the plan assumes, after three design attempts, so its rows stay open; the model takes the delay from the measured clock-to-DAC time and OTA2's fitted poles instead. The crossed corners of the specification's ranges, their results and the design failures met on the way are in `doc/design_notes.rst`.
 
 ## Use
 
-The tools are ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout, Python 3 with pytest and NumPy, and `signoff`, the project's sign-off command, which is required. Only a run that ends in SIGNOFF PASS is signed off. Items not met yet are listed in `signoff/pending`, and a run with open items ends in SIGNOFF OPEN.
+The tools are ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout, Python 3 with pytest and NumPy (and matplotlib for `make plots`), and `signoff`, the project's sign-off command, which is required. Only a run that ends in SIGNOFF PASS is signed off. Items not met yet are listed in `signoff/pending`, and a run with open items ends in SIGNOFF OPEN.
 
 The whole modulator converting in fast mode at the typical corner, printing its mean codes, conversion errors and supply power:
 
@@ -103,6 +107,8 @@ The whole modulator converting in fast mode at the typical corner, printing its 
 The layout of ota1, built from its script into `build/layout/ota1.gds`, and the tests, the sign-off of every configuration in `signoff/` and the list of open items, as CI runs them:
 
     make test
+
+`make test` runs half as many simulations at once as the machine has cores (`JOBS`, at least two), because each run slows down sharply when every core is busy.
 
 The targets below are not part of CI.
 
@@ -134,20 +140,22 @@ Planted faults under `tests/faults/` must each fail a named item.
 
 The project's own review findings are in `doc/design_review.rst` and the design failures met on the way are in `doc/design_notes.rst`.
 
-Each bench's wall time a run, taken from the run folders of the CI run above, with eight runs or more in parallel on 8 cores:
+Each bench's wall time a run, taken from the run folders of the second CI run below (commit c7d93ab, on a quiet machine), with four runs at a time on 8 cores:
 
 | bench | runs in CI | time a run |
 |---|---|---|
-| comparator | 124 | 27 to 37 s |
-| dac_match | 60 | 9 to 17 s |
-| ota1_loop (full deck) | 4 | 120 to 207 s |
-| ota1_loop (light deck in ota1.toml) | 4, and 4 more under the Rs fault | 27 to 42 s |
-| ota2_loop | 4 | 86 to 145 s |
-| direct_step | 4 | 241 to 290 s |
-| vtoi_loop | 4 | 11 to 14 s |
-| startup | 4, and 4 more under the start-up fault | 17 to 22 s |
-| dc_fast | 4 | 1029 to 1122 s |
-| dc_slow | 1 | 1207 s |
+| comparator | 124 | 9 to 18 s |
+| dac_match | 60 | 6 to 15 s |
+| ota1_loop (full deck) | 4 | 90 to 144 s |
+| ota1_loop (light deck in ota1.toml) | 4, and 4 more under the Rs fault | 20 to 29 s |
+| ota2_loop | 4 | 68 to 121 s |
+| direct_step | 4 | 118 to 129 s |
+| vtoi_loop | 4 | 8 to 11 s |
+| startup | 4, and 4 more under the start-up fault | 16 to 20 s |
+| dc_fast | 4 | 830 to 976 s |
+| dc_slow | 1 | 1226 s |
+| model, mismatch samples | 20, and 20 more under the DAC1 fault | 77 to 142 s |
+| model, without mismatch | 4, each with its transistor DC conversion | 916 s at tt |
 
 ### CI time
 
@@ -155,8 +163,9 @@ Every run below is `.ci/run` in a fresh clone with an empty HOME on the same 8-c
 
 | run | wall time | user time | beside it |
 |---|---|---|---|
-| this design | 33 min 12 s | 205 min 21 s | the first-circuit run below at nice 19, taking idle cycles only |
-| this design, the run before the DAC2 range fix | 39 min 49 s | 207 min 12 s | the first-circuit run at nice 19, and up to three crossed-corner and sine runs |
-| the first whole circuit (commit 85a0446) | 154 min 7 s | 372 min 36 s | the two runs above, at nice 19 beside them and alone after them so its wall time is not comparable |
+| this design (commit f14669d), four runs at a time | 93 min 12 s | 309 min 11 s | two `make sine` runs, one core each, all through |
+| the commit before it, whose model ran the transistor DC conversion at tt alone and so failed `model_gain` at three corners | 67 min 42 s | 222 min 6 s | nothing for 62 minutes, then the two sine runs |
+| the design before the model (commit 02c426a), eight runs at a time | 33 min 12 s | 205 min 21 s | the first-circuit run below at nice 19, taking idle cycles only |
+| the first whole circuit (commit 85a0446) | 154 min 7 s | 372 min 36 s | the run above, at nice 19 beside it and alone after it, so its wall time is not comparable |
 
-The user time is 55 % of the first whole circuit's, against the 35 % aimed at, and the wall time is over the 25 minutes aimed at on 8 cores, so both stand in `signoff/pending` as `ci_cpu_time`. By the run folders' times, the four `dc_fast` runs and the `dc_slow` run take about 40 % of it, because their window counts are set by the specification and about 38 of their 61 time points a cycle fall where the comparators decide and the DACs switch. The 124 comparator runs take about a third, with the 50 ps step that their offsets need at ss_cold. On a two-core machine as slow as this one the run would take about 105 minutes of wall time, inside the 120-minute cut with little room.
+The user time is 60 % to 83 % of the first whole circuit's, against the half aimed at, so it stands in `signoff/pending` as `ci_cpu_time`. By the run folders of the last run, the DC conversions take more than half of it: the four `dc_fast` runs (68 min), the `dc_slow` run (22 min) and the model's own transistor conversion in its four runs without mismatch (about 84 min). Their window counts are set by the specification, and the model must make its own. The 20 mismatch samples of the model take about 30 minutes and the 20 reruns under the DAC1 fault as much again, and the 124 comparator runs 31 minutes. On a two-core machine as slow as this one the run would take about two and a half hours of wall time, past the 120-minute cut.
