@@ -95,7 +95,7 @@ The code is valid after each falling clock edge. A code of n ones stands for an 
 Performance
 -----------
 
-Each figure below comes from one run of ``.ci/run`` in a fresh clone, at the four locked corners: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). The run column says whether the figure comes from the model, from schematics or from the extracted layout of ota1. Rows with samples give the worst sample, or the statistic that the row names, of fixed-seed mismatch runs.
+Each figure below comes from one run of ``.ci/run`` in a fresh clone (commit f14669d), at the four locked corners: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). The run column says whether the figure comes from the model, from schematics or from the extracted layout of ota1. Rows with samples give the worst sample, or the statistic that the row names, of fixed-seed mismatch runs.
 
 .. list-table::
    :header-rows: 1
