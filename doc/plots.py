@@ -42,10 +42,14 @@ def spectrum_plot(figures):
         bins = np.arange(len(power))
         band = model_bench.SHORT_RECORD_LENGTH // (2 * model_bench.OVERSAMPLING_RATIO)
         model_sndr = analyse(samples, band)["sndr_db"]
-        transistors = transistor_spectrum(mode)
-        transistor_sndr = transistor_sndr_db(mode)
-        axis.semilogx(transistors[1:, 0] / len(samples), transistors[1:, 1], lw=0.7,
-                      label=f"transistors, schematic ({transistor_sndr:.1f} dB)")
+        if (BUILD / f"sine_{mode}/spec/sine_{mode}/tt/sine_spectrum.txt").exists():
+            transistors = transistor_spectrum(mode)
+            transistor_sndr = transistor_sndr_db(mode)
+            axis.semilogx(transistors[1:, 0] / len(samples), transistors[1:, 1], lw=0.7,
+                          label=f"transistors, schematic, ota1 extracted ({transistor_sndr:.1f} dB)")
+        else:
+            # A sine run takes hours, so a missing one is said on the plot rather than stopping it.
+            axis.text(0.02, 0.05, "transistor run not finished", transform=axis.transAxes, fontsize=7)
         axis.semilogx(bins[1:] / len(samples), 10 * np.log10(np.maximum(2 * power[1:], 1e-30)), lw=0.7,
                       label=f"model ({model_sndr:.1f} dB)")
         axis.axvline(band / len(samples), color="grey", lw=0.6, ls="--")
@@ -134,8 +138,6 @@ def main():
     level_plot(figures)
     transfer_plot(figures)
     loop_gain_plot()
-
-    # last, because it needs the two long transistor sine runs
     spectrum_plot(figures)
     return 0
 
