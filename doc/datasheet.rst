@@ -199,7 +199,7 @@ Model and transistors
 
 The model takes every parameter from block simulations of the same corner and sample, and is held to the transistors on the mean-code gain between −0.5 and +0.5 of full scale. That gain agrees within 0.30 % at tt and 0.90 % at ff_hot (limit 2 %), from the model's own transistor DC conversion in each run without mismatch.
 
-On the 2048-sample record of ``make sine``, with the tone in bin 17, the model gives 55.4 dB in fast mode at tt without mismatch, and the whole modulator on transistors (schematic with the extracted ota1, noiseless devices) gives 55.4 dB for a −5.99 dBFS tone, with the second and third harmonics at −69.8 and −60.6 dBc. The two differ by less than 0.1 dB, inside the 2 dB that would call for a search. The slow-mode transistor run did not finish before this release, so the slow mode has the model's side only (59.3 dB).
+On the 2048-sample record of ``make sine``, with the tone in bin 17, the model gives 55.4 dB in fast mode at tt without mismatch, and the whole modulator on transistors (schematic with the extracted ota1, noiseless devices) gives 55.4 dB for a −5.99 dBFS tone, with the second and third harmonics at −69.8 and −60.6 dBc. The two differ by less than 0.1 dB, inside the 2 dB that would call for a search. In slow mode the transistors give 55.5 dB (HD2 −73.5 dBc, HD3 −60.2 dBc) and the model 59.3 dB, 3.7 dB apart, past the 2 dB that calls for a search. The cause is not found yet. One 2048-sample record of the model scatters by about 1.6 dB rms from seed to seed, which covers part of the gap but not all of it, and the spectra have the same shape with the transistors' floor a few dB higher near the band edge. The slow-mode model rows may therefore read high, and the gap is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ On the 2048-sample record of ``make sine``, with the tone in bin 17, the model g
      - 59.3 dB
    * - transistors, 2048 samples, bin 17
      - 55.4 dB
-     - not finished
+     - 55.5 dB
 
 A single 2048-sample record scatters by about 1.6 dB rms from one noise and jitter seed to the next in the model, and an 8192-sample record by 0.4 to 0.8 dB, which is why the rows take the longer record.
 
@@ -258,4 +258,4 @@ The first-integrator amplifier is drawn. It measures 172.3 µm by 73.2 µm (12,6
 
 .. image:: ota1_layout.png
 
-The plots are drawn by ``doc/plots.py``, and ``make plots`` runs the model and ``ota1_loop`` at tt for it first. Those in this release were drawn from the tt runs of both benches in the last CI run. The spectrum plot also takes the two ``make sine`` runs. The slow-mode one had not finished, and the plot says so. The layout picture comes from ``make picture``.
+The plots are drawn by ``doc/plots.py``, and ``make plots`` runs the model and ``ota1_loop`` at tt for it first. Those in this release were drawn from the tt runs of both benches in the last CI run. The spectrum plot also takes the two ``make sine`` runs. The layout picture comes from ``make picture``.

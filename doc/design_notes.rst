@@ -118,7 +118,7 @@ Loop delay and the loop coefficients
    From the falling clock edge to DAC1 switching takes 0.291 ns at tt (``dc_fast``), and OTA2's direct lag adds 0.663 ns, so the delay after the sampling edge is 0.62 T, past the 0.60 T end of the loop table. a2 and Rz are set for its last row (a2 = 1.200, τz = 0.900, a2·τz = 1.08). A scratch behavioural loop with the measured lag, as a first-order lag or as a pure delay up to 0.65 T, gave 58.5 to 60.5 dB for all three rows of the table, within the scatter between runs, and the 0.60 row was the best of the three at a pure delay of 0.65 T.
 
 Sine record before the OTA2 change
-   ``make sine`` at tt in fast mode, on the first whole circuit with the ota1 schematic, gave 55.8 dB SNDR for a −6.00 dBFS tone in bin 17 of 2048, with the second and third harmonics at −67.4 and −62.9 dBc (schematic, noiseless devices, no mismatch). That run took 2 h 40 min of wall time on one core beside other simulations. On the present design (DAC2 units at 2.4 Iu, extracted ota1) ``make sine`` gave 55.4 dB for a −5.99 dBFS tone, with the harmonics at −69.8 and −60.6 dBc, against 55.4 dB from the model on the same record. ``make sine-slow`` ran 3 h 30 min of wall time beside two CI runs without finishing. A run of the design before the DAC2 change, which the model put at 51.5 dB, was stopped unfinished to free a core for CI, so that prediction has no transistor check.
+   ``make sine`` at tt in fast mode, on the first whole circuit with the ota1 schematic, gave 55.8 dB SNDR for a −6.00 dBFS tone in bin 17 of 2048, with the second and third harmonics at −67.4 and −62.9 dBc (schematic, noiseless devices, no mismatch). That run took 2 h 40 min of wall time on one core beside other simulations. On the present design (DAC2 units at 2.4 Iu, extracted ota1) ``make sine`` gave 55.4 dB for a −5.99 dBFS tone, with the harmonics at −69.8 and −60.6 dBc, against 55.4 dB from the model on the same record. ``make sine-slow`` gave 55.5 dB against the model's 59.3 dB on the same record, a gap whose cause is not found yet and which is listed in ``signoff/pending``. A run of the design before the DAC2 change, which the model put at 51.5 dB, was stopped unfinished to free a core for CI, so that prediction has no transistor check.
 
 Layout of ota1
 --------------

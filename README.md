@@ -94,7 +94,7 @@ All four planted faults were caught in the same run. The Rs fault (Rs ten times 
 
 The model's block runs print figures that no row holds. At tt OTA1 has 65.5 dB of gain in place and a gain-bandwidth of 526 MHz in fast mode, OTA2 55.1 dB and 738 MHz, and the delay from the falling clock edge to the DAC switches is 0.29 ns. Over the band, the input-referred noise is 18.2 nV/√Hz from the input resistors, 6.9 nV/√Hz from OTA1 and 34.8 nV/√Hz from DAC1's unit sinks and return sources, 39.9 nV/√Hz with every source (fast mode, `.noise` estimates). DAC1 dominates, which the plan's noise budget did not expect. The loop benches also print OTA1's DC gain under Tian's injection, 71.8 dB at tt and 65.4 dB at ff_hot, and its input noise at 1 MHz, 7.9 nV/√Hz at tt (a `.noise` estimate). Supply power in fast mode is 11.46 mW at ff_hot, where no limit applies, and 3.90 mW at ss_cold.
 
-The model and the transistors are compared in `doc/datasheet.rst`. On the 2048-sample record of `make sine`, with the tone in bin 17, the model gives 55.4 dB in fast mode at tt without mismatch and the transistors 55.4 dB (`make sine`, schematic with the extracted ota1, a −5.99 dBFS tone, HD2 −69.8 dBc, HD3 −60.6 dBc). The slow-mode transistor run did not finish before this release, so that half of the comparison stands in `signoff/pending` as `sine_redesign`, with the model at 59.3 dB. OTA2's lag on the direct step is 0.082 to 0.111 T against the 0.05 T that the plan assumes, after three design attempts, so its rows stay open; the model takes the delay from the measured clock-to-DAC time and OTA2's fitted poles instead. The crossed corners of the specification's ranges, their results and the design failures met on the way are in `doc/design_notes.rst`.
+The model and the transistors are compared in `doc/datasheet.rst`. On the 2048-sample record of `make sine`, with the tone in bin 17, the model gives 55.4 dB in fast mode at tt without mismatch and the transistors 55.4 dB (`make sine`, schematic with the extracted ota1, a −5.99 dBFS tone, HD2 −69.8 dBc, HD3 −60.6 dBc). In slow mode the transistors give 55.5 dB and the model 59.3 dB on the same record. That 3.7 dB gap has no explanation yet beyond the model's record-to-record scatter of about 1.6 dB rms, so it stands in `signoff/pending` as `sine_slow_gap`. OTA2's lag on the direct step is 0.082 to 0.111 T against the 0.05 T that the plan assumes, after three design attempts, so its rows stay open; the model takes the delay from the measured clock-to-DAC time and OTA2's fitted poles instead. The crossed corners of the specification's ranges, their results and the design failures met on the way are in `doc/design_notes.rst`.
 
 ## Use
 
