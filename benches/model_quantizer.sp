@@ -200,10 +200,18 @@ foreach k 0 1 2 3 4 5 6
   else
     let edge = floor((td - period/2)/period)*period + period/2
     let before = edge - 100p
+    * a failed measure keeps its old value, so each starts from zero and must land near 0.9 V
+    let vp = 0
+    let vn = 0
     meas tran vp find v(inp$k) at=$&before
     meas tran vn find v(inn$k) at=$&before
-    let threshold = vp - vn - step/2
-    echo "threshold{$k}_v = $&threshold"
+    if vp > 0.3 and vn > 0.3
+      let threshold = vp - vn - step/2
+      echo "threshold{$k}_v = $&threshold"
+    else
+      echo "no input level read on comparator $k"
+      let failed = 1
+    end
   end
   foreach crossing 1 2
     let gate_cross = -1

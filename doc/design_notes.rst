@@ -206,6 +206,12 @@ Direct-step bench cost
 Model bench cost
    Each analysis of the model's loop deck finds its own operating point, and each needs dynamic gmin stepping of about 790 Newton iterations, as in the loop benches. The deck therefore runs no separate ``op``, takes its AC at seven frequencies and its noise at four, and needs four operating points in all. A larger ``itl1``, fewer true gmin steps and source stepping were all slower, and source stepping found a false operating point. The quantizer deck ramps each comparator over ±0.75 LSB in 8 steps at a 100 ps maximum step, which gave the same thresholds at tt as 50 ps within 0.1 mV. The transistor DC conversion runs only in the run without mismatch at each corner, where its row is judged. A first version ran it at tt alone, and the row failed at the other three corners for want of a figure.
 
+Noise record of the model's loop deck
+   The first version of ``benches/model_loop.sp`` wrote the integrated-noise plot instead of the spectrum, and its spectrum held no device contributions. ngspice keeps each device's contribution only with a summary after every point, and ``write`` takes the newest plot, so the deck now asks for the summary and drops the integrated plot before it writes. ngspice also puts a blank line between the points of an ASCII noise record, which the reader now skips.
+
+Record length of the model's SNDR
+   With 2048 samples the model's fast-mode SNDR at tt moved from 54.0 to 59.9 dB over 20 noise and jitter seeds (1.6 dB rms), enough for a sound design to fail a row in one sample of twenty. With 8192 samples and the tone in bin 67 it moved by 0.4 to 0.8 dB rms over eight seeds, so the rows take the longer record.
+
 Parallel runs
    Alone, the ``dc_fast`` deck took 537 s of CPU time at tt, and with eight runs beside it on the 8-core machine 1029 to 1122 s of wall time, nearly all of it CPU time. CI therefore runs half as many simulations as cores at once.
 
