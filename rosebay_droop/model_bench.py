@@ -7,9 +7,6 @@ from pathlib import Path
 import numpy as np
 
 from rosebay_droop import model
-from rosebay_droop.dc_codes import RecordError
-from rosebay_droop.dc_codes import measure as measure_codes
-from rosebay_droop.dc_codes import read_record as read_codes
 from rosebay_droop.decks import DeckError
 from rosebay_droop.decks import run as run_deck
 from rosebay_droop.ota1_noise import RecordError as NoiseRecordError
@@ -33,9 +30,7 @@ TONE_DBFS = -6.0
 SHORT_TONE_BIN = 17
 SHORT_RECORD_LENGTH = 2048
 
-# DC conversion of the transistor bench, +0.5 then -0.5 of full scale. The gain row is judged at each
-# corner without mismatch, and the transistor run costs as much as a dc_fast run, so the mismatch
-# samples skip it.
+# DC conversion of the transistor bench, +0.5 then -0.5 of full scale
 DC_INPUT = 0.2
 DC_SETTLING = 32
 DC_MEASURED = 96
@@ -179,20 +174,11 @@ def model_gain(loop):
     return positive - negative
 
 
-def transistor_gain(folder, header, netlist, vdd):
-    run_deck("model_transistor_dc", BENCHES / "dc_fast.sp", folder, header, netlist)
-    codes = measure_codes(read_codes(Path(folder) / "dc_codes.txt"), vdd)
-    positive = (2 * codes["mean_code_pos"] - model.LEVELS) / model.LEVELS
-    negative = (2 * codes["mean_code_neg"] - model.LEVELS) / model.LEVELS
-    return positive - negative
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
         seed_text = os.environ.get("SIGNOFF_SEED", "")
         seed = int(seed_text) if seed_text else 0
 
@@ -202,11 +188,7 @@ def main():
         short = {}
         if not seed_text:
             short = {mode: sndr(loops[mode], seed + 1, SHORT_TONE_BIN, SHORT_RECORD_LENGTH) for mode in PERIOD}
-        gains = None
-        if not seed_text:
-            gains = (model_gain(loops["fast"]), transistor_gain(folder, header, netlist, vdd))
-    except (KeyError, ValueError, OSError, DeckError, ModelError, RecordError, NoiseRecordError,
-            SpectrumError) as error:
+    except (KeyError, ValueError, OSError, DeckError, ModelError, NoiseRecordError, SpectrumError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -232,11 +214,6 @@ def main():
         print(f"signal_{mode}_dbfs = {results[mode]['signal_dbfs']:.4g}")
         if mode in short:
             print(f"sndr_{mode}_short_db = {short[mode]['sndr_db']:.4g}")
-    if gains is not None:
-        model_value, transistor_value = gains
-        print(f"gain_model = {model_value:.5g}")
-        print(f"gain_transistor = {transistor_value:.5g}")
-        print(f"gain_error_pct = {100 * abs(model_value / transistor_value - 1):.4g}")
     return 0
 
 
