@@ -8,7 +8,7 @@ JOBS ?= $(shell cores=$$(nproc); echo $$(( cores > 4 ? cores / 2 : 2 )))
 
 .PHONY: run test pytest signoff pending untrimmed sine sine-slow crossed clean layout picture plots
 
-run:
+run: layout
 	signoff sim $(CONFIG) dc_fast --corner tt
 
 test: layout pending pytest signoff
@@ -32,11 +32,11 @@ clean:
 untrimmed:
 	signoff sim $(CONFIG) dc_fast --corner ff_hot,ss_hot --at trim=4 --out build/untrimmed
 
-sine:
-	signoff sim $(EXTRA) sine_fast --corner tt --out build/sine_fast
+sine: layout
+	signoff sim $(EXTRA) sine_fast --corner tt,ss_hot --out build/sine_fast
 
-sine-slow:
-	signoff sim $(EXTRA) sine_slow --corner tt --out build/sine_slow
+sine-slow: layout
+	signoff sim $(EXTRA) sine_slow --corner tt,ss_hot --out build/sine_slow
 
 # Every bench runs even when an earlier one misses a row, and the target fails if any did.
 crossed:

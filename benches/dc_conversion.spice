@@ -42,7 +42,8 @@ cload4 d4 0 10f
 cload5 d5 0 10f
 cload6 d6 0 10f
 
-.save v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(supply) i(vsupply)
+.save v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+.save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(supply) i(vsupply)
 .save v(xdut.xdac1.dp5) v(xdut.xdac1.dn5) v(xdut.xdac1.dp1) v(xdut.xdac1.dn1)
 .tran {period/16} {2*step_time}
 
@@ -59,6 +60,7 @@ run
 * supply power over the measured cycles of the positive input
 let supply_power = -v(supply)*i(vsupply)*1000
 meas tran power_mw avg supply_power from=$&window_pos to=$&window_end
+print power_mw
 
 * loop delay
 * At +0.5 of full scale DAC1 unit 5 toggles, at -0.5 unit 1. The unit's current changes sides where
@@ -95,9 +97,14 @@ else
   echo "loop delay: only $&eld_found of 8 DAC1 edges found"
 end
 
-* code record for the post script
 set wr_singlescale
 set wr_vecnames
+
+* record at the simulator's own time points for the replay and the output currents
+* The bench appends the output devices' currents to this line.
+wrdata conversion_record.txt v(clk) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+
+* code record
 linearize v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 wrdata dc_codes.txt v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 .endc

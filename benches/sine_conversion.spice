@@ -43,15 +43,21 @@ cload5 d5 0 10f
 cload6 d6 0 10f
 
 .save v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+.save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 .tran {period/16} {(settle_cycles+record_cycles+1)*period}
 
 .control
 set num_threads=1
 run
 
-* code record for the post script
 set wr_singlescale
 set wr_vecnames
+
+* record at the simulator's own time points for the replay and the output currents
+* The bench appends the output devices' currents to this line.
+wrdata conversion_record.txt v(clk) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+
+* code record
 linearize v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 wrdata sine_codes.txt v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 .endc

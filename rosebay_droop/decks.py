@@ -68,11 +68,15 @@ def figures(text):
     return values
 
 
-def run(name, deck, folder, header, netlist, required=()):
-    """Run one deck in the folder and return the figures it printed; fail on any simulator error."""
+def run(name, deck, folder, header, netlist, required=(), edit=None):
+    """Run one deck in the folder and return the figures it printed; fail on any simulator error.
+
+    edit, where given, takes the composed deck's text and returns the text to run.
+    """
     folder = Path(folder)
     source = folder / f"{name}.sp"
-    source.write_text(compose(deck, header, netlist))
+    text = compose(deck, header, netlist)
+    source.write_text(edit(text) if edit else text)
     result = subprocess.run(["ngspice", "-b", source.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)

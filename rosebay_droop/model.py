@@ -164,12 +164,13 @@ def dac_currents(units, code_bits):
 
 
 def simulate(loop, cycles, amplitude=0.0, tone_frequency=0.0, phase=0.0, dc=0.0, seed=1,
-             jitter=True, noise=True):
+             jitter=True, noise=True, quantizer_error=None):
     """Run the loop for a number of clock cycles and return the output code of each, from -1 to +1.
 
     The comparators sample vo2 at each rising edge; both DACs take the new code at the delayed
     edge, with its jitter, and hold it for one period (NRZ). The DC input may be one value or one
-    value for each cycle.
+    value for each cycle. A quantizer error, one value for each cycle, adds to vo2 where the
+    comparators sample it.
     """
     m, b = state_equations(loop, tone_frequency)
     stepper = Stepper(m, b)
@@ -186,6 +187,7 @@ def simulate(loop, cycles, amplitude=0.0, tone_frequency=0.0, phase=0.0, dc=0.0,
     codes = np.empty(cycles)
     dc_levels = np.broadcast_to(np.asarray(dc, dtype=float), (cycles,))
     sigma_jitter = loop.jitter_rms if jitter else 0.0
+    error = np.zeros(cycles) if quantizer_error is None else np.broadcast_to(np.asarray(quantizer_error, dtype=float), (cycles,))
 
     def noise_voltage(duration):
         # white input noise of one-sided density S held for a time d has variance S/(2 d)
@@ -194,7 +196,7 @@ def simulate(loop, cycles, amplitude=0.0, tone_frequency=0.0, phase=0.0, dc=0.0,
         return rng.normal(0.0, math.sqrt(loop.noise_density / (2 * duration)))
 
     for n in range(cycles):
-        new_bits = (state[vo2] > thresholds).astype(float)
+        new_bits = (state[vo2] + error[n] > thresholds).astype(float)
         codes[n] = (2 * new_bits.sum() - LEVELS) / LEVELS
 
         # old code until the DAC edge, then the new code until the next sampling edge
@@ -205,6 +207,40 @@ def simulate(loop, cycles, amplitude=0.0, tone_frequency=0.0, phase=0.0, dc=0.0,
             state = stepper.step(state, inputs, duration)
         bits = new_bits
     return codes
+
+
+def replay(loop, bits, inputs, tone_frequency=0.0, amplitude=0.0, phase=0.0, state=None, offsets=(0.0, 0.0)):
+    """vo2 at each sampling edge of the open loop, driven by a given code sequence.
+
+    bits holds one row of seven code bits more than there are cycles: the code held before the first
+    edge, then the code decided at each edge. inputs holds the input voltage added to the tone in the
+    two parts of each cycle, before and after the DAC edge. offsets are a voltage at the input and a
+    current into the second summing node. No noise or jitter is applied.
+    """
+    bits = np.asarray(bits, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    cycles = len(bits) - 1
+    if cycles < 1 or bits.shape[1:] != (LEVELS,) or inputs.shape != (cycles, 2):
+        raise ValueError(f"replay of {cycles} cycles needs bits of {cycles + 1} by {LEVELS} and inputs of {cycles} by 2")
+    m, b = state_equations(loop, tone_frequency)
+    stepper = Stepper(m, b)
+    units1 = np.asarray(loop.dac1, dtype=float)
+    units2 = np.asarray(loop.dac2, dtype=float)
+
+    if state is None:
+        state = np.zeros(len(STATES))
+        state[STATES.index("sine")] = amplitude * math.sin(phase)
+        state[STATES.index("cosine")] = amplitude * math.cos(phase)
+    state = np.array(state, dtype=float)
+    vo2 = STATES.index("vo2")
+    outputs = np.empty(cycles)
+    for n in range(cycles):
+        outputs[n] = state[vo2]
+        for part, (duration, held) in enumerate(((loop.delay, bits[n]), (loop.period - loop.delay, bits[n + 1]))):
+            forcing = np.array([dac_currents(units1, held), dac_currents(units2, held) + offsets[1],
+                                inputs[n, part] + offsets[0]])
+            state = stepper.step(state, forcing, duration)
+    return outputs
 
 
 def coherent_frequency(loop, tone_bin, record_length):

@@ -24,6 +24,11 @@ def output_samples(record, vdd):
     return (2 * codes - LEVELS) / LEVELS
 
 
+def analyse_record(path, vdd):
+    samples = output_samples(read_record(path), vdd)
+    return analyse(samples, RECORD_LENGTH // (2 * OVERSAMPLING_RATIO))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
