@@ -1,4 +1,4 @@
-OTA2 closed-loop lag on the direct step of one DAC2 unit, fast and slow mode
+OTA2 lag on the direct step of one DAC2 unit and output current on steps of four, fast and slow mode
 .include ../cells/bias.spice
 .include ../cells/vtoi.spice
 .include ../cells/capbank.spice
@@ -74,13 +74,19 @@ cq4 q4 0 40f
 cq5 q5 0 40f
 cq6 q6 0 40f
 
-* DAC2 code four, then five: line d4 rises after the second falling clock edge
-* The bench source stands in for the comparator's clocked inverter, about 300 ohm with a 100 ps edge.
+* DAC2 code four, then five, one, five: line d4 rises after the second falling clock edge, and
+* lines d1 to d4 fall together two periods later and rise again one period after that.
+* The bench sources stand in for the comparator's clocked inverter, about 300 ohm with a 100 ps edge.
+* Lines d1 to d3 keep the 1 kohm of the static lines, since with 300 ohm there the fast-mode transient
+* stopped at its first time step at tt.
 rd0 codehigh d0 1k
-rd1 codehigh d1 1k
-rd2 codehigh d2 1k
-rd3 codehigh d3 1k
-vstep stepsource 0 pwl(0 0 {2*period+150p} 0 {2*period+250p} {vdd})
+vfour foursource 0 pwl(0 {vdd} {4*period+150p} {vdd} {4*period+250p} 0 {5*period+150p} 0
++ {5*period+250p} {vdd})
+rd1 foursource d1 1k
+rd2 foursource d2 1k
+rd3 foursource d3 1k
+vstep stepsource 0 pwl(0 0 {2*period+150p} 0 {2*period+250p} {vdd} {4*period+150p} {vdd}
++ {4*period+250p} 0 {5*period+150p} 0 {5*period+250p} {vdd})
 rd4 stepsource d4 300
 rd5 0 d5 1k
 rd6 0 d6 1k
@@ -115,6 +121,8 @@ l2n sum2n hold2n 10
 .option itl1=1000 itl4=100
 .nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd-0.8} v(xbias.y)={vdd} v(xbias.x)=0
 .save v(out2p) v(out2n) v(xdac2.dp4) v(xdac2.dn4)
+.save @m.xint2.xamp.xm9a.msky130_fd_pr__nfet_01v8[id] @m.xint2.xamp.xm10a.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xint2.xamp.xm9b.msky130_fd_pr__nfet_01v8[id] @m.xint2.xamp.xm10b.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 set num_threads=1
@@ -124,13 +132,16 @@ set num_threads=1
 * before the step is the step height, and the 50 % point is found on the output less that ramp.
 foreach mode 1 2
   if $mode = 1
-    tran 25p 31.25n 0 25p
+    tran 25p 46.875n 0 25p
     let period = 7.8125e-9
   else
+    * Sparse stopped the slow-mode transient at its first step at tt once OTA2 kept its fast-mode
+    * bias in slow mode, and KLU put the fast-mode outputs at a rail, so each mode has its own solver.
     alterparam period=31.25n
     alterparam fast_level=0
     reset
-    tran 100p 125n 0 100p
+    option klu
+    tran 100p 187.5n 0 100p
     let period = 31.25e-9
   end
 
@@ -179,6 +190,46 @@ foreach mode 1 2
     end
   else
     echo "direct step: no switching instant, ramp or 50 % point found in mode $mode"
+  end
+
+  * output current of OTA2 from the first step to the end of the last
+  * ngspice gives each device's id positive in its own conduction direction, whichever terminal the
+  * netlist names the drain, so the PMOS current enters the output and the NMOS current leaves it.
+  let out_p = @m.xint2.xamp.xm10a.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xint2.xamp.xm9a.msky130_fd_pr__nfet_01v8[id]
+  let out_n = @m.xint2.xamp.xm10b.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xint2.xamp.xm9b.msky130_fd_pr__nfet_01v8[id]
+  let peak_vector_p = abs(out_p)
+  let peak_vector_n = abs(out_n)
+  let standing_vector_p = abs(@m.xint2.xamp.xm10a.msky130_fd_pr__pfet_01v8_lvt[id])
+  let standing_vector_n = abs(@m.xint2.xamp.xm10b.msky130_fd_pr__pfet_01v8_lvt[id])
+  let window_end = 6*period
+  let peak_p = -1
+  let peak_n = -1
+  let standing_p = -1
+  let standing_n = -1
+  meas tran peak_p max peak_vector_p from=$&edge to=$&window_end
+  meas tran peak_n max peak_vector_n from=$&edge to=$&window_end
+  meas tran standing_p avg standing_vector_p from=$&edge to=$&window_end
+  meas tran standing_n avg standing_vector_n from=$&edge to=$&window_end
+  if peak_p > 0 and peak_n > 0 and standing_p > 1e-6 and standing_n > 1e-6
+    let ratio = peak_p/standing_p
+    let peak_ua = 1e6*peak_p
+    let standing_ua = 1e6*standing_p
+    if peak_n/standing_n > ratio
+      let ratio = peak_n/standing_n
+      let peak_ua = 1e6*peak_n
+      let standing_ua = 1e6*standing_n
+    end
+    if $mode = 1
+      echo "ota2_current_ratio_fast = $&ratio"
+      echo "ota2_peak_fast_ua = $&peak_ua"
+      echo "ota2_standing_fast_ua = $&standing_ua"
+    else
+      echo "ota2_current_ratio_slow = $&ratio"
+      echo "ota2_peak_slow_ua = $&peak_ua"
+      echo "ota2_standing_slow_ua = $&standing_ua"
+    end
+  else
+    echo "direct step: no output current figures in mode $mode"
   end
 end
 .endc
