@@ -23,17 +23,19 @@ xstart_cx x vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  ; x follows the supply befor
 xmode_n fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; logic inverter
 xmode_p fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; logic inverter
 
-* ibias1, 20 uA fast and 5 uA slow
-xout1_a f1a pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; one 5 uA finger, always on
-xout1_sa ibias1 vss f1a vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; always on, matches the drop of the mode switch
-xout1_b f1b pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; three 5 uA fingers for fast mode
-xout1_sb ibias1 fastb f1b vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; mode switch, three times out1_sa
+* ibias1, 20 uA fast and 10 uA slow
+* OTA1 delivers the same currents in both modes. With a quarter of its bias in slow mode its output
+* stage stood at 88 uA a side against peaks of 55 uA at tt, so it keeps half of its fast bias.
+xout1_a f1a pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; two 5 uA fingers, always on
+xout1_sa ibias1 vss f1a vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; always on, matches the drop of the mode switch
+xout1_b f1b pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; two 5 uA fingers for fast mode
+xout1_sb ibias1 fastb f1b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; mode switch, the same as out1_sa
 
-* ibias2, 20 uA fast and 5 uA slow
-xout2_a f2a pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; one 5 uA finger, always on
-xout2_sa ibias2 vss f2a vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; always on, matches the drop of the mode switch
-xout2_b f2b pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; three 5 uA fingers for fast mode
-xout2_sb ibias2 fastb f2b vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; mode switch, three times out2_sa
+* ibias2, 20 uA in both modes
+* OTA2 delivers the same currents in both modes. With a quarter of its bias in slow mode its output
+* stage stood at 88 uA a side against peaks of 236 uA at tt, so it keeps the fast bias.
+xout2_a f2a pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; four 5 uA fingers
+xout2_sa ibias2 vss f2a vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; always on, matches the other outputs
 
 * ibias3, 10 uA in both modes
 xout3_a f3a pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; two 5 uA fingers

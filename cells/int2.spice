@@ -7,7 +7,9 @@ xr2p inp sump vss sky130_fd_pr__res_high_po w=1.41 l=16.16 $ r2, 4.00 kohm for c
 xr2n inn sumn vss sky130_fd_pr__res_high_po w=1.41 l=16.16 $ r2, 4.00 kohm for c = 1 with 1.5625 pf
 
 * amplifier, common-mode sense on the network side
-xamp sump sumn ampp ampn outp outn vcm ibias fast vdd vss ota2
+* The amplifier keeps its fast-mode bias in both modes, so its mode pin stays high and Rs, Cm1 and
+* Cm2 keep the values that match that bias.
+xamp sump sumn ampp ampn outp outn vcm ibias vdd vdd vss ota2
 
 * integrating capacitors c2 in series with rz
 * Rz is drawn 46 ohm short of 4.50 kohm, the capacitor bank's switch resistance at tt. The bank's

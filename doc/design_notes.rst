@@ -57,6 +57,49 @@ Operating point of the OTA1 loop bench
 Two-stage OTA2
    A two-stage Miller version of ota2, tried for a faster direct path, found no operating point at tt in a scratch deck and was dropped.
 
+Output current in slow mode
+   The first cut divided the bias of both amplifiers by four in slow mode, while their outputs deliver the same resistor, DAC and sense currents in both modes. A scratch copy of ``dc_slow`` that saved the drain currents of the output devices at every time point (tt, extracted ota1, 96 measured cycles at each input) gave OTA2 a peak of 236 µA against a standing current of 88 µA a side, and OTA1 55 µA against 88 µA. A 256-cycle sine record in slow mode gave ratios of 2.63 for OTA2 and 0.68 for OTA1, and the same copy of ``dc_fast`` gave 0.85 and 0.20. OTA2's peaks fall just after the clock edges, where the quantizer samples and DAC2 switches.
+
+   OTA2 now keeps its fast-mode bias and its fast-mode Rs, Cm1 and Cm2 in both modes, with its mode pin tied high in int2. OTA1 runs at half its fast bias in slow mode. Slow-mode supply power at tt rose from 1.99 to 4.67 mW (``dc_slow``), and the DC errors there are 0.099 % and 0.050 % of full scale. OTA2's lag on the one-unit direct step in slow mode fell from 0.083 T to 0.022 T at tt.
+
+   .. list-table:: Peak output current over standing current
+      :header-rows: 1
+
+      * - Run
+        - Amplifier and mode
+        - Before
+        - After
+      * - DC copy, tt
+        - OTA1 slow
+        - 0.62
+        - 0.33
+      * - DC copy, tt
+        - OTA2 slow
+        - 2.68
+        - 0.85
+      * - DC copy, tt
+        - OTA1 and OTA2 fast
+        - 0.20 and 0.85
+        - not rerun
+      * - ``direct_step``, tt
+        - OTA2 fast and slow
+        - 0.95 and 1.96
+        - 0.95 and 0.73
+      * - ``direct_step``, ss_cold
+        - OTA2 fast and slow
+        - not run
+        - 1.49 and 1.26
+      * - ``direct_step``, ss_hot
+        - OTA2 fast and slow
+        - not run
+        - 0.95 and 0.78
+      * - ``direct_step``, ff_hot
+        - OTA2 fast and slow
+        - not run
+        - 0.51 and 0.50
+
+   ``direct_step`` steps DAC2 by four units in each direction. Its runs are schematics with ota1 extracted. OTA2 misses the limit of 0.5 in both modes, fast mode included, at every corner but ff_hot, where it sits at the limit. OTA1's slow-mode ratio has been measured at tt only.
+
 Quantizer
 ---------
 
@@ -217,3 +260,9 @@ Parallel runs
 
 Noise sum by hierarchy
    The first post script that sums OTA1's ``.noise`` contributions by hierarchy also added ngspice's component vectors of each device (``.id``, ``.1overf``, ``_thermal``) to the device totals. It now sums device totals only and checks the plot name.
+
+Drain-current sign of the kit's devices
+   In a scratch deck with ngspice 45 and the kit, two PMOS fingers written with drain and source in opposite orders gave the same ``@m...[id]``, and so did two NMOS fingers. ngspice gives id positive in the device's own conduction direction whichever terminal the netlist names the drain, so the net current into an output is the PMOS current less the NMOS current. ``rosebay_droop/output_current.py`` and ``direct_step`` take the sign from the device type.
+
+Solver of the direct-step bench
+   Once OTA2 kept its fast-mode bias in slow mode, Sparse stopped the slow-mode transient of ``direct_step`` at its first time step at tt, and so did a run without ``itl4``. KLU ran it, but with KLU the fast-mode transient started with OTA2's outputs at a rail. The deck therefore switches to KLU before the slow-mode transient only, and its fast-mode lag is the same as with Sparse (0.0823 T at tt). With 300 Ω on lines d1 to d3, the fast-mode transient stopped at its first step at tt, so those lines keep 1 kΩ.

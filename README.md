@@ -18,7 +18,7 @@ Both integrators are active-RC. Each uses a fully differential three-stage ampli
 
 The second integrator is scaled for speed. R2 (4.00 kΩ) and Rz (4.50 kΩ) are a third of the plan's values and C2 (1.5625 pF) three times its value, which keeps c and moves the summing-node pole up. The capacitor bank's switches put about 0.55 pF (fast mode) on the node between C2 and Rz, whose charge comes through Rz but never reaches the summing node, so the direct step sees Rz·(1 + Cp/C2), 6.06 kΩ in fast mode and 5.35 kΩ in slow mode at tt. The DAC2 units are therefore 2.4·Iu rather than the 3·Iu of the loop table, which gives a2·τz = 1.23 in fast mode and 1.09 in slow mode, with a2 = 1.00 (both from the model's loop run at tt). The loop delay measured on the transistors, from the sampling edge to the end of OTA2's lag on the direct step, is about 0.62 T at tt.
 
-Slow mode multiplies both integrating capacitors by four and divides the amplifier bias by four, and switches Rs, Cm1 and Cm2 inside each amplifier. The 3-bit trim scales both capacitors as C = Cnom·(0.64 + 0.09·code), with code 4 nominal. The IP has no logic.
+Slow mode multiplies both integrating capacitors by four, halves OTA1's bias and switches Rs, Cm1 and Cm2 inside OTA1. OTA2 keeps its fast-mode bias, Rs, Cm1 and Cm2 in both modes, because its outputs deliver the same currents in both modes. The 3-bit trim scales both capacitors as C = Cnom·(0.64 + 0.09·code), with code 4 nominal. The IP has no logic.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices under `cells/`, with junction areas on every MOS. The levels above the leaf cells (`int1`, `int2`, `quantizer`, `rosebay_droop`) are plain subcircuit files, and the blocks that are not drawn carry estimated wire loads. ota1 is drawn by `layout/ota1.tcl`, a Magic script that places the kit's device generators and wires them by explicit coordinates, and every bench simulates its extracted netlist.
 
