@@ -6,6 +6,7 @@ OTA2 closed-loop lag on the direct step of one DAC2 unit, fast and slow mode
 .include ../cells/ota2.spice
 .include ../cells/int1.spice
 .include ../cells/int2.spice
+.include ../cells/resonator.spice
 .include ../cells/dac1.spice
 .include ../cells/dac2.spice
 .include ../cells/comparator.spice
@@ -58,6 +59,9 @@ xdac1 s0 s1 s2 s3 s4 s5 s6 sum1p sum1n iu1 vdd 0 dac1
 
 * second integrator under test
 xint2 out1p out1n sum2p sum2n out2p out2n out2p out2n vcm ibias2 fast trim0 trim1 trim2 vdd 0 int2
+
+* resonator load on the second integrator, into the first summing nodes as in the top level
+xresonator out2p out2n sum1n sum1p 0 resonator
 
 * quantizer on the second integrator, with its code lines loaded as in the modulator
 * The clock runs two cycles and then stays low, so that the comparators reset at the falling edge

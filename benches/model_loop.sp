@@ -15,10 +15,12 @@ foreach mode 1 2
     set name = slow
     alter vfast dc=0
     set band = "lin 4 0.25meg 1meg"
+    set zero = 0.58meg
   else
     set name = fast
     alter vfast dc=$&high
     set band = "lin 4 1meg 4meg"
+    set zero = 2.32meg
   end
   * differential input of 1 V, half on each side
   * Each analysis finds its own operating point. A dead one shows as a low amplifier gain, which the
@@ -34,14 +36,21 @@ foreach mode 1 2
   let vx2 = v(sum2p)-v(sum2n)
   let vo2 = v(out2p)-v(out2n)
   let iin = i(vinn)-i(vinp)
+  let ires = i(vmeterresp)-i(vmeterresn)
   let i2 = i(vmeter2p)-i(vmeter2n)
   let gain1 = vo1/vx1
   let gain2 = vo2/vx2
   let rin = (u-vx1)/iin
-  let omega_rc1 = (u-vx1)/(vo1+vx1)
+  * C1 carries the resonator's current as well as the input current.
+  let omega_rc1 = rin*(iin+ires)/(vo1+vx1)
   let r2 = (vo1-vx2)/i2
   let feedback2 = (vo2+vx2)/(vo1-vx2)
   wrdata model_ac_{$name}.txt gain1 gain2 rin omega_rc1 r2 feedback2
+
+  * resonator current into the first summing nodes per volt of the second output, at the NTF zero
+  ac lin 1 $zero $zero
+  let resonator = (i(vmeterresp)-i(vmeterresn))/(v(out2p)-v(out2n))
+  wrdata model_resonator_{$name}.txt resonator
   alter @vinp[acmag]=0
   alter @vinn[acmag]=0
 

@@ -5,6 +5,7 @@
 .include ../cells/ota2.spice
 .include ../cells/int1.spice
 .include ../cells/int2.spice
+.include ../cells/resonator.spice
 .include ../cells/dac1.spice
 .include ../cells/dac2.spice
 .include ../cells/comparator.spice
@@ -52,6 +53,11 @@ iproben 0 out1n dc 0 ac 0
 vmeter2p out1p in2p 0
 vmeter2n out1n in2n 0
 xint2 in2p in2n sum2p sum2n out2p out2n out2p out2n vcm ibias2 fast trim0 trim1 trim2 vdd 0 int2
+
+* resonator as in the top level, through meters of its current into the first summing nodes
+xresonator out2p out2n res1n res1p 0 resonator
+vmeterresp res1p sum1p 0
+vmeterresn res1n sum1n 0
 
 * both DACs at a static code of four of seven units
 vcodehigh codehigh 0 {vdd}

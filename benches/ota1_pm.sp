@@ -36,6 +36,11 @@ let ugf = 0
 meas ac ugf when tdb=0 fall=last
 let ph = -1000
 meas ac ph find tph at=ugf
+* The loop through both integrators and the resonator puts a notch at the resonator's zero, where
+* the unwrapped phase loses a whole turn, so the phase at the crossing is read within -360 to 0 degrees.
+if ph > -999
+  let ph = ph-360*floor((ph+360)/360)
+end
 
 * figures, only when the operating point is sane and both measures ran
 let op_cm = $op_cm

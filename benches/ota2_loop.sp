@@ -6,6 +6,7 @@ OTA2 loop gain by Tian's method in the second integrator, fast and slow mode
 .include ../cells/ota2.spice
 .include ../cells/int1.spice
 .include ../cells/int2.spice
+.include ../cells/resonator.spice
 .include ../cells/dac1.spice
 .include ../cells/dac2.spice
 .include ../cells/comparator.spice
@@ -51,6 +52,9 @@ vprobep amp2p out2p dc 0 ac 0
 vproben amp2n out2n dc 0 ac 0
 iprobep 0 out2p dc 0 ac 0
 iproben 0 out2n dc 0 ac 0
+
+* resonator load on the second integrator, into the first summing nodes as in the top level
+xresonator out2p out2n sum1n sum1p 0 resonator
 
 * both DACs at a static code of four of seven units
 vcodehigh codehigh 0 {vdd}
@@ -146,6 +150,11 @@ foreach case 1 2 3 4
   meas ac ugf when tdb=0 fall=last
   let ph = -1000
   meas ac ph find tph at=ugf
+  * The loop through both integrators and the resonator puts a notch at the resonator's zero, where
+  * the unwrapped phase loses a whole turn, so the phase at the crossing is read within -360 to 0 degrees.
+  if ph > -999
+    let ph = ph-360*floor((ph+360)/360)
+  end
   let const.ugf_case[$case] = ugf
   let const.phase_case[$case] = ph
 end

@@ -2,6 +2,7 @@
 .include vtoi.spice
 .include int1.spice
 .include int2.spice
+.include resonator.spice
 .include dac1.spice
 .include dac2.spice
 .include quantizer.spice
@@ -15,6 +16,11 @@ xvtoi vref ibias3 iu1 iu2 iu3 vcm vdd vss vtoi
 * loop filter
 xint1 inp inn sum1p sum1n out1p out1n out1p out1n vcm ibias1 fast trim0 trim1 trim2 vdd vss int1
 xint2 out1p out1n sum2p sum2n out2p out2n out2p out2n vcm ibias2 fast trim0 trim1 trim2 vdd vss int2
+
+* resonator
+* Each output of the second integrator feeds the first integrator's opposite summing node, which is
+* negative feedback around the two and puts the NTF zeros at 0.58 of the band edge in both modes.
+xresonator out2p out2n sum1n sum1p vss resonator
 
 * feedback
 xdac1 d0 d1 d2 d3 d4 d5 d6 sum1p sum1n iu1 vdd vss dac1

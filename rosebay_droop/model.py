@@ -5,7 +5,8 @@ import numpy as np
 
 LEVELS = 7
 FULL_SCALE = 0.4
-STATES = ("vc1", "a1", "vo1", "vc2", "a2", "vo2", "sine", "cosine")
+OVERSAMPLING_RATIO = 16
+STATES = ("vc1", "a1", "vo1", "vc2", "a2", "vo2", "resonator", "sine", "cosine")
 INPUTS = ("i1", "i2", "v_extra")
 
 
@@ -25,8 +26,9 @@ IDEAL_AMPLIFIER = Amplifier(gain=1e7, gbw_hz=1e13, pole2_hz=1e14)
 class Loop:
     """One mode of the modulator in physical units, differential voltages and currents.
 
-    The resonator is a conductance from the second integrator's output back to the first summing
-    node, held in reserve for the stretch SNDR. The circuit has none, so it is zero unless a study sets it.
+    The resonator is the conductance from the second integrator's output back to the first summing
+    node, positive for negative feedback, behind a one-pole lag of time constant resonator_lag that
+    stands for the distributed capacitance of its resistor line.
     """
 
     period: float
@@ -44,10 +46,14 @@ class Loop:
     jitter_rms: float = 0.0
     noise_density: float = 0.0
     resonator: float = 0.0
+    resonator_lag: float = 0.0
 
 
-def ideal_loop(period=7.8125e-9, alpha=0.6):
-    """The loop of the coefficient table, ideal in every part, for a total delay of alpha periods."""
+def ideal_loop(period=7.8125e-9, alpha=0.6, zero=0.0):
+    """The loop of the coefficient table, ideal in every part, for a total delay of alpha periods.
+
+    A zero above 0 adds the resonator, with the NTF zeros at that fraction of the band edge.
+    """
     table = {0.50: (1.354, 0.646), 0.55: (1.298, 0.752), 0.60: (1.200, 0.900)}
     a2, tz = table[round(alpha, 2)]
     v2u = 0.5
@@ -57,9 +63,11 @@ def ideal_loop(period=7.8125e-9, alpha=0.6):
     unit2 = a2 * c2 * v2u / (LEVELS * period)
     c1 = FULL_SCALE * period**2 / (rin * r2 * c2 * v2u)
     lsb = 2 * v2u / LEVELS
+    omega = 2 * math.pi * zero / (2 * OVERSAMPLING_RATIO * period)
     return Loop(period=period, rin=rin, c1=c1, r2=r2, c2=c2, rz=tz * period / c2,
                 dac1=(unit1,) * LEVELS, dac2=(unit2,) * LEVELS,
-                thresholds=tuple((k - 3) * lsb for k in range(LEVELS)), delay=alpha * period)
+                thresholds=tuple((k - 3) * lsb for k in range(LEVELS)), delay=alpha * period,
+                resonator=omega**2 * r2 * c1 * c2)
 
 
 def state_equations(loop, tone_frequency):
@@ -84,7 +92,12 @@ def state_equations(loop, tone_frequency):
 
     # resonator conductance from the second output back to the first summing node, NTF zero at
     # sqrt(G / (R2 C1 C2))
-    m[index["vc1"], index["vo2"]] += loop.resonator / loop.c1
+    if loop.resonator_lag > 0:
+        m[index["resonator"], index["vo2"]] = 1 / loop.resonator_lag
+        m[index["resonator"], index["resonator"]] = -1 / loop.resonator_lag
+        m[index["vc1"], index["resonator"]] += loop.resonator / loop.c1
+    else:
+        m[index["vc1"], index["vo2"]] += loop.resonator / loop.c1
     b[index["vc1"], inputs["v_extra"]] = -1 / (loop.rin * loop.c1)
     b[index["vc1"], inputs["i1"]] = -1 / loop.c1
 

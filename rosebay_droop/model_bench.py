@@ -23,7 +23,7 @@ JITTER_RMS = 5e-12
 TONE_BIN = 67
 RECORD_LENGTH = 8192
 SETTLING_CYCLES = 64
-OVERSAMPLING_RATIO = 16
+OVERSAMPLING_RATIO = model.OVERSAMPLING_RATIO
 TONE_DBFS = -6.0
 
 # the transistor sine run's record, for the comparison in the run without mismatch
@@ -41,6 +41,9 @@ RC_HZ = 1e6
 GBW_HZ = 1e7
 POLE_HZ = 1e8
 
+# the resonator's NTF zero in each mode, 0.58 of the band edge, where the deck takes a point of its own
+RESONATOR_HZ = {"fast": 2.32e6, "slow": 0.58e6}
+
 # An amplifier with less DC gain than this in its loop has a dead or saturated operating point.
 MINIMUM_GAIN = 100
 
@@ -48,6 +51,7 @@ NOISE_SOURCES = {
     "rin": (".xint1.xrinp.", ".xint1.xrinn."),
     "ota1": (".xint1.xamp.",),
     "dac1": (".xdac1.xu", ".xdac1.xret_"),
+    "resonator": (".xresonator.",),
 }
 
 
@@ -104,6 +108,22 @@ def network(table):
             "c2": -1 / (omega * r2 * feedback.imag)}
 
 
+def resonator(table, frequency):
+    """Conductance and one-pole lag that match the resonator's transadmittance at its NTF zero.
+
+    The deck gives the current into the first summing nodes per volt of the second output, which is
+    -G / (1 + j w lag) for the model's conductance G.
+    """
+    admittance = at(table, "resonator", frequency)
+    if admittance == 0:
+        raise ModelError(f"the resonator carries no current at {frequency:g} Hz")
+    impedance = -1 / admittance
+    if impedance.real <= 0:
+        raise ModelError(f"the resonator is positive feedback at {frequency:g} Hz")
+    return {"resonator": 1 / impedance.real,
+            "resonator_lag": max(impedance.imag, 0.0) / (impedance.real * 2 * math.pi * frequency)}
+
+
 def noise_density(path):
     """Band average of the listed sources' input-referred density, and of the total (.noise estimates)."""
     record = read_spectra(path)
@@ -135,7 +155,8 @@ def block_figures(folder, header, netlist):
                "dac2": [1e-9 * dac[f"dac2_unit{k}_na"] for k in range(model.LEVELS)]}
     for mode in PERIOD:
         table = read_ac(Path(folder) / f"model_ac_{mode}.txt")
-        figures[mode] = {"network": network(table),
+        resonance = read_ac(Path(folder) / f"model_resonator_{mode}.txt")
+        figures[mode] = {"network": {**network(table), **resonator(resonance, RESONATOR_HZ[mode])},
                          "amplifier1": fit_amplifier(table, "gain1").__dict__,
                          "amplifier2": fit_amplifier(table, "gain2").__dict__,
                          "noise": noise_density(Path(folder) / f"model_noise_{mode}.raw")}
@@ -205,6 +226,8 @@ def main():
         for source, density in block["noise"].items():
             print(f"{source}_noise_estimate_{mode}_nv = {1e9 * math.sqrt(density):.4g}")
         print(f"rc1_{mode}_ns = {1e9 * block['network']['rin'] * block['network']['c1']:.5g}")
+        print(f"rres_{mode}_kohm = {1e-3 / block['network']['resonator']:.5g}")
+        print(f"rres_lag_{mode}_ns = {1e9 * block['network']['resonator_lag']:.4g}")
     print(f"eld_ns = {figures['eld_ns']:.4g}")
     for dac in (1, 2):
         print(f"dac{dac}_spread_pct = {relative_spread(figures[f'dac{dac}']):.4g}")

@@ -40,6 +40,27 @@ def test_every_delay_row_of_the_table_gives_the_same_loop():
     assert max(results) - min(results) < 3
 
 
+def test_resonator_at_058_of_the_band_edge_gains_three_db():
+    phases = (0.0, 1.0, 2.0)
+    plain = model.ideal_loop()
+    resonant = model.ideal_loop(zero=0.58)
+    wrong = model.with_changes(resonant, resonator=-resonant.resonator)
+    sndr = {name: np.mean([record(loop, phase=phase, jitter=False, noise=False)["sndr_db"] for phase in phases])
+            for name, loop in (("plain", plain), ("resonant", resonant), ("wrong", wrong))}
+    assert sndr["resonant"] - sndr["plain"] == pytest.approx(3.0, abs=1.5)
+    assert sndr["plain"] - sndr["wrong"] > 2
+
+
+def test_resonator_gives_the_plan_dc_gain():
+    # mean code vin/vref (1 - Rin V2u / (Rres vref)), over a long record so that the code steps average out
+    loop = model.ideal_loop(zero=0.58)
+    means = [model.simulate(loop, 2032, dc=level, jitter=False, noise=False)[32:].mean() for level in (0.2, -0.2)]
+    second_unit = 0.5
+    expected = 1 - loop.rin * second_unit * loop.resonator / model.FULL_SCALE
+    assert means[0] - means[1] == pytest.approx(expected, abs=0.002)
+    assert 0.97 < model_bench.model_gain(loop) < 0.995
+
+
 def test_doubled_jitter_costs_six_db():
     # jitter large enough to swamp the quantization noise, so its own slope shows
     loop = model.ideal_loop()
@@ -134,6 +155,26 @@ def test_network_known_answer(tmp_path):
     assert network["r2"] == pytest.approx(4e3)
     assert network["rz"] == pytest.approx(6.0e3)
     assert network["c2"] == pytest.approx(1.6e-12)
+
+
+def resonator_table(path, conductance=1 / 965e3, lag=17e-9, frequency=2.32e6):
+    admittance = -conductance / (1 + 2j * math.pi * frequency * lag)
+    path.write_text("frequency resonator resonator\n"
+                    f"{frequency:.8e} {admittance.real:.10e} {admittance.imag:.10e}\n")
+    return path
+
+
+def test_resonator_fit_known_answer(tmp_path):
+    table = model_bench.read_ac(resonator_table(tmp_path / "resonator.txt"))
+    fit = model_bench.resonator(table, 2.32e6)
+    assert fit["resonator"] == pytest.approx(1 / 965e3)
+    assert fit["resonator_lag"] == pytest.approx(17e-9)
+
+
+def test_resonator_of_the_wrong_sign_fails(tmp_path):
+    table = model_bench.read_ac(resonator_table(tmp_path / "resonator.txt", conductance=-1 / 965e3))
+    with pytest.raises(ModelError):
+        model_bench.resonator(table, 2.32e6)
 
 
 def test_dead_amplifier_fails(tmp_path):
