@@ -30,14 +30,16 @@ c_vref vref vss 20f
 
 .subckt vtoi_copy gate pcas fb iu1 iu2 iu3 vcm vdd vss
 
-* reference resistor, seven rin units
-xrref0 fb r0 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrref1 r0 r1 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrref2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrref3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrref4 r3 r4 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrref5 r4 r5 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrref6 r5 vss vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
+* reference resistor, seven rin units drawn 1.3 % long
+* The resonator leaves the loop a finite DC gain, and the mean code would read 1.3 % low. The longer
+* units lower Iu by as much, which cancels it. The vcm string below is lengthened with them.
+xrref0 fb r0 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrref1 r0 r1 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrref2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrref3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrref4 r3 r4 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrref5 r4 r5 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrref6 r5 vss vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
 
 * source forcing vref on rref
 xref_src ref_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.26 v overdrive, 48 um2
@@ -60,22 +62,22 @@ xvcm_src vcm_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48
 xvcm_cas vcm pcas vcm_m vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; wide cascode leaves room for the ladder at 1.12 v
 
 * vcm from iu through 2.25 rref
-xrcm0 vcm c0 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm1 c0 c1 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm2 c1 c2 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm3 c2 c3 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm4 c3 c4 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm5 c4 c5 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm6 c5 c6 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm7 c6 c7 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm8 c7 c8 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm9 c8 c9 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm10 c9 c10 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm11 c10 c11 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm12 c11 c12 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm13 c12 c13 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm14 c13 c14 vss sky130_fd_pr__res_high_po w=1.41 l=42.21  ; 10 kohm unit
-xrcm15 c14 vss vss sky130_fd_pr__res_high_po w=1.41 l=33.75  ; 7.5 kohm with the end resistance of the ratio, the last three quarters of a unit
+xrcm0 vcm c0 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm1 c0 c1 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm2 c1 c2 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm3 c2 c3 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm4 c3 c4 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm5 c4 c5 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm6 c5 c6 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm7 c6 c7 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm8 c7 c8 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm9 c8 c9 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm10 c9 c10 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm11 c10 c11 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm12 c11 c12 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm13 c12 c13 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm14 c13 c14 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+xrcm15 c14 vss vss sky130_fd_pr__res_high_po w=1.41 l=34.21  ; 7.6 kohm with the end resistance of the ratio, the last three quarters of a unit
 xcdec vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; decoupling
 
 * estimated wire load
