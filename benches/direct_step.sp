@@ -118,6 +118,16 @@ l2n sum2n hold2n 10
 * The loop benches' rshunt stops the transient at its first step here, together with the inductors.
 .option itl1=1000 itl4=100
 .nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd-0.8} v(xbias.y)={vdd} v(xbias.x)=0
+* The set-reset latches have no history at the operating point and sat balanced at 0.9 V. With the
+* resonator on OTA2's outputs the slow-mode transient then stopped at its first step at ff_hot, so
+* each latch starts set instead.
+.nodeset v(xquantizer.xcomp0.set)={vdd} v(xquantizer.xcomp0.setb)=0
+.nodeset v(xquantizer.xcomp1.set)={vdd} v(xquantizer.xcomp1.setb)=0
+.nodeset v(xquantizer.xcomp2.set)={vdd} v(xquantizer.xcomp2.setb)=0
+.nodeset v(xquantizer.xcomp3.set)={vdd} v(xquantizer.xcomp3.setb)=0
+.nodeset v(xquantizer.xcomp4.set)={vdd} v(xquantizer.xcomp4.setb)=0
+.nodeset v(xquantizer.xcomp5.set)={vdd} v(xquantizer.xcomp5.setb)=0
+.nodeset v(xquantizer.xcomp6.set)={vdd} v(xquantizer.xcomp6.setb)=0
 .save v(out2p) v(out2n) v(xdac2.dp4) v(xdac2.dn4)
 
 .control
