@@ -147,7 +147,169 @@ Untrimmed extremes
    ``make untrimmed`` ran dc_fast with trim code 4 at ff_hot and ss_hot. Both converted, with errors of 0.39 % and 0.34 % of full scale (positive input) and loop delays of 0.46 ns and 0.84 ns. The trimmed ss_hot run (code 1) read 0.93 %, closer to the limit than the untrimmed one, which fits a loop whose delay is already past the compensated range.
 
 Stretch SNDR and the resonator
-   The model at ss_hot gave 56.5 to 58.0 dB in fast mode over five mismatch samples (``signoff sim ... model --corner ss_hot``), short of the 57 dB stretch row in four of them. The plan's reserve, a conductance from the second integrator's output back to the first summing node, was tried in the model alone, in a scratch script that is not kept, with the block figures of the tt run without mismatch and of ss_hot sample 3, as the mean of four 8192-sample records each. With the NTF zero at 0.77 of the band edge (a 530 to 670 kΩ resistor each side) fast mode gained 1.1 dB at tt and 1.8 dB at ss_hot, less than the 2 dB that would justify building it. At 0.58 of the band edge (930 kΩ to 1.2 MΩ, the zero that minimizes in-band quantization noise for this order) it gained 2.9 and 3.0 dB, and slow mode 2.7 and 4.2 dB. The resonator is not built. Moving the zero from the plan's place is an architecture change that needs its review first, and it is listed in ``signoff/pending``.
+   The model at ss_hot gave 56.5 to 58.0 dB in fast mode over five mismatch samples (``signoff sim ... model --corner ss_hot``), short of the 57 dB stretch row in four of them. The plan's reserve, a conductance from the second integrator's output back to the first summing node, was tried in the model alone, in a scratch script that is not kept, with the block figures of the tt run without mismatch and of ss_hot sample 3, as the mean of four 8192-sample records each. With the NTF zero at 0.77 of the band edge (a 530 to 670 kΩ resistor each side) fast mode gained 1.1 dB at tt and 1.8 dB at ss_hot, less than the 2 dB that would justify building it. At 0.58 of the band edge (930 kΩ to 1.2 MΩ, the zero that minimizes in-band quantization noise for this order) it gained 2.9 and 3.0 dB, and slow mode 2.7 and 4.2 dB. Moving the zero from the plan's place was an architecture change that needed its review first, and the resonator was built after it (next entry).
+
+Resonator
+   Rres runs from each output of ota2 to the opposite summing node of ota1 (``cells/resonator.spice``), which puts the NTF zeros at 2.32 MHz in fast mode and 0.58 MHz in slow mode. Each side is five res_high_po segments 0.35 µm wide and 193 µm long. The kit's model puts half of each device's capacitance at its two ends, so one long device would show almost none of the line's phase. A scratch ``.op`` and ``.ac`` deck at tt measured 964.9 kΩ and 34 fF a side, and the 34 fF is the kit's area capacitance alone. The 55 aF/µm edge term of Magic's extraction rules adds an estimated 107 fF, drawn as capacitors at the segment joints, for 140 fF a side. The line then lags 17.9° at 2.32 MHz, against 19.1° for twenty segments, and 4.5° at 0.58 MHz. The resonator is a schematic with estimated edge capacitance, not drawn or extracted.
+
+   The model's loop deck measures the transadmittance in place. At tt it gave 1.012 µS at −17.9° in fast mode and 1.034 µS at −4.5° in slow mode, which the model takes as 940 kΩ behind a 22.2 ns lag and 964 kΩ behind 21.6 ns, and at ss_hot 1073 kΩ behind 27.4 ns in fast mode. The model bench without mismatch (``signoff sim signoff/rosebay_droop.toml model --corner X --samples 0``) gave the SNDR below, each from one 8192-sample record with noise and jitter, which scatters by 0.4 to 0.8 dB rms. Before is the design without the resonator, after is the resonator with the longer Rref of the next entry.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 20 20 20 20
+
+      * - Corner
+        - Fast before
+        - Fast after
+        - Slow before
+        - Slow after
+      * - tt
+        - 58.6 dB
+        - 58.8 dB
+        - 57.6 dB
+        - 61.6 dB
+      * - ss_hot
+        - 57.0 dB
+        - 58.6 dB
+        - 56.8 dB
+        - 62.8 dB
+
+   Fast mode gains less than the ideal loop's 3 dB. In a scratch script with the tt block figures, fast mode gained 4.0 dB on one record without noise but 1.6 dB as the mean of four records with it, because DAC1's and the input resistors' noise sets its floor, and the line's lag cost 0.7 dB of that.
+
+   The next table gives the rows that the resonator can move, from ``signoff sim signoff/rosebay_droop.toml BENCH --corner X`` on schematics with the extracted ota1, and the light deck from ``signoff sim signoff/ota1.toml ota1_loop``. Before is the last CI run's value as the README lists it. After has the resonator and the longer Rref, except the loop runs at tt, which were made before Rref changed and whose figures do not depend on Iu. The direct-step rows come from the bench with the latch ``.nodeset`` of the entry under Benches. Where the README names the corner, the margins moved by at most 0.6° (``ota2_pm`` at ss_cold, 70.2° to 69.6°), and ``ota1_ugf`` fell from 272.7 to 268.8 MHz at tt and from 197.9 to 194.6 MHz at ss_hot.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 13 17 12 12 12 12
+
+      * - Row
+        - Before, tt
+        - Before, worst
+        - After, tt
+        - After, ss_cold
+        - After, ss_hot
+        - After, ff_hot
+      * - ``ota1_ugf``
+        - 272.7 MHz
+        - 197.9 MHz (ss_hot)
+        - 268.8 MHz
+        - 228.6 MHz
+        - 194.6 MHz
+        - 334.8 MHz
+      * - ``ota1_pm``
+        - 90.0°
+        - 80.2° (ff_hot)
+        - 89.9°
+        - 98.8°
+        - 95.8°
+        - 80.2°
+      * - ``ota1_pm_slow``
+        - 89.7°
+        - 87.2° (ff_hot)
+        - 89.7°
+        - 88.9°
+        - 92.5°
+        - 87.3°
+      * - ``ota1_cm_pm``
+        - 63.6°
+        - 59.6° (ff_hot)
+        - 63.8°
+        - 70.2°
+        - 66.8°
+        - 59.7°
+      * - ``ota1_cm_pm_slow``
+        - 74.7°
+        - 74.7° (tt)
+        - 74.7°
+        - 78.0°
+        - 75.0°
+        - 76.3°
+      * - ``rs_pm_gain``
+        - 28.3°
+        - 23.3° (ff_hot)
+        - 28.1°
+        - 34.4°
+        - 31.1°
+        - 23.0°
+      * - ``ota2_pm``
+        - 75.3°
+        - 70.2° (ss_cold)
+        - 75.1°
+        - 69.6°
+        - 69.8°
+        - 71.9°
+      * - ``ota2_pm_slow``
+        - 70.8°
+        - 63.1° (ff_hot)
+        - 70.7°
+        - 77.9°
+        - 79.7°
+        - 63.1°
+      * - ``ota2_cm_pm``
+        - 74.5°
+        - 71.9° (ff_hot)
+        - 74.4°
+        - 77.1°
+        - 73.7°
+        - 71.8°
+      * - ``ota2_cm_pm_slow``
+        - 69.9°
+        - 68.9° (ff_hot)
+        - 69.8°
+        - 74.3°
+        - 70.5°
+        - 68.9°
+      * - ``direct_lag``
+        - 0.082 T
+        - 0.111 T (ss_hot)
+        - 0.083 T
+        - 0.107 T
+        - 0.112 T
+        - 0.086 T
+      * - ``direct_lag_slow``
+        - 0.083 T
+        - 0.097 T (ss_hot)
+        - 0.084 T
+        - 0.097 T
+        - 0.099 T
+        - 0.080 T
+      * - ``ota1_pm`` (``signoff/ota1.toml``)
+        - 90.0°
+        - 80.2° (ff_hot)
+        - 89.9°
+        - 98.8°
+        - 95.8°
+        - 80.2°
+
+DC gain with the resonator
+   The resonator leaves the loop a finite DC gain, so the mean code reads vin/vref·(1 − Rin·V2u/(Rres·vref)), 1.3 % low, which is 0.33 % of full scale at ±0.5 of full scale. The table gives the signed errors of ``dc_fast`` at +0.5 and −0.5 of full scale (``signoff sim signoff/rosebay_droop.toml dc_fast --corner X``). Each is the mean of 96 codes, so it moves in steps of 0.15 % of full scale. Before is a run of the design without the resonator where one was made, and otherwise the README's unsigned value.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 28 28 28
+
+      * - Corner
+        - Before
+        - Resonator, Rref as before
+        - Resonator, Rref 1.3 % long
+      * - tt
+        - −0.10 %, −0.05 %
+        - −0.40 %, +0.40 %
+        - −0.25 %, −0.05 %
+      * - ss_cold
+        - 0.10 % at −0.5 (README, unsigned)
+        - −0.10 %, +0.40 %
+        - +0.19 %, −0.05 %
+      * - ss_hot
+        - −0.26 %, −0.04 %
+        - −0.70 %, +0.40 %
+        - +0.34 %, +0.26 %
+      * - ff_hot
+        - 0.39 % at +0.5 (README, unsigned)
+        - −0.69 %, +0.39 %
+        - −0.54 %, −0.06 %
+
+   With Rref as before, ss_hot and ff_hot kept only 0.30 % and 0.31 % of margin against the 1 % limit, so the seven Rref units are now 42.78 µm long instead of 42.21 µm, 1.3 % more resistance, which lowers Iu by as much and cancels the loss. The vcm string is lengthened with them so that vcm stays at 2.25·vref. The worst error is then 0.54 % at ff_hot. At ss_hot the positive input moved by seven code steps where the gain change accounts for two, and the cause is not found. At tt the model bench reads its −6 dBFS tone at −6.00 dBFS with the longer Rref, against −6.11 dBFS without it.
 
 Crossed corners
 ---------------
@@ -203,8 +365,14 @@ DC bench cost
 Direct-step bench cost
    Maximum steps of 25 ps (fast mode) and 100 ps (slow mode) instead of 10 ps and 40 ps halved ``direct_step`` at tt (105 s against 226 s under the same load) and moved the lag from 0.0836 to 0.0823 T in fast mode and from 0.0828 to 0.0827 T in slow mode.
 
+Direct step at ff_hot with the resonator
+   With the resonator on OTA2's outputs, ``direct_step`` stopped at the first step of its slow-mode transient at ff_hot with a time step too small, after the fast-mode step had given 0.086 T. It stopped the same way with Rres ended at a 0.9 V stand-in for the first summing nodes through 10 kΩ and with Gear integration, and ``.option gmin=1e-15`` mended ff_hot but stopped tt the same way, while the longer Rref alone ran. The operating point printed before the failing step had the set-reset latches of all seven comparators balanced at 0.900 V, since they have no history there. A ``.nodeset`` that starts each latch set lets the bench run at all four corners, and the clock's two cycles before the step overwrite that state. At tt the lags moved from 0.084 to 0.083 T in fast mode and stayed at 0.084 T in slow mode.
+
+Loop phase across the resonator's notch
+   With the resonator the fast-mode differential loops of ``ota1_loop`` and ``ota2_loop`` pass a notch at its zero, where the path through both integrators and Rres cancels the feedback through C1 or C2. ngspice's unwrapped phase loses a whole turn there, so at tt ``ota1_loop`` read −450.1° at the crossing and a margin of −270°. The loop benches and the light ``ota1_pm`` deck now read the phase at the crossing within −360° to 0°. Slow mode's zero lies below the 1 MHz start of the sweep, so its loops were not affected.
+
 Model bench cost
-   Each analysis of the model's loop deck finds its own operating point, and each needs dynamic gmin stepping of about 790 Newton iterations, as in the loop benches. The deck therefore runs no separate ``op``, takes its AC at seven frequencies and its noise at four, and needs four operating points in all. A larger ``itl1``, fewer true gmin steps and source stepping were all slower, and source stepping found a false operating point. The quantizer deck ramps each comparator over ±0.75 LSB in 8 steps at a 100 ps maximum step, which gave the same thresholds at tt as 50 ps within 0.1 mV. The transistor DC conversion runs only in the run without mismatch at each corner, where its row is judged. A first version ran it at tt alone, and the row failed at the other three corners for want of a figure.
+   Each analysis of the model's loop deck finds its own operating point, and each needs dynamic gmin stepping of about 790 Newton iterations, as in the loop benches. The deck therefore runs no separate ``op``, takes its AC at seven frequencies and its noise at four, and needed four operating points in all. The resonator's point at its zero is an AC analysis of its own in each mode, which brings the count to six and added about 8 s each at tt. A larger ``itl1``, fewer true gmin steps and source stepping were all slower, and source stepping found a false operating point. The quantizer deck ramps each comparator over ±0.75 LSB in 8 steps at a 100 ps maximum step, which gave the same thresholds at tt as 50 ps within 0.1 mV. The transistor DC conversion runs only in the run without mismatch at each corner, where its row is judged. A first version ran it at tt alone, and the row failed at the other three corners for want of a figure.
 
 Noise record of the model's loop deck
    The first version of ``benches/model_loop.sp`` wrote the integrated-noise plot instead of the spectrum, and its spectrum held no device contributions. ngspice keeps each device's contribution only with a summary after every point, and ``write`` takes the newest plot, so the deck now asks for the summary and drops the integrated plot before it writes. ngspice also puts a blank line between the points of an ASCII noise record, which the reader now skips.

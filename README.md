@@ -9,18 +9,21 @@ Rosebay-Droop is a supply-droop digitizer for an AI accelerator, built as an ana
  inp/inn --/\/--+--[ota1]--/\/--+--[ota2]--+--> 7 comparators --> retiming --> d0..d6
                 |   C1 bank     |  C2 bank |    (ladder taps)       latches
                 +----||---------+--||-/\/--+        ^ clk rise       |  clk fall
-                ^               ^      Rz                            |
-              dac1            dac2 <---------------------------------+
+                ^   ^           ^      Rz  |                         |
+              dac1  +---/\/\/---|----------+  Rres, crossed          |
+                              dac2 <---------------------------------+
                               thermometer, NRZ, half a period late
 ```
 
-Both integrators are active-RC. Each uses a fully differential three-stage amplifier with transconductance and capacitive feedback compensation (TCFC) and its own common-mode feedback. A series resistor Rs in the outer Miller path, sized to 1/gm of the stage it wraps, cancels the right-half-plane zero that otherwise sits near crossover ("A 18-mW, 20-MHz bandwidth, 12-bit continuous-time ΣΔ modulator using a power-efficient multi-stage amplifier", Section 3.1). DAC2 reaches the quantizer both through C2 and directly through Rz, which compensates the loop delay. A beta-multiplier bias with start-up feeds the amplifiers, and a V-to-I converter forces the bench reference across a res_high_po copy of the input resistors, so that the DAC unit current Iu = vref/(7·Rin) tracks them and the mean code equals vin/vref. The common-mode reference vcm = 0.9 V is Iu through 2.25·Rref.
+Both integrators are active-RC. Each uses a fully differential three-stage amplifier with transconductance and capacitive feedback compensation (TCFC) and its own common-mode feedback. A series resistor Rs in the outer Miller path, sized to 1/gm of the stage it wraps, cancels the right-half-plane zero that otherwise sits near crossover ("A 18-mW, 20-MHz bandwidth, 12-bit continuous-time ΣΔ modulator using a power-efficient multi-stage amplifier", Section 3.1). DAC2 reaches the quantizer both through C2 and directly through Rz, which compensates the loop delay. A beta-multiplier bias with start-up feeds the amplifiers, and a V-to-I converter forces the bench reference across a res_high_po copy of the input resistors, so that the DAC unit current Iu = vref/Rref tracks them and the mean code equals vin/vref. The common-mode reference vcm = 0.9 V is Iu through 2.25·Rref.
 
 The second integrator is scaled for speed. R2 (4.00 kΩ) and Rz (4.50 kΩ) are a third of the plan's values and C2 (1.5625 pF) three times its value, which keeps c and moves the summing-node pole up. The capacitor bank's switches put about 0.55 pF (fast mode) on the node between C2 and Rz, whose charge comes through Rz but never reaches the summing node, so the direct step sees Rz·(1 + Cp/C2), 6.06 kΩ in fast mode and 5.35 kΩ in slow mode at tt. The DAC2 units are therefore 2.4·Iu rather than the 3·Iu of the loop table, which gives a2·τz = 1.23 in fast mode and 1.09 in slow mode, with a2 = 1.00 (both from the model's loop run at tt). The loop delay measured on the transistors, from the sampling edge to the end of OTA2's lag on the direct step, is about 0.62 T at tt.
 
+A resistor Rres from each output of ota2 to the opposite summing node of ota1 closes a negative feedback loop around the two integrators and moves the NTF zeros from DC to ±j·ω0, with ω0² = 1/(Rres·R2·C1·C2). The zero sits at 0.58 of the band edge, 2.32 MHz in fast mode, and slow mode's four times larger capacitors put it at 0.58 MHz without a switch of its own. Each side is a res_high_po line 0.35 µm wide, drawn in `cells/resonator.spice` as five equal segments of 193 µm so that its distributed capacitance shows in simulation. It measures 965 kΩ at tt and carries about 140 fF, and it lags 18° at the zero in fast mode. The resonator leaves the loop a finite DC gain, which would read the mean code 1.3 % low, so the seven units of the reference resistor Rref and the vcm string are drawn 1.3 % longer than Rin.
+
 Slow mode multiplies both integrating capacitors by four and divides the amplifier bias by four, and switches Rs, Cm1 and Cm2 inside each amplifier. The 3-bit trim scales both capacitors as C = Cnom·(0.64 + 0.09·code), with code 4 nominal. The IP has no logic.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices under `cells/`, with junction areas on every MOS. The levels above the leaf cells (`int1`, `int2`, `quantizer`, `rosebay_droop`) are plain subcircuit files, and the blocks that are not drawn carry estimated wire loads. ota1 is drawn by `layout/ota1.tcl`, a Magic script that places the kit's device generators and wires them by explicit coordinates, and every bench simulates its extracted netlist.
+Every block is a hand-written SPICE subcircuit on the kit's devices under `cells/`, with junction areas on every MOS. The levels above the leaf cells (`int1`, `int2`, `resonator`, `quantizer`, `rosebay_droop`) are plain subcircuit files, and the blocks that are not drawn carry estimated wire loads. ota1 is drawn by `layout/ota1.tcl`, a Magic script that places the kit's device generators and wires them by explicit coordinates, and every bench simulates its extracted netlist.
 
 | cell | contents |
 |---|---|
@@ -125,7 +128,7 @@ The targets below are not part of CI.
 
 Each figure of the specification is printed by a plain ngspice deck under `benches/`, named after the figure's prefix in `signoff/rosebay_droop.limits.toml`. The DC benches hand their code record to `rosebay_droop/dc_codes.py`, which takes the mean of 96 codes after 32 settling cycles for each input. `ota1_loop` hands its `.noise` plot to `rosebay_droop/ota1_noise.py`, which sums every contribution inside OTA1 by hierarchy, so the estimate holds for the extracted netlist too. The loop benches close each integrator for DC through 1 GH inductors fed by sources that carry only the differential output, so the operating point exists with an unbalanced DAC code, the summing nodes stay at 0.9 V, and the inductors are open at the test frequencies.
 
-The behavioural model is the command bench `model` (`rosebay_droop/model_bench.py`). At its corner and mismatch sample it runs three decks through the sign-off's header and netlist. `benches/model_loop.sp` takes the integrators' network values, each amplifier's gain in place (fitted as a DC gain, a gain-bandwidth and a second pole) and the `.noise` density of the input resistors, OTA1 and DAC1's sinks and return sources over the band, in both modes. `benches/dac_match.sp` gives the current of each unit of DAC1 and DAC2, and `benches/model_quantizer.sp` the threshold of each comparator and the delay from the falling clock edge to the DAC switches. `rosebay_droop/model.py` then integrates the continuous-time loop exactly between clock edges, with both DACs' NRZ pulses delayed by the measured delay and 5 ps rms of jitter, and the SNDR is taken from an 8192-sample record with a −6 dBFS tone in bin 67. In the run without mismatch at tt, the bench also runs the transistor DC conversion of `dc_fast` and compares the mean-code gain between −0.5 and +0.5 of full scale. Every figure it prints is a model figure, and its noise densities are `.noise` estimates.
+The behavioural model is the command bench `model` (`rosebay_droop/model_bench.py`). At its corner and mismatch sample it runs three decks through the sign-off's header and netlist. `benches/model_loop.sp` takes the integrators' network values, the resonator's transadmittance at its zero (fitted as a conductance behind a one-pole lag), each amplifier's gain in place (fitted as a DC gain, a gain-bandwidth and a second pole) and the `.noise` density of the input resistors, OTA1, DAC1's sinks and return sources and the resonator over the band, in both modes. `benches/dac_match.sp` gives the current of each unit of DAC1 and DAC2, and `benches/model_quantizer.sp` the threshold of each comparator and the delay from the falling clock edge to the DAC switches. `rosebay_droop/model.py` then integrates the continuous-time loop exactly between clock edges, with both DACs' NRZ pulses delayed by the measured delay and 5 ps rms of jitter, and the SNDR is taken from an 8192-sample record with a −6 dBFS tone in bin 67. In the run without mismatch at tt, the bench also runs the transistor DC conversion of `dc_fast` and compares the mean-code gain between −0.5 and +0.5 of full scale. Every figure it prints is a model figure, and its noise densities are `.noise` estimates.
 
 `signoff/ota1.toml` signs off the drawn ota1 alone: DRC, LVS, extraction and the locked `ota1_pm` row on a light deck of the same loop network (`benches/ota1_pm.sp`). The rest of that bench comes from the other cells' schematics as the deck's own subcircuits, and signoff notes those devices as in no layout. `signoff/rosebay_droop.toml` judges every row with the extracted ota1 and the other blocks as schematics.
 
