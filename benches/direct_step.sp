@@ -6,6 +6,7 @@ OTA2 lag on the direct step of one DAC2 unit and output current on steps of four
 .include ../cells/ota2.spice
 .include ../cells/int1.spice
 .include ../cells/int2.spice
+.include ../cells/resonator.spice
 .include ../cells/dac1.spice
 .include ../cells/dac2.spice
 .include ../cells/comparator.spice
@@ -58,6 +59,9 @@ xdac1 s0 s1 s2 s3 s4 s5 s6 sum1p sum1n iu1 vdd 0 dac1
 
 * second integrator under test
 xint2 out1p out1n sum2p sum2n out2p out2n out2p out2n vcm ibias2 fast trim0 trim1 trim2 vdd 0 int2
+
+* resonator load on the second integrator, into the first summing nodes as in the top level
+xresonator out2p out2n sum1n sum1p 0 resonator
 
 * quantizer on the second integrator, with its code lines loaded as in the modulator
 * The clock runs two cycles and then stays low, so that the comparators reset at the falling edge
@@ -120,6 +124,16 @@ l2n sum2n hold2n 10
 * The loop benches' rshunt stops the transient at its first step here, together with the inductors.
 .option itl1=1000 itl4=100
 .nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd-0.8} v(xbias.y)={vdd} v(xbias.x)=0
+* The set-reset latches have no history at the operating point and sat balanced at 0.9 V. With the
+* resonator on OTA2's outputs the slow-mode transient then stopped at its first step at ff_hot, so
+* each latch starts set instead.
+.nodeset v(xquantizer.xcomp0.set)={vdd} v(xquantizer.xcomp0.setb)=0
+.nodeset v(xquantizer.xcomp1.set)={vdd} v(xquantizer.xcomp1.setb)=0
+.nodeset v(xquantizer.xcomp2.set)={vdd} v(xquantizer.xcomp2.setb)=0
+.nodeset v(xquantizer.xcomp3.set)={vdd} v(xquantizer.xcomp3.setb)=0
+.nodeset v(xquantizer.xcomp4.set)={vdd} v(xquantizer.xcomp4.setb)=0
+.nodeset v(xquantizer.xcomp5.set)={vdd} v(xquantizer.xcomp5.setb)=0
+.nodeset v(xquantizer.xcomp6.set)={vdd} v(xquantizer.xcomp6.setb)=0
 .save v(out2p) v(out2n) v(xdac2.dp4) v(xdac2.dn4)
 .save @m.xint2.xamp.xm9a.msky130_fd_pr__nfet_01v8[id] @m.xint2.xamp.xm10a.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xint2.xamp.xm9b.msky130_fd_pr__nfet_01v8[id] @m.xint2.xamp.xm10b.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -12,7 +12,7 @@ OUTPUTS = ("v(xdut.out2p)", "v(xdut.out2n)")
 # A sampled code bit must lie within 10% of a rail.
 LOGIC_MARGIN = 0.1
 
-STATE_NAMES = ("vc1", "a1", "vo1", "vc2", "a2", "vo2")
+STATE_NAMES = ("vc1", "a1", "vo1", "vc2", "a2", "vo2", "resonator")
 
 
 class ReplayError(ValueError):
