@@ -387,6 +387,13 @@ Each block's shortest bench was run once at six crossings of the specification's
 Benches
 -------
 
+Replay of the DC record
+   The first replay of the tt ``dc_fast`` record through the model's loop filter (schematic with the extracted ota1, block figures of the same corner) fitted one set of initial states and offsets over the whole record and left 0.89 LSB rms. The open loop integrates the model's input-to-DAC ratio, which differs from the transistors' by the 0.3 % that ``gain_error_pct`` reports, into a ramp whose slope flips with the input, so no single offset removes it. Each measured window is now replayed on its own with the input's gain fitted as well, which left 0.174 LSB. Over windows of 31 cycles the difference is 0.02 to 0.06 LSB, so most of the rest changes slowly across a window, and it is 0.24 LSB in the positive window against 0.07 LSB in the negative one. A 1 to 5 % change of any network value, DAC unit, amplifier figure or the DAC delay moved the figure by less than 0.02 LSB, and extra delays for rising and falling DAC edges fitted to the record removed 0.014 LSB, so neither a coefficient nor one edge delay explains it.
+
+Solver tolerance of the DC record
+   The tt ``dc_fast`` record rerun with a relative tolerance of 1e-4 instead of the default 1e-3 gave the same codes in every measured cycle, the same errors and model gain, a loop delay of 0.285 against 0.291 ns, and a replay difference of 0.173 against 0.174 LSB, in about three times the CPU time. The difference that the model misses therefore belongs to the circuit or the model and not to the solver, and the benches keep the default tolerance. The peak output currents read higher with the finer steps (OTA1 0.39 against 0.29 of its standing current, OTA2 1.05 against 0.86), because the peaks last a few hundred picoseconds and the default steps sample them coarsely. The ratios printed at the default tolerance can therefore read about 20 % low.
+
+
 Measures that combine other measures
    A ``.meas ... param=`` line that combined two measures printed its value and then failed on ngspice's second pass through the measures, and a ``.meas ... avg par(...)`` line lost its vector on that pass, which voided five corner runs of the DC benches. The DC benches take every measure in the control section now, before ``linearize`` changes the current plot.
 
