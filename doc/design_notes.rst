@@ -100,6 +100,62 @@ Output current in slow mode
 
    ``direct_step`` steps DAC2 by four units in each direction. Its runs are schematics with ota1 extracted. OTA2 misses the limit of 0.5 in both modes, fast mode included, at every corner but ff_hot, where it sits at the limit. OTA1's slow-mode ratio has been measured at tt only.
 
+OTA2's output stage against its peaks
+   OTA2's fast-mode ratio of 0.85 at tt in the DC copy above comes from two kinds of peak. About 0.3 ns after the rising clock edge the seven comparators' clocked tails turn their input pairs on, and the gates draw charge from OTA2's outputs, mostly common mode. About 0.3 ns after the falling edge DAC2's direct step through Rz charges the output node and its load. ``direct_step`` stops its clock before the step, so it sees only the second kind, and ``dc_fast`` sees both. Three attempts followed, each judged first at tt and ss_cold. None brought ``dc_fast`` to 0.5 at ss_cold within 2.5 mW more at tt, so the cells stay as they were.
+
+   The first attempt tripled the output stage, with xm10 at 90 µm (12 times the second stage) and xm9 at 51 µm, for about 1 mA a side at tt. The four-unit step met the rule in ``direct_step``, but the differential loop kept only 50.0° at ss_hot, and in ``dc_fast`` at tt the largest peak grew from about 290 to 433 µA, just after the rising edge. The larger output stage answers the same kick harder, so the peak grows with the standing current, at about half its rate. The second attempt kept xm10 and cut xm9 to 34 µm, close to the current density of the second-stage mirror, which gave most of the margin back (Cm1 at 16 µm instead gave back only 3.9° at ss_hot), but ``dc_fast`` at ss_cold read 0.61. The comparators' kick drew 70 fC and 41 fC on average from the two outputs at each rising edge there, with a common-mode peak of 180 µA, and the peaks after the falling edge alone reached 274 µA (0.43). The third attempt added a 35 fF MIM capacitor from ck to each quantizer input, on top of the second, to return the kick charge on the same edge. The net charge per edge fell to about 10 fC at tt, but the capacitor's edge leads the kick by about 0.2 ns and its falling edge has no kick of the same size to cancel, so OTA2 answered each half on its own and the peaks stayed. In a scratch deck of the clock buffer and seven comparators, the two capacitors also delayed ck's rising edge by 46 ps at tt and 70 ps at ss_cold.
+
+   .. list-table:: OTA2 output-current attempts, fast mode unless named (schematics with ota1 extracted)
+      :header-rows: 1
+
+      * - Figure
+        - Design as kept
+        - 1, output stage ×3
+        - 2, as 1 with xm9 at 34 µm
+        - 3, as 2 with ck capacitors
+      * - ``direct_step`` ratio, tt, fast and slow
+        - 0.95 and 0.73
+        - 0.30 and 0.23
+        - 0.32 and 0.24
+        - not run
+      * - ``direct_step`` ratio, ss_cold, fast and slow
+        - 1.49 and 1.26
+        - 0.45 and 0.38
+        - 0.47 and 0.40
+        - not run
+      * - ``dc_fast`` ratio, tt
+        - 0.85 (DC copy)
+        - 0.42
+        - not run
+        - 0.46
+      * - ``dc_fast`` ratio, ss_cold
+        - 1.18
+        - stopped unfinished
+        - 0.61
+        - 0.59
+      * - ``ota2_loop`` differential margin, fast mode, tt, ss_cold, ss_hot and ff_hot
+        - 75.3°, 70.0°, 70.1° and 72.0°
+        - 63.5°, 52.6°, 50.0° and 65.1°
+        - 58.3° at ss_cold and 56.2° at ss_hot, tt and ff_hot not run
+        - not run
+      * - ``ota2_loop`` lowest slow-mode and common-mode margins
+        - 67.1° and 71.9° (ff_hot)
+        - 63.0° and 66.2° (ff_hot)
+        - 70.8° and 71.6° (ss_hot), tt and ff_hot not run
+        - not run
+      * - direct lag, tt and ss_cold
+        - 0.082 and 0.107 T
+        - 0.092 and 0.115 T
+        - 0.089 and 0.109 T
+        - not run
+      * - supply power at tt
+        - 6.33 mW
+        - 8.82 mW
+        - not run
+        - 8.71 mW
+
+   In ``dc_fast`` the DC errors stayed within 0.25 % of full scale at tt and 0.64 % at ss_cold, and the loop delay within 0.29 to 0.44 ns. The replay difference read 0.17 and 0.14 LSB at tt and 0.12 and 0.21 LSB at ss_cold, against 0.18 LSB at ss_cold on the design as kept. Slow-mode power was not measured for any attempt. OTA1's ratio at ss_cold read 0.60 in the second attempt and 0.50 in the third, against 0.48 on the design as kept, so the second attempt also raised OTA1's peak there, from 100 to 126 µA. A lower peak needs the kick itself made smaller or slower, for instance a tail that turns on over about 1 ns, which the decision time allows (0.62 ns at ss_hot against 2.5 ns), or a compensating edge shaped like the kick. Either must be checked against the comparator offset rows.
+
 Quantizer
 ---------
 
