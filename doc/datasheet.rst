@@ -1,7 +1,7 @@
 Rosebay-Droop datasheet
 =======================
 
-Rosebay-Droop digitizes supply droop for an AI accelerator. It is a second-order continuous-time delta-sigma modulator in SKY130 with an 8-level flash quantizer and a 3-bit thermometer output held for a whole clock period (NRZ). Two active-RC integrators use three-stage TCFC amplifiers, each with its own common-mode feedback and a series Rs in the outer Miller path. Thermometer-coded current-steering DACs feed both summing nodes, and DAC2 reaches the quantizer both through C2 and directly through Rz, which compensates the loop delay. A V-to-I converter makes the DAC unit current from the external reference across a copy of the input resistors, so the conversion gain follows vref and not the resistor corner.
+Rosebay-Droop digitizes supply droop for an AI accelerator. It is a second-order continuous-time delta-sigma modulator in SKY130 with an 8-level flash quantizer and a 3-bit thermometer output held for a whole clock period (NRZ). Two active-RC integrators use three-stage TCFC amplifiers, each with its own common-mode feedback and a series Rs in the outer Miller path. Thermometer-coded current-steering DACs feed both summing nodes, and DAC2 reaches the quantizer both through C2 and directly through Rz, which compensates the loop delay, and a resistor from each output of the second integrator to the opposite summing node of the first moves the noise-transfer zeros to 0.58 of the band edge. A V-to-I converter makes the DAC unit current from the external reference across a copy of the input resistors, so the conversion gain follows vref and not the resistor corner.
 
 Pins
 ----
@@ -86,9 +86,15 @@ Modes
    * - integrating capacitors at code 4
      - C1 = 0.78 pF, C2 = 1.5625 pF
      - four times fast mode
-   * - amplifier bias
+   * - first-integrator amplifier bias
      - nominal
-     - a quarter of nominal
+     - half of nominal
+   * - second-integrator amplifier bias
+     - nominal
+     - nominal
+   * - noise-transfer zero
+     - 2.32 MHz
+     - 0.58 MHz
 
 The code is valid after each falling clock edge. A code of n ones stands for an output of (2n − 7)/7 of full scale, and the mean code over a record equals vin/vref.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added two cases later. Rows R13 to R17 are cases that the first whole circuit, the crossed corners and the model showed. Each finding below has a failing case that was worked by hand or with a behavioural loop, a severity, the fix taken into the design, and the bench, row or fault that shows the fix holds. Rows marked pending are listed in ``signoff/pending`` until they are met.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added two cases later. Rows R13 to R17 are cases that the first whole circuit, the crossed corners and the model showed, and rows R18 to R28 come from a review of the built design and of the changed plan (resonator, slow-mode output current, one DC conversion per corner). Each finding below has a failing case that was worked by hand or with a behavioural loop, a severity, the fix taken into the design, and the bench, row or fault that shows the fix holds. Rows marked pending are listed in ``signoff/pending`` until they are met.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,58 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - high
      - The DAC2 units are 2.4 Iu, for a2·τz of 1.23 in fast mode and 1.09 in slow mode and a2 of 1.00. A shorter Rz would have done the same but raised OTA2's feedback factor at high frequency (40° at tt).
      - rows ``sndr_fast`` and ``sndr_slow`` (model), ``direct_step`` step height, ``ota2_loop``
+   * - R18
+     - The model was compared with the transistor sine records with its noise and jitter on, while the transistors are noiseless. Without noise the model's floor sat 0.5 dB (fast) and about 4 dB (slow) below the transistors', so the slow-mode SNDR rows could read 3.5 dB high.
+     - high
+     - ``dc_fast`` and ``dc_slow`` replay the transistor codes and input through the model's loop filter and print the rms difference at OTA2's output, held by the project rows ``replay_fast`` and ``replay_slow`` to 0.1 LSB, which costs the noiseless model 0.5 dB. The sine records are compared with the noiseless model on the same record and over eight tone phases, and their replay difference is injected at the model's quantizer. Slow mode now holds (0.041 LSB at tt). Fast mode reads 0.156 LSB at tt and is pending.
+     - ``replay_fast`` (pending), ``replay_slow``, ``make sine`` and ``make sine-slow`` (pending)
+   * - R19
+     - Slow mode divided every amplifier stage's bias by four while the outputs deliver the same resistor, DAC and sense currents, so OTA2's output stage (75 µA a side) slewed.
+     - high
+     - The benches print each amplifier's peak output current over its standing current, and the rule holds it at 0.5. OTA2 keeps its fast-mode bias and compensation in both modes, and OTA1 runs at half its fast bias in slow mode. Slow mode then matches the model (R18), but OTA2 reads 1.01 (fast) and 0.90 (slow) at tt and OTA1 0.60 at ss_cold in fast mode, from capacitive peaks after each clock edge that the plan's estimate left out.
+     - ``ota1_current_ratio``, ``ota2_current_ratio``, ``ota2_current_ratio_slow`` (pending), ``ota1_current_ratio_slow``, ``direct_step`` with four units each way
+   * - R20
+     - ``spectrum.py`` reports a harmonic as the sum of its lobe bins, which in a shaped floor is mostly noise, so a record with no distortion reads HD3 near −61 dBc.
+     - medium
+     - A harmonic is to be read as its power above the local floor, with tests of a shaped-noise record with and without a known third harmonic.
+     - planned with the CI and bench work that follows
+   * - R21
+     - The model samples noise from 1 to 4 MHz (0.25 to 1 MHz slow), so flicker below never reaches it, and DAC1's return sources (104 µm² per Iu) make DAC1 twice the input resistors' noise.
+     - medium
+     - Noise on a log grid from 10 kHz to the band edge, and return sources sized for DAC1 within √2 of the resistors.
+     - planned with the CI and bench work that follows
+   * - R22
+     - Rising and falling codes reach the DAC switches through different numbers of stages, some 40 to 80 ps apart by estimate, an error that the loop does not shape and the model applies as one delay.
+     - medium
+     - Separate rising and falling delays measured and applied in the model, and the stages equalized within 10 ps. Extra edge delays fitted to the tt replay of the DC record did not explain its difference (design notes).
+     - planned with the CI and bench work that follows
+   * - R23
+     - ``comparator.sp`` keeps the first-cut Rz, C2 and DAC2 units, and ``model_quantizer.sp`` loads the V-to-I outputs with 10 kΩ and feeds the DAC switches from bench sources.
+     - medium
+     - The design's values and the real DAC cells in both benches.
+     - planned with the CI and bench work that follows
+   * - R24
+     - The model fits both modes' amplifiers at the same frequencies and never checks its OTA2 lag against ``direct_step``.
+     - medium
+     - Fits at frequencies that scale with each mode's clock, and the model's direct-step lag against ``direct_step`` in both modes. OTA2 now has the same bias and compensation in both modes, so its fit is the same in both (738 and 729 MHz at tt). A change of OTA2's fitted gain-bandwidth by a factor of two moved the tt replay difference by less than 0.02 LSB.
+     - ``model``, ``replay_fast``, ``replay_slow``
+   * - R25
+     - The plan sized the resonator for res_xhigh_po. In res_high_po 480 squares give 152 kΩ and fail both DC rows, and at Rin's width the line's own capacitance cancels most of its gain and loads OTA1's summing node.
+     - high
+     - Rres is five res_high_po segments 0.35 µm wide and 193 µm long a side, 965 kΩ and about 140 fF, which puts the NTF zero at 0.58 of the band edge in both modes. The loop benches carry it, the model measures its transadmittance at the zero in both modes, and Rref is 1.3 % long for the finite DC gain. ``ota1_ugf`` reads 194.6 MHz at ss_hot.
+     - ``ota1_loop``, ``ota2_loop``, ``direct_step``, ``dc_fast`` (errors and gain), ``model``
+   * - R26
+     - The plan's CI budget summed to 180 CPU-minutes where the run folders give 219 for the same items.
+     - medium
+     - The model runs no transistor conversion of its own and ``dc_fast`` converts once a corner for both. The other cuts (operating points without gmin stepping, KLU, transients that stop once decided) follow.
+     - the CI user time in the README; ``ci_cpu_time`` (pending)
+   * - R27
+     - Neither slow-mode route of the plan met the output-current rule as first written.
+     - medium
+     - As R19. OTA2 at its fast-mode bias in both modes needs no switch in the signal path and costs 2.7 mW in slow mode (4.67 against 1.99 mW at tt).
+     - as R19
+   * - R28
+     - A DAC2 unit that changes with mode would be measured in one mode only.
+     - low
+     - No unit changes with mode in the chosen design, so ``dac_match`` and the model's DAC deck measure the one set that both modes use.
+     - ``dac_match``, ``model``

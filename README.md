@@ -103,9 +103,11 @@ The model and the transistors are compared in `doc/datasheet.rst`. On the 2048-s
 
 The tools are ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout, Python 3 with pytest and NumPy (and matplotlib for `make plots`), and `signoff`, the project's sign-off command, which is required. Only a run that ends in SIGNOFF PASS is signed off. Items not met yet are listed in `signoff/pending`, and a run with open items ends in SIGNOFF OPEN.
 
-The whole modulator converting in fast mode at the typical corner, printing its mean codes, conversion errors and supply power:
+The whole modulator converting in fast mode at the typical corner, printing its mean codes, conversion errors, supply power, the model's gain against it, the output-current ratios and the replay difference (it draws ota1 first, since every bench simulates the extracted ota1, and took 25 minutes of one core in a fresh clone on a busy machine):
 
     make run
+
+It exits non-zero while a row that it prints is missed, and the rows missed today are listed in `signoff/pending`.
 
 The layout of ota1, built from its script into `build/layout/ota1.gds`, and the tests, the sign-off of every configuration in `signoff/` and the list of open items, as CI runs them:
 
@@ -119,16 +121,27 @@ The targets below are not part of CI.
 |---|---|
 | `make layout` | the Magic script of ota1 |
 | `make picture` | `doc/ota1_layout.png` from the built GDS |
-| `make sine`, `make sine-slow` | the whole modulator at tt with a −6 dBFS tone in bin 17 of 2048 samples after 64 settling cycles, and its SNDR from `rosebay_droop/spectrum.py` |
+| `make sine`, `make sine-slow` | the whole modulator at tt and ss_hot with a −6 dBFS tone in bin 17 of 2048 samples after 64 settling cycles, its SNDR from `rosebay_droop/spectrum.py`, and the replay through the model described under Verification |
 | `make crossed` | each block's shortest bench at the six crossed corners of `benches/extra.toml`, and `dc_slow` at ss_cold and ff_hot |
 | `make untrimmed` | the fast-mode DC bench with trim code 4 at ff_hot and ss_hot |
 | `make plots` | the model and `ota1_loop` at tt, then the datasheet's plots from them and from the two sine runs (`doc/plots.py`, which needs matplotlib) |
 
 ## Verification
 
-Each figure of the specification is printed by a plain ngspice deck under `benches/`, named after the figure's prefix in `signoff/rosebay_droop.limits.toml`. The DC benches hand their code record to `rosebay_droop/dc_codes.py`, which takes the mean of 96 codes after 32 settling cycles for each input. `ota1_loop` hands its `.noise` plot to `rosebay_droop/ota1_noise.py`, which sums every contribution inside OTA1 by hierarchy, so the estimate holds for the extracted netlist too. The loop benches close each integrator for DC through 1 GH inductors fed by sources that carry only the differential output, so the operating point exists with an unbalanced DAC code, the summing nodes stay at 0.9 V, and the inductors are open at the test frequencies.
+Each figure of the specification is printed by a plain ngspice deck under `benches/`, named after the figure's prefix in `signoff/rosebay_droop.limits.toml`, or by a command bench that runs such decks. `rosebay_droop/dc_codes.py` takes the mean of 96 codes after 32 settling cycles for each input of the DC conversions. `ota1_loop` hands its `.noise` plot to `rosebay_droop/ota1_noise.py`, which sums every contribution inside OTA1 by hierarchy, so the estimate holds for the extracted netlist too. The loop benches close each integrator for DC through 1 GH inductors fed by sources that carry only the differential output, so the operating point exists with an unbalanced DAC code, the summing nodes stay at 0.9 V, and the inductors are open at the test frequencies.
 
-The behavioural model is the command bench `model` (`rosebay_droop/model_bench.py`). At its corner and mismatch sample it runs three decks through the sign-off's header and netlist. `benches/model_loop.sp` takes the integrators' network values, the resonator's transadmittance at its zero (fitted as a conductance behind a one-pole lag), each amplifier's gain in place (fitted as a DC gain, a gain-bandwidth and a second pole) and the `.noise` density of the input resistors, OTA1, DAC1's sinks and return sources and the resonator over the band, in both modes. `benches/dac_match.sp` gives the current of each unit of DAC1 and DAC2, and `benches/model_quantizer.sp` the threshold of each comparator and the delay from the falling clock edge to the DAC switches. `rosebay_droop/model.py` then integrates the continuous-time loop exactly between clock edges, with both DACs' NRZ pulses delayed by the measured delay and 5 ps rms of jitter, and the SNDR is taken from an 8192-sample record with a −6 dBFS tone in bin 67. In the run without mismatch at tt, the bench also runs the transistor DC conversion of `dc_fast` and compares the mean-code gain between −0.5 and +0.5 of full scale. Every figure it prints is a model figure, and its noise densities are `.noise` estimates.
+The behavioural model is the command bench `model` (`rosebay_droop/model_bench.py`). At its corner and mismatch sample it runs three decks through the sign-off's header and netlist. `benches/model_loop.sp` takes the integrators' network values, the resonator's transadmittance at its zero (fitted as a conductance behind a one-pole lag), each amplifier's gain in place (fitted as a DC gain, a gain-bandwidth and a second pole) and the `.noise` density of the input resistors, OTA1, DAC1's sinks and return sources and the resonator over the band, in both modes. `benches/dac_match.sp` gives the current of each unit of DAC1 and DAC2, and `benches/model_quantizer.sp` the threshold of each comparator and the delay from the falling clock edge to the DAC switches. `rosebay_droop/model.py` then integrates the continuous-time loop exactly between clock edges, with both DACs' NRZ pulses delayed by the measured delay and 5 ps rms of jitter, and the SNDR is taken from an 8192-sample record with a −6 dBFS tone in bin 67. Every figure it prints is a model figure, and its noise densities are `.noise` estimates.
+
+The DC conversions `dc_fast` and `dc_slow` are command benches (`rosebay_droop/conversion_bench.py`). Each runs the model's three block decks at its corner, then the whole modulator's DC conversion (`benches/dc_fast.sp` or `dc_slow.sp`) with the drain current of every output device of both amplifiers saved at the simulator's own time points, and prints:
+
+| figure | what it is |
+|---|---|
+| `error_pos_pct`, `error_neg_pct`, `power_mw`, `eld_ns` | the conversion's figures as before |
+| `gain_model`, `gain_transistor`, `gain_error_pct` | the mean-code gain between −0.5 and +0.5 of full scale from the model with this corner's block figures and from the same transistor conversion (fast mode) |
+| `ota1_current_ratio`, `ota2_current_ratio` | the peak net current of each amplifier's output devices over the measured cycles against its output stage's standing current, worse side (`rosebay_droop/output_current.py`) |
+| `replay_rms_lsb` | the rms difference between OTA2's differential output at each sampling edge and the model's loop filter driven by the same codes and input, over each measured window after a least-squares fit of the model's initial states, an offset at each integrator and the input's gain (`rosebay_droop/replay.py`) |
+
+A white difference of 0.1 LSB rms at the quantizer adds 12 % to the shaped quantization noise, which costs the noiseless model 0.5 dB, so the project rows `replay_fast` and `replay_slow` hold the replay to 0.1 LSB. `make sine` and `make sine-slow` run the same command bench on the 2048-sample sine record at tt and ss_hot, and print the transistor record's SNDR, the noiseless model's SNDR on the same tone and its spread over eight tone phases, and the SNDR that the model misses when the replay difference is added at its quantizer.
 
 `signoff/ota1.toml` signs off the drawn ota1 alone: DRC, LVS, extraction and the locked `ota1_pm` row on a light deck of the same loop network (`benches/ota1_pm.sp`). The rest of that bench comes from the other cells' schematics as the deck's own subcircuits, and signoff notes those devices as in no layout. `signoff/rosebay_droop.toml` judges every row with the extracted ota1 and the other blocks as schematics.
 
