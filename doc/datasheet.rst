@@ -203,14 +203,18 @@ Supply power in fast mode is 6.33 mW at tt, 11.46 mW at ff_hot (1.98 V, 110 °C)
 Model and transistors
 ---------------------
 
-The model takes every parameter from block simulations of the same corner and sample, and is held to the transistors on the mean-code gain between −0.5 and +0.5 of full scale. That gain agrees within 0.30 % at tt and 0.90 % at ff_hot (limit 2 %), from the model's own transistor DC conversion in each run without mismatch.
+The model takes every parameter from block simulations of the same corner and sample. Two comparisons with the whole modulator on transistors hold it, both printed by the DC conversions (``dc_fast`` at every corner, ``dc_slow`` at tt), from the same record as the DC rows.
 
-On the 2048-sample record of ``make sine``, with the tone in bin 17, the model gives 55.4 dB in fast mode at tt without mismatch, and the whole modulator on transistors (schematic with the extracted ota1, noiseless devices) gives 55.4 dB for a −5.99 dBFS tone, with the second and third harmonics at −69.8 and −60.6 dBc. The two differ by less than 0.1 dB, inside the 2 dB that would call for a search. In slow mode the transistors give 55.5 dB (HD2 −73.5 dBc, HD3 −60.2 dBc) and the model 59.3 dB, 3.7 dB apart, past the 2 dB that calls for a search. The cause is not found yet. One 2048-sample record of the model scatters by about 1.6 dB rms from seed to seed, which covers part of the gap but not all of it, and the spectra have the same shape with the transistors' floor a few dB higher near the band edge. The slow-mode model rows may therefore read high, and the gap is listed in ``signoff/pending``.
+The mean-code gain between −0.5 and +0.5 of full scale agrees within 0.60 % at tt and 1.20 % (ff_hot) at worst (limit 2 %).
+
+The replay drives the model's loop filter with the transistor run's code sequence and input and compares its output with OTA2's differential output at each sampling edge, after a least-squares fit of the model's initial states, an offset at each integrator and the input's gain over each measured window. A white difference of 0.1 LSB rms at the quantizer costs the noiseless model 0.5 dB. In slow mode the difference is 0.041 LSB at tt, so the slow-mode model is confirmed there. In fast mode it is 0.156 LSB at tt and 0.296 LSB at worst (ss_hot), past the 0.1 LSB, so the fast-mode SNDR figures of the model are not yet confirmed by the transistors and the row stands in ``signoff/pending``. Most of the fast-mode difference changes slowly across a window, which is the signature of an error that enters near the input, and no network value, DAC unit, amplifier figure, DAC edge delay or solver tolerance explains it (design notes).
+
+The transistor sine records of the present design (``make sine`` and ``make sine-slow`` at tt and ss_hot), which give the SNDR that the model misses directly, had not finished when this page was written. On the design before the slow-mode bias change and the resonator, the 2048-sample record with the tone in bin 17 gave the figures below at tt (schematic with the extracted ota1, noiseless devices, against the model with noise and jitter on). The slow-mode gap came with OTA2's output stage at a quarter of its fast bias, where its peak output current reached 2.7 times its standing current, and the slow-mode replay of the present design no longer shows it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Record at tt, −6 dBFS
+   * - Record at tt, −6 dBFS, design before the resonator
      - Fast mode
      - Slow mode
    * - model, 8192 samples, bin 67 (the rows' record)
@@ -223,7 +227,7 @@ On the 2048-sample record of ``make sine``, with the tone in bin 17, the model g
      - 55.4 dB
      - 55.5 dB
 
-A single 2048-sample record scatters by about 1.6 dB rms from one noise and jitter seed to the next in the model, and an 8192-sample record by 0.4 to 0.8 dB, which is why the rows take the longer record.
+A single 2048-sample record scatters by about 1.6 dB rms from one noise and jitter seed to the next in the model, and an 8192-sample record by 0.4 to 0.8 dB, which is why the rows take the longer record. The plots below come from the design before the resonator and the slow-mode bias change.
 
 .. image:: spectrum.png
 

@@ -97,7 +97,7 @@ All four planted faults were caught in the same run. The Rs fault (Rs ten times 
 
 The model's block runs print figures that no row holds. At tt OTA1 has 65.5 dB of gain in place and a gain-bandwidth of 526 MHz in fast mode, OTA2 55.1 dB and 738 MHz, and the delay from the falling clock edge to the DAC switches is 0.29 ns. Over the band, the input-referred noise is 18.2 nV/√Hz from the input resistors, 6.9 nV/√Hz from OTA1 and 34.8 nV/√Hz from DAC1's unit sinks and return sources, 39.9 nV/√Hz with every source (fast mode, `.noise` estimates). DAC1 dominates, which the plan's noise budget did not expect. The loop benches also print OTA1's DC gain under Tian's injection, 71.8 dB at tt and 65.4 dB at ff_hot, and its input noise at 1 MHz, 7.9 nV/√Hz at tt (a `.noise` estimate). Supply power in fast mode is 11.46 mW at ff_hot, where no limit applies, and 3.90 mW at ss_cold.
 
-The model and the transistors are compared in `doc/datasheet.rst`. On the 2048-sample record of `make sine`, with the tone in bin 17, the model gives 55.4 dB in fast mode at tt without mismatch and the transistors 55.4 dB (`make sine`, schematic with the extracted ota1, a −5.99 dBFS tone, HD2 −69.8 dBc, HD3 −60.6 dBc). In slow mode the transistors give 55.5 dB and the model 59.3 dB on the same record. That 3.7 dB gap has no explanation yet beyond the model's record-to-record scatter of about 1.6 dB rms, so it stands in `signoff/pending` as `sine_slow_gap`. OTA2's lag on the direct step is 0.082 to 0.111 T against the 0.05 T that the plan assumes, after three design attempts, so its rows stay open; the model takes the delay from the measured clock-to-DAC time and OTA2's fitted poles instead. The crossed corners of the specification's ranges, their results and the design failures met on the way are in `doc/design_notes.rst`.
+The model and the transistors are compared in `doc/datasheet.rst`. The DC conversions replay the transistor codes through the model's loop filter. In slow mode the difference at OTA2's output is 0.041 LSB at tt, within the 0.1 LSB that costs the noiseless model 0.5 dB, so the slow-mode model is confirmed there. In fast mode it is 0.156 to 0.296 LSB, so the fast-mode SNDR rows rest on a model that the transistors do not yet confirm, and `replay_fast` stands in `signoff/pending`. A rerun of the tt record with a relative tolerance of 1e-4 left the difference as it was, so it belongs to the circuit or the model and not to the solver. The transistor sine records of the present design had not finished when this was written (`sine_records` in `signoff/pending`). OTA2's peak output current is 0.68 to 1.22 of its standing current in fast mode and 0.90 in slow mode, against the rule's 0.5, from capacitive peaks after each clock edge, and three attempts on its output stage did not meet the rule at ss_cold, so its rows are pending. OTA2's lag on the direct step is 0.083 to 0.112 T in fast mode, still over the 0.05 T of the plan, while in slow mode, where OTA2 now keeps its fast-mode bias, it is about 0.02 T. The crossed corners of the specification's ranges, their results and the design failures met on the way are in `doc/design_notes.rst`.
 
 ## Use
 
