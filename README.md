@@ -54,7 +54,7 @@ The drawn ota1 is 172.3 by 73.2 µm (12,613 µm², from the GDS that `make layou
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone with an empty HOME (the last full run, commit f14669d), at the four corners of the locked limits: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). Worst is the worst corner's value, and the rows with samples give the worst sample or the statistic that the row names. Every bench that holds the first integrator simulates the extracted ota1, with the other blocks as schematics. The model rows come from the model bench, whose block runs use the same netlists.
+The table below comes from `.ci/run` in a fresh clone with an empty HOME on the design before the resonator, the 1.3 % longer Rref and the slow-mode bias change (commit f14669d), and has not been taken again from a run of the present design, whose DC, current and replay figures are given after it, at the four corners of the locked limits: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). Worst is the worst corner's value, and the rows with samples give the worst sample or the statistic that the row names. Every bench that holds the first integrator simulates the extracted ota1, with the other blocks as schematics. The model rows come from the model bench, whose block runs use the same netlists.
 
 | row | figure | limit | tt | worst | run |
 |---|---|---|---|---|---|
@@ -184,4 +184,4 @@ Every run below is `.ci/run` in a fresh clone with an empty HOME on the same 8-c
 | the design before the model (commit 02c426a), eight runs at a time | 33 min 12 s | 205 min 21 s | the first-circuit run below at nice 19, taking idle cycles only |
 | the first whole circuit (commit 85a0446) | 154 min 7 s | 372 min 36 s | the run above, at nice 19 beside it and alone after it, so its wall time is not comparable |
 
-The user time is 60 % to 83 % of the first whole circuit's, against the half aimed at, so it stands in `signoff/pending` as `ci_cpu_time`. By the run folders of the last run, the DC conversions take more than half of it: the four `dc_fast` runs (68 min), the `dc_slow` run (22 min) and the model's own transistor conversion in its four runs without mismatch (about 84 min). Their window counts are set by the specification, and the model must make its own. The 20 mismatch samples of the model take about 30 minutes and the 20 reruns under the DAC1 fault as much again, and the 124 comparator runs 31 minutes. On a two-core machine as slow as this one the run would take about two and a half hours of wall time, past the 120-minute cut.
+The present design's last full run (commit 1402058, a fresh clone with an empty HOME, six simulations at a time with `JOBS=6` beside two `make sine` runs) ended in SIGNOFF PASS for `signoff/ota1.toml` and SIGNOFF FAIL for `signoff/rosebay_droop.toml`. Three items failed that were not yet in `signoff/pending`: the model's DAC deck gave no value at ss_hot sample 3 for `sndr_fast` and `sndr_slow`, because its own sanity range for the DAC2 units (12 to 24 µA) rejects the 11.7 µA that the present units carry there, and `dac1_spread` read 0.078 % at ss_cold against 0.07 %. All three are now listed in `signoff/pending`, and that commit has not been through a full run. Its wall and user time are in the CI-time table once measured; two earlier full runs of the same design were stopped for a stale pending row and a leftover process.
