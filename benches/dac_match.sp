@@ -86,9 +86,9 @@ let iu2_ua = mean2*1e6
 let sum_offset_mv = worst_offset*1e3
 print iu1_ua iu2_ua sum_offset_mv
 
-* The figures need unit currents near Iu in DAC1 and near 2.4 times Iu in DAC2, and summing nodes
+* The figures need unit currents near Iu in DAC1 and near 2.4 times those in DAC2, and summing nodes
 * near 0.9 V in every run.
-if mean1 > 4e-6 and mean1 < 8e-6 and mean2 > 12e-6 and mean2 < 24e-6 and worst_offset < 0.01
+if mean1 > 4e-6 and mean1 < 8e-6 and mean2 > 2*mean1 and mean2 < 3*mean1 and worst_offset < 0.01
   let dac1_spread_pct = 100*spread1/mean1
   let dac2_spread_pct = 100*spread2/mean2
   print dac1_spread_pct dac2_spread_pct

@@ -443,6 +443,12 @@ Each block's shortest bench was run once at six crossings of the specification's
 Benches
 -------
 
+Sine record at ss_hot against the model
+   ``make sine`` at ss_hot on the design with the resonator and the slow-mode bias (schematic with the extracted ota1, noiseless devices) gave 55.7 dB, where the noiseless model on the same tone gave 65.3 dB and 59.0 to 65.3 dB over eight tone phases. The replay of the record left 0.53 LSB rms at OTA2's output, against 0.30 LSB for the DC record at the same corner, and that difference added at the model's quantizer brought the model to 55.1 dB. The replay therefore accounts for the transistors' loss, but its cause is not in the model yet, and the fast-mode SNDR rows stay unconfirmed.
+
+Sanity range of the DAC deck
+   ``benches/dac_match.sp`` accepted DAC2 units between 12 and 24 µA only, a range set before the units became 2.4 Iu. With Rref 1.3 % longer, ss_hot samples 3 and 4 carry 11.7 and 11.9 µA, so the model's DAC deck printed no unit currents there and the full run lost ``sndr_fast`` and ``sndr_slow`` in those two samples. The range now follows DAC1's mean unit, two to three times it, and the model at ss_hot then gave 57.5 to 59.5 dB (fast) and 60.5 to 63.5 dB (slow) in samples 2 to 5.
+
 Replay of the DC record
    The first replay of the tt ``dc_fast`` record through the model's loop filter (schematic with the extracted ota1, block figures of the same corner) fitted one set of initial states and offsets over the whole record and left 0.89 LSB rms. The open loop integrates the model's input-to-DAC ratio, which differs from the transistors' by the 0.3 % that ``gain_error_pct`` reports, into a ramp whose slope flips with the input, so no single offset removes it. Each measured window is now replayed on its own with the input's gain fitted as well, which left 0.174 LSB. Over windows of 31 cycles the difference is 0.02 to 0.06 LSB, so most of the rest changes slowly across a window, and it is 0.24 LSB in the positive window against 0.07 LSB in the negative one. A 1 to 5 % change of any network value, DAC unit, amplifier figure or the DAC delay moved the figure by less than 0.02 LSB, and extra delays for rising and falling DAC edges fitted to the record removed 0.014 LSB, so neither a coefficient nor one edge delay explains it.
 

@@ -97,7 +97,7 @@ All four planted faults were caught in the same run. The Rs fault (Rs ten times 
 
 The model's block runs print figures that no row holds. At tt OTA1 has 65.5 dB of gain in place and a gain-bandwidth of 526 MHz in fast mode, OTA2 55.1 dB and 738 MHz, and the delay from the falling clock edge to the DAC switches is 0.29 ns. Over the band, the input-referred noise is 18.2 nV/√Hz from the input resistors, 6.9 nV/√Hz from OTA1 and 34.8 nV/√Hz from DAC1's unit sinks and return sources, 39.9 nV/√Hz with every source (fast mode, `.noise` estimates). DAC1 dominates, which the plan's noise budget did not expect. The loop benches also print OTA1's DC gain under Tian's injection, 71.8 dB at tt and 65.4 dB at ff_hot, and its input noise at 1 MHz, 7.9 nV/√Hz at tt (a `.noise` estimate). Supply power in fast mode is 11.46 mW at ff_hot, where no limit applies, and 3.90 mW at ss_cold.
 
-The model and the transistors are compared in `doc/datasheet.rst`. The DC conversions replay the transistor codes through the model's loop filter. In slow mode the difference at OTA2's output is 0.041 LSB at tt, within the 0.1 LSB that costs the noiseless model 0.5 dB, so the slow-mode model is confirmed there. In fast mode it is 0.156 to 0.296 LSB, so the fast-mode SNDR rows rest on a model that the transistors do not yet confirm, and `replay_fast` stands in `signoff/pending`. A rerun of the tt record with a relative tolerance of 1e-4 left the difference as it was, so it belongs to the circuit or the model and not to the solver. The transistor sine records of the present design had not finished when this was written (`sine_records` in `signoff/pending`). OTA2's peak output current is 0.68 to 1.22 of its standing current in fast mode and 0.90 in slow mode, against the rule's 0.5, from capacitive peaks after each clock edge, and three attempts on its output stage did not meet the rule at ss_cold, so its rows are pending. OTA2's lag on the direct step is 0.083 to 0.112 T in fast mode, still over the 0.05 T of the plan, while in slow mode, where OTA2 now keeps its fast-mode bias, it is about 0.02 T. The crossed corners of the specification's ranges, their results and the design failures met on the way are in `doc/design_notes.rst`.
+The model and the transistors are compared in `doc/datasheet.rst`. The DC conversions replay the transistor codes through the model's loop filter. In slow mode the difference at OTA2's output is 0.041 LSB at tt, within the 0.1 LSB that costs the noiseless model 0.5 dB, so the slow-mode model is confirmed there. In fast mode it is 0.156 to 0.296 LSB, so the fast-mode SNDR rows rest on a model that the transistors do not yet confirm, and `replay_fast` stands in `signoff/pending`. A rerun of the tt record with a relative tolerance of 1e-4 left the difference as it was, so it belongs to the circuit or the model and not to the solver. On the sine record at ss_hot in fast mode (`make sine`, schematic with the extracted ota1, noiseless, bin 17 of 2048) the transistors give 55.7 dB, the noiseless model 65.3 dB on the same tone (59.0 to 65.3 dB over eight tone phases), and the model with the replay difference (0.53 LSB rms) added at its quantizer 55.1 dB, so the model misses 10.2 dB there and the replay accounts for the transistors within 0.6 dB. The record at tt and the slow-mode records had not finished (`sine_records` in `signoff/pending`). OTA2's peak output current is 0.68 to 1.22 of its standing current in fast mode and 0.90 in slow mode, against the rule's 0.5, from capacitive peaks after each clock edge, and three attempts on its output stage did not meet the rule at ss_cold, so its rows are pending. OTA2's lag on the direct step is 0.083 to 0.112 T in fast mode, still over the 0.05 T of the plan, while in slow mode, where OTA2 now keeps its fast-mode bias, it is about 0.02 T. The crossed corners of the specification's ranges, their results and the design failures met on the way are in `doc/design_notes.rst`.
 
 ## Use
 
@@ -179,9 +179,10 @@ Every run below is `.ci/run` in a fresh clone with an empty HOME on the same 8-c
 
 | run | wall time | user time | beside it |
 |---|---|---|---|
+| the present design (commit 1402058), six runs at a time (`JOBS=6`), ended in SIGNOFF FAIL as described above | 56 min 46 s | 260 min 45 s | two `make sine` runs, one core each, all through |
 | this design (commit f14669d), four runs at a time | 93 min 12 s | 309 min 11 s | two `make sine` runs, one core each, all through |
 | the commit before it, whose model ran the transistor DC conversion at tt alone and so failed `model_gain` at three corners | 67 min 42 s | 222 min 6 s | nothing for 62 minutes, then the two sine runs |
 | the design before the model (commit 02c426a), eight runs at a time | 33 min 12 s | 205 min 21 s | the first-circuit run below at nice 19, taking idle cycles only |
 | the first whole circuit (commit 85a0446) | 154 min 7 s | 372 min 36 s | the run above, at nice 19 beside it and alone after it, so its wall time is not comparable |
 
-The present design's last full run (commit 1402058, a fresh clone with an empty HOME, six simulations at a time with `JOBS=6` beside two `make sine` runs) ended in SIGNOFF PASS for `signoff/ota1.toml` and SIGNOFF FAIL for `signoff/rosebay_droop.toml`. Three items failed that were not yet in `signoff/pending`: the model's DAC deck gave no value at ss_hot sample 3 for `sndr_fast` and `sndr_slow`, because its own sanity range for the DAC2 units (12 to 24 µA) rejects the 11.7 µA that the present units carry there, and `dac1_spread` read 0.078 % at ss_cold against 0.07 %. All three are now listed in `signoff/pending`, and that commit has not been through a full run. Its wall and user time are in the CI-time table once measured; two earlier full runs of the same design were stopped for a stale pending row and a leftover process.
+The present design's last full run (commit 1402058, a fresh clone with an empty HOME, six simulations at a time with `JOBS=6` beside two `make sine` runs) took 56 min 46 s of wall time and 260 min 45 s of user time. It ended in SIGNOFF PASS for `signoff/ota1.toml` and SIGNOFF FAIL for `signoff/rosebay_droop.toml`, on three items that were not in `signoff/pending`. The model's DAC deck gave no value at ss_hot samples 3 and 4 for `sndr_fast` and `sndr_slow`, because its own sanity range for the DAC2 units (12 to 24 µA) rejected the 11.7 and 11.9 µA that the units carry there, and with `sndr_fast` failing without the fault the `dac1_unit_wide` fault could catch nothing. The range now follows DAC1's units (two to three times their mean), and the model at ss_hot then gave 57.5 to 59.5 dB (fast) and 60.5 to 63.5 dB (slow) in samples 2 to 5, samples 3 and 4 included (`signoff sim ... model --corner ss_hot --samples 5`; sample 1, which had its value in the full run, had not finished). `dac1_spread` read 0.078 % at ss_cold against 0.07 % and is listed in `signoff/pending`. The commit with these changes has not been through a full run.
