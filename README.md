@@ -91,7 +91,7 @@ The table below comes from `.ci/run` in a fresh clone with an empty HOME on the 
 | sndr_fast_stretch | SNDR, fast mode (stretch, not met) | ≥ 57 dB | 56.7 dB | 55.1 dB (ss_hot) | model |
 | model_gain | mean-code gain, model against transistors | ≤ 2 % | 0.30 % | 0.90 % (ff_hot) | model and schematic, ota1 extracted |
 
-`signoff/ota1.toml` ends in SIGNOFF PASS: zero DRC errors in the KLayout and Magic decks, an LVS match of 67 devices and 11 ports, 839 fF of extracted wiring capacitance, an area of 12,613 µm², and `ota1_pm` met on the extracted netlist. `signoff/rosebay_droop.toml` ends in SIGNOFF OPEN, with the two direct-lag rows failing, both listed in `signoff/pending`. The stretch row `sndr_fast_stretch` is printed as missed in 9 of its 20 samples and gates nothing.
+In that run `signoff/ota1.toml` ended in SIGNOFF PASS: zero DRC errors in the KLayout and Magic decks, an LVS match of 67 devices and 11 ports, 839 fF of extracted wiring capacitance, an area of 12,613 µm², and `ota1_pm` met on the extracted netlist. `signoff/rosebay_droop.toml` ends in SIGNOFF OPEN, with the two direct-lag rows failing, both listed in `signoff/pending`. The stretch row `sndr_fast_stretch` is printed as missed in 9 of its 20 samples and gates nothing.
 
 All four planted faults were caught in the same run. The Rs fault (Rs ten times too long in the schematic and the layout script) took `ota1_pm` to 13.2° at ss_cold, the metal bridge across Rs failed LVS, the disabled start-up left the bias 100 % off its live state at ss_cold, and the 10 % wide DAC1 unit took the model's fast-mode SNDR to 41.7 to 44.3 dB in all 20 samples.
 
