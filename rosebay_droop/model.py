@@ -23,12 +23,31 @@ IDEAL_AMPLIFIER = Amplifier(gain=1e7, gbw_hz=1e13, pole2_hz=1e14)
 
 
 @dataclass(frozen=True)
+class DacEdges:
+    """When one DAC's units change sides, after the falling clock edge, and the charge each transition carries.
+
+    rise and fall are the delays for a rising and a falling code bit. The charges are in units of the
+    unit's current times the period: a mean for each direction, and an rms spread drawn anew for every
+    transition of every unit. A positive charge is one that the unit's differential sink current (the
+    positive summing node's side less the negative side) carries beyond an ideal step at its instant.
+    """
+
+    rise: float
+    fall: float
+    charge_rise: float = 0.0
+    charge_fall: float = 0.0
+    charge_rms: float = 0.0
+
+
+@dataclass(frozen=True)
 class Loop:
     """One mode of the modulator in physical units, differential voltages and currents.
 
     The resonator is the conductance from the second integrator's output back to the first summing
     node, positive for negative feedback, behind a one-pole lag of time constant resonator_lag that
-    stands for the distributed capacitance of its resistor line.
+    stands for the distributed capacitance of its resistor line. delay runs from the sampling edge to
+    the DAC switches, and a DAC given edges of its own (edges1 for DAC1, edges2 for DAC2) takes those
+    instead.
     """
 
     period: float
@@ -47,6 +66,8 @@ class Loop:
     noise_density: float = 0.0
     resonator: float = 0.0
     resonator_lag: float = 0.0
+    edges1: DacEdges | None = None
+    edges2: DacEdges | None = None
 
 
 def ideal_loop(period=7.8125e-9, alpha=0.6, zero=0.0):
@@ -176,18 +197,93 @@ def dac_currents(units, code_bits):
     return -float(np.dot(units, 2 * code_bits - 1))
 
 
+class Switching:
+    """The instants and charges of both DACs' transitions within one clock period, from the sampling edge.
+
+    A DAC without edges of its own switches both ways at the loop's delay and carries no charge. The
+    input of each cycle changes at the earliest instant that any transition may take, whether or not
+    a unit changes sides in that cycle.
+    """
+
+    def __init__(self, loop, b):
+        self.units = (np.asarray(loop.dac1, dtype=float), np.asarray(loop.dac2, dtype=float))
+        self.instants = []
+        self.charges = []
+        self.spread = []
+        for edges in (loop.edges1, loop.edges2):
+            if edges is None:
+                self.instants.append((loop.delay, loop.delay))
+                self.charges.append((0.0, 0.0))
+                self.spread.append(0.0)
+            else:
+                self.instants.append((loop.period / 2 + edges.rise, loop.period / 2 + edges.fall))
+                self.charges.append((edges.charge_rise, edges.charge_fall))
+                self.spread.append(edges.charge_rms)
+        self.boundary = min(min(pair) for pair in self.instants)
+        if self.boundary <= 0 or max(max(pair) for pair in self.instants) >= loop.period:
+            raise ValueError("every DAC edge must fall inside the clock period after the sampling edge")
+        self.period = loop.period
+
+        # A positive charge sinks more from the positive summing node, as a high code bit does, whose
+        # current dac_currents gives as negative, so the charge enters the model's inputs negated.
+        self.columns = (-loop.period * b[:, INPUTS.index("i1")], -loop.period * b[:, INPUTS.index("i2")])
+
+    def events(self, old, new, currents, rng=None):
+        """The cycle's transition instants in order, each with both DACs' currents after it and its state jump.
+
+        Each entry is [instant, DAC1 current, DAC2 current, jump or None], the first being the input's
+        boundary; currents are those held before the first. rng draws the charge spread; without it
+        only the mean charges apply.
+        """
+        rising = new > old
+        falling = new < old
+        changes = [(self.boundary, -1, 0, None)]
+        for dac in (0, 1):
+            for direction, mask in ((0, rising), (1, falling)):
+                if mask.any():
+                    changes.append((self.instants[dac][direction], dac, direction, mask))
+        changes.sort(key=lambda change: change[0])
+
+        held = [old, old]
+        currents = list(currents)
+        entries = []
+        for instant, dac, direction, mask in changes:
+            jump = None
+            if dac >= 0:
+                held[dac] = np.where(mask, new, held[dac])
+                currents[dac] = dac_currents(self.units[dac], held[dac])
+                units = self.units[dac][mask]
+                charge = self.charges[dac][direction] * units.sum()
+                if rng is not None and self.spread[dac] > 0:
+                    charge += self.spread[dac] * float(np.dot(units, rng.standard_normal(len(units))))
+                if charge != 0:
+                    jump = charge * self.columns[dac]
+            if entries and entries[-1][0] == instant:
+                entries[-1][1:3] = currents
+                if jump is not None:
+                    entries[-1][3] = jump if entries[-1][3] is None else entries[-1][3] + jump
+            else:
+                entries.append([instant, *currents, jump])
+        return entries
+
+
 def simulate(loop, cycles, amplitude=0.0, tone_frequency=0.0, phase=0.0, dc=0.0, seed=1,
-             jitter=True, noise=True, quantizer_error=None):
+             jitter=True, noise=True, spread=True, quantizer_error=None, outputs=False):
     """Run the loop for a number of clock cycles and return the output code of each, from -1 to +1.
 
-    The comparators sample vo2 at each rising edge; both DACs take the new code at the delayed
-    edge, with its jitter, and hold it for one period (NRZ). The DC input may be one value or one
-    value for each cycle. A quantizer error, one value for each cycle, adds to vo2 where the
-    comparators sample it.
+    The comparators sample vo2 at each rising edge; each DAC unit takes the new code at its delayed
+    edge for the direction of its bit, with the clock's jitter, and holds it for one period (NRZ).
+    The DC input may be one value or one value for each cycle. A quantizer error, one value for each
+    cycle, adds to vo2 where the comparators sample it. With outputs, vo2 at each sampling edge is
+    returned after the codes.
     """
     m, b = state_equations(loop, tone_frequency)
     stepper = Stepper(m, b)
+    switching = Switching(loop, b)
     rng = np.random.default_rng(seed)
+
+    # The charge spread draws from a generator of its own, so that a seed keeps its noise and jitter.
+    spread_rng = np.random.default_rng([seed, 1]) if spread else None
     units1 = np.asarray(loop.dac1, dtype=float)
     units2 = np.asarray(loop.dac2, dtype=float)
     thresholds = np.asarray(loop.thresholds, dtype=float)
@@ -198,6 +294,7 @@ def simulate(loop, cycles, amplitude=0.0, tone_frequency=0.0, phase=0.0, dc=0.0,
     bits = (thresholds < 0).astype(float)
     vo2 = STATES.index("vo2")
     codes = np.empty(cycles)
+    sampled = np.empty(cycles)
     dc_levels = np.broadcast_to(np.asarray(dc, dtype=float), (cycles,))
     sigma_jitter = loop.jitter_rms if jitter else 0.0
     error = np.zeros(cycles) if quantizer_error is None else np.broadcast_to(np.asarray(quantizer_error, dtype=float), (cycles,))
@@ -208,18 +305,31 @@ def simulate(loop, cycles, amplitude=0.0, tone_frequency=0.0, phase=0.0, dc=0.0,
             return 0.0
         return rng.normal(0.0, math.sqrt(loop.noise_density / (2 * duration)))
 
+    currents = (dac_currents(units1, bits), dac_currents(units2, bits))
     for n in range(cycles):
+        sampled[n] = state[vo2]
         new_bits = (state[vo2] + error[n] > thresholds).astype(float)
         codes[n] = (2 * new_bits.sum() - LEVELS) / LEVELS
 
-        # old code until the DAC edge, then the new code until the next sampling edge
-        edge = loop.delay + (rng.normal(0.0, sigma_jitter) if sigma_jitter > 0 else 0.0)
-        for duration, held in ((edge, bits), (loop.period - edge, new_bits)):
-            inputs = np.array([dac_currents(units1, held), dac_currents(units2, held),
-                               dc_levels[n] + noise_voltage(duration)])
-            state = stepper.step(state, inputs, duration)
+        # old code until each unit's edge, then the new code until the next sampling edge
+        shift = rng.normal(0.0, sigma_jitter) if sigma_jitter > 0 else 0.0
+        time = 0.0
+        for instant, current1, current2, jump in switching.events(bits, new_bits, currents, spread_rng):
+            edge = instant + shift
+            inputs = np.array([*currents, dc_levels[n] + noise_voltage(edge - time)])
+            state = stepper.step(state, inputs, edge - time)
+            if jump is not None:
+                state = state + jump
+            time, currents = edge, (current1, current2)
+        inputs = np.array([*currents, dc_levels[n] + noise_voltage(loop.period - time)])
+        state = stepper.step(state, inputs, loop.period - time)
         bits = new_bits
-    return codes
+    return (codes, sampled) if outputs else codes
+
+
+def input_boundary(loop):
+    """The instant after the sampling edge at which replay() changes from a cycle's first input to its second."""
+    return Switching(loop, np.zeros((len(STATES), len(INPUTS)))).boundary
 
 
 def replay(loop, bits, inputs, tone_frequency=0.0, amplitude=0.0, phase=0.0, state=None, offsets=(0.0, 0.0)):
@@ -227,8 +337,9 @@ def replay(loop, bits, inputs, tone_frequency=0.0, amplitude=0.0, phase=0.0, sta
 
     bits holds one row of seven code bits more than there are cycles: the code held before the first
     edge, then the code decided at each edge. inputs holds the input voltage added to the tone in the
-    two parts of each cycle, before and after the DAC edge. offsets are a voltage at the input and a
-    current into the second summing node. No noise or jitter is applied.
+    two parts of each cycle, before and after input_boundary(). offsets are a voltage at the input and
+    a current into the second summing node. The DAC edges and the mean transition charges apply as in
+    simulate(); no noise, jitter or charge spread is applied.
     """
     bits = np.asarray(bits, dtype=float)
     inputs = np.asarray(inputs, dtype=float)
@@ -237,6 +348,7 @@ def replay(loop, bits, inputs, tone_frequency=0.0, amplitude=0.0, phase=0.0, sta
         raise ValueError(f"replay of {cycles} cycles needs bits of {cycles + 1} by {LEVELS} and inputs of {cycles} by 2")
     m, b = state_equations(loop, tone_frequency)
     stepper = Stepper(m, b)
+    switching = Switching(loop, b)
     units1 = np.asarray(loop.dac1, dtype=float)
     units2 = np.asarray(loop.dac2, dtype=float)
 
@@ -249,10 +361,16 @@ def replay(loop, bits, inputs, tone_frequency=0.0, amplitude=0.0, phase=0.0, sta
     outputs = np.empty(cycles)
     for n in range(cycles):
         outputs[n] = state[vo2]
-        for part, (duration, held) in enumerate(((loop.delay, bits[n]), (loop.period - loop.delay, bits[n + 1]))):
-            forcing = np.array([dac_currents(units1, held), dac_currents(units2, held) + offsets[1],
-                                inputs[n, part] + offsets[0]])
-            state = stepper.step(state, forcing, duration)
+        time = 0.0
+        currents = (dac_currents(units1, bits[n]), dac_currents(units2, bits[n]))
+        for part, (instant, current1, current2, jump) in enumerate(switching.events(bits[n], bits[n + 1], currents)):
+            forcing = np.array([currents[0], currents[1] + offsets[1], inputs[n, min(part, 1)] + offsets[0]])
+            state = stepper.step(state, forcing, instant - time)
+            if jump is not None:
+                state = state + jump
+            time, currents = instant, (current1, current2)
+        forcing = np.array([currents[0], currents[1] + offsets[1], inputs[n, 1] + offsets[0]])
+        state = stepper.step(state, forcing, loop.period - time)
     return outputs
 
 
