@@ -8,6 +8,15 @@ BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 # bins each side of a tone or of DC that belong to it
 LOBE = {"rect": 0, "hann": 2, "blackman_harris": 4}
 
+# A harmonic's local floor comes from at least this many bins, taken at equal distances each side of
+# its lobe outside every other lobe.
+NEIGHBOURS = 24
+
+# A harmonic is read only where one of the three bins at its centre holds this many times the floor's
+# mean bin, which noise alone passes well under once in a thousand harmonics. A threshold on the lobe's sum
+# passes noise far more often, since the window's bins are correlated.
+HARMONIC_THRESHOLD = 14.0
+
 
 class SpectrumError(ValueError):
     pass
@@ -73,14 +82,14 @@ def analyse(samples, band_bins, signal_bin=None, window_name="blackman_harris"):
     counted = [k for k in range(1, band_bins + 1) if k not in excluded]
     signal_power = float(sum(power[k] for k in signal_set))
 
-    harmonics = {}
+    centres = {order: folded_bin(order * signal_bin, length) for order in (2, 3)}
     harmonic_set = set()
-    for order in (2, 3):
-        centre = folded_bin(order * signal_bin, length)
-        bins = [k for k in lobe_bins(centre) if k not in signal_set]
-        harmonic_set.update(bins)
-        harmonic_power = float(sum(power[k] for k in bins)) if bins else 0.0
-        harmonics[order] = 10 * math.log10(max(harmonic_power, 1e-30) / signal_power)
+    for centre in centres.values():
+        harmonic_set.update(k for k in lobe_bins(centre) if k not in signal_set)
+    taken = harmonic_set | excluded
+    harmonics = {order: harmonic_above_floor(power, centre, [k for k in lobe_bins(centre) if k not in signal_set],
+                                             taken, lobe, signal_power)
+                 for order, centre in centres.items()}
 
     # The floor under the DC and signal lobes is taken as the mean of the bins that hold no harmonic.
     floor_bins = [k for k in counted if k not in harmonic_set]
@@ -97,6 +106,44 @@ def analyse(samples, band_bins, signal_bin=None, window_name="blackman_harris"):
         "signal_bin": signal_bin,
         "phase_deg": math.degrees(float(np.angle(spectrum[signal_bin]))),
         "noise_dbfs": 10 * math.log10(2 * noise_power),
-        "hd2_dbc": harmonics[2],
-        "hd3_dbc": harmonics[3],
+        "hd2_dbc": harmonics[2][0],
+        "hd2_above_floor": harmonics[2][1],
+        "hd3_dbc": harmonics[3][0],
+        "hd3_above_floor": harmonics[3][1],
     }
+
+
+def harmonic_above_floor(power, centre, own, taken, lobe, signal_power):
+    """A harmonic's power above its local floor in dBc, and 1, or the floor's share of its lobe and 0.
+
+    own holds the bins of the harmonic's lobe that the signal's lobe leaves to it; taken holds every
+    bin of a lobe, which the floor leaves out.
+    """
+    neighbours = []
+    for distance in range(lobe + 1, len(power)):
+        neighbours.extend(k for k in (centre - distance, centre + distance) if 0 < k < len(power) and k not in taken)
+        if len(neighbours) >= NEIGHBOURS:
+            break
+    else:
+        raise SpectrumError(f"too few bins beside the harmonic at bin {centre} to read its floor")
+    floor_bin = floor_at(power, centre, neighbours)
+    floor = floor_bin * (len(own) or 2 * lobe + 1)
+    peak = max((power[k] for k in own if abs(k - centre) <= 1), default=0.0)
+    if peak > HARMONIC_THRESHOLD * floor_bin:
+        return 10 * math.log10((float(sum(power[k] for k in own)) - floor) / signal_power), 1.0
+    return 10 * math.log10(floor / signal_power), 0.0
+
+
+def floor_at(power, centre, neighbours):
+    """The floor's mean bin at the centre, between the mean of the bins on each side.
+
+    The two sides' means are joined as a power law, which a shaped floor follows, since the other
+    lobes can leave more bins on one side than the other.
+    """
+    sides = [[k for k in neighbours if k < centre], [k for k in neighbours if k > centre]]
+    sides = [side for side in sides if side]
+    if len(sides) == 1:
+        return float(np.mean(power[sides[0]]))
+    (low, high) = [(math.log(np.mean(side)), math.log(np.mean(power[side]))) for side in sides]
+    share = (math.log(centre) - low[0]) / (high[0] - low[0])
+    return math.exp(low[1] + share * (high[1] - low[1]))

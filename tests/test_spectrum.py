@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rosebay_droop.spectrum import SpectrumError, analyse
+from rosebay_droop.spectrum import SpectrumError, analyse, power_spectrum
 
 LENGTH = 2048
 BAND = 64
@@ -87,3 +87,39 @@ def test_garbled_record_fails():
 def test_unknown_window_fails():
     with pytest.raises(SpectrumError):
         analyse(tone(0.5, 17), BAND, window_name="kaiser")
+
+
+def shaped_noise(seed, sigma=1e-3):
+    # white noise through (1 - z^-1)^2, a second-order floor
+    white = np.random.default_rng(seed).normal(0.0, sigma, LENGTH + 2)
+    return white[2:] - 2 * white[1:-1] + white[:-2]
+
+
+def test_shaped_floor_without_distortion_reads_no_harmonic():
+    for seed in range(8):
+        figures = analyse(tone(0.5, 17, phase=0.3) + shaped_noise(seed), BAND)
+        assert figures["hd2_above_floor"] == 0 and figures["hd3_above_floor"] == 0, seed
+
+
+def test_shaped_floor_reports_its_share_of_the_lobe():
+    # the floor's mean bin at bin 51, from many records, times the nine bins of the lobe
+    mean = np.mean([power_spectrum(shaped_noise(seed), "blackman_harris")[0][45:58] for seed in range(100, 300)])
+    expected = 10 * math.log10(9 * mean / 0.125)
+    readings = [analyse(tone(0.5, 17, phase=0.3) + shaped_noise(seed), BAND)["hd3_dbc"] for seed in range(8)]
+    assert np.mean(readings) == pytest.approx(expected, abs=1.0)
+
+
+@pytest.mark.parametrize("order, cycles", [(3, 51), (2, 34)])
+def test_harmonic_twenty_db_above_the_floor(order, cycles):
+    errors = []
+    for seed in range(8):
+        record = tone(0.5, 17, phase=0.3) + shaped_noise(seed)
+        floor = analyse(record, BAND)[f"hd{order}_dbc"]
+        added = math.sqrt(2 * 0.125 * 10 ** ((floor + 20) / 10))
+        figures = analyse(record + tone(added, cycles, phase=0.9 * seed), BAND)
+        assert figures[f"hd{order}_above_floor"] == 1
+        other = 5 - order
+        assert figures[f"hd{other}_above_floor"] == 0
+        errors.append(figures[f"hd{order}_dbc"] - floor - 20)
+    assert 10 * math.log10(np.mean(10 ** (np.array(errors) / 10))) == pytest.approx(0, abs=0.5)
+    assert max(abs(error) for error in errors) < 1.5
