@@ -90,17 +90,17 @@ def sine_window():
 
 
 def sine_figures(loop, samples, result, frequency):
-    """The transistor record against the noiseless model on the same tone, and what the model misses."""
+    """The transistor record against the noiseless model over tone phases, and the replay's diagnostic."""
+    from rosebay_droop import sine_comparison
+
     band = sine_codes.RECORD_LENGTH // (2 * sine_codes.OVERSAMPLING_RATIO)
     amplitude, phase, _ = replay.fit_tone(samples["edges"], samples["vin"], frequency)
     first, _ = sine_window()
+    figures = sine_comparison.figures(loop, samples["bits"], frequency, amplitude, phase)
     missed = replay.sndr_missed(loop, result["difference"], first, frequency, amplitude, phase,
                                 sine_codes.SETTLING_CYCLES, sine_codes.RECORD_LENGTH, band)
-    spread = replay.phase_spread(loop, frequency, amplitude, phase, sine_codes.SETTLING_CYCLES,
-                                 sine_codes.RECORD_LENGTH, band)
-    figures = {"model_sndr_db": missed["model_sndr_db"], "replayed_sndr_db": missed["replayed_sndr_db"],
-               "sndr_missed_db": missed["missed_db"]}
-    figures.update({f"model_phases_{name}": value for name, value in spread.items()})
+    figures.update({"model_sndr_db": missed["model_sndr_db"], "replayed_sndr_db": missed["replayed_sndr_db"],
+                    "sndr_missed_db": missed["missed_db"]})
     return figures
 
 

@@ -117,7 +117,8 @@ def fit_window(loop, samples, tone_frequency):
         inputs = np.zeros((cycles, 2))
     else:
         amplitude, phase = 0.0, 0.0
-        middles = np.column_stack([start + loop.delay / 2, start + (loop.delay + loop.period) / 2])
+        boundary = model.input_boundary(loop)
+        middles = np.column_stack([start + boundary / 2, start + (boundary + loop.period) / 2])
         inputs = samples["input"](middles)
     tone = {"tone_frequency": tone_frequency, "amplitude": amplitude, "phase": phase}
 
@@ -149,27 +150,24 @@ def fit_window(loop, samples, tone_frequency):
     return target - basis @ weights
 
 
-def sndr_missed(loop, difference, first, tone_frequency, amplitude, phase, record_start, record_length, band_bins):
-    """SNDR of the noiseless model on the transistor record, without and with the difference at its quantizer."""
-    cycles = record_start + record_length
+def injected_codes(loop, difference, first, tone_frequency, amplitude, phase, cycles):
+    """Codes of the noiseless model with the difference added at its quantizer from cycle first on."""
     error = np.zeros(cycles)
     count = min(len(difference), cycles - first)
     error[first:first + count] = difference[:count]
-    figures = []
-    for injected in (None, error):
-        codes = model.simulate(loop, cycles, amplitude=amplitude, tone_frequency=tone_frequency, phase=phase,
-                               jitter=False, noise=False, quantizer_error=injected)
-        figures.append(analyse(codes[record_start:], band_bins)["sndr_db"])
+    return model.simulate(loop, cycles, amplitude=amplitude, tone_frequency=tone_frequency, phase=phase,
+                          jitter=False, noise=False, quantizer_error=error)
+
+
+def sndr_missed(loop, difference, first, tone_frequency, amplitude, phase, record_start, record_length, band_bins):
+    """SNDR of the noiseless model on the transistor record, without and with the difference at its quantizer.
+
+    A diagnostic of what the replay's difference would cost, not a comparison of the model with the
+    transistors: the replay's fit has already taken out most of what a wrong model makes.
+    """
+    cycles = record_start + record_length
+    plain = model.simulate(loop, cycles, amplitude=amplitude, tone_frequency=tone_frequency, phase=phase,
+                           jitter=False, noise=False)
+    injected = injected_codes(loop, difference, first, tone_frequency, amplitude, phase, cycles)
+    figures = [analyse(codes[record_start:], band_bins)["sndr_db"] for codes in (plain, injected)]
     return {"model_sndr_db": figures[0], "replayed_sndr_db": figures[1], "missed_db": figures[0] - figures[1]}
-
-
-def phase_spread(loop, tone_frequency, amplitude, phase, record_start, record_length, band_bins, count=8):
-    """SNDR of the noiseless model on the same record at tone phases spread over a turn."""
-    figures = []
-    for k in range(count):
-        codes = model.simulate(loop, record_start + record_length, amplitude=amplitude, tone_frequency=tone_frequency,
-                               phase=phase + 2 * math.pi * k / count, jitter=False, noise=False)
-        figures.append(analyse(codes[record_start:], band_bins)["sndr_db"])
-    figures = np.array(figures)
-    return {"mean_db": float(figures.mean()), "sigma_db": float(figures.std(ddof=1)),
-            "low_db": float(figures.min()), "high_db": float(figures.max())}
