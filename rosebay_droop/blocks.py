@@ -119,8 +119,9 @@ def noise_density(path):
     names = {name for name in record if name.startswith("onoise") and "spectrum" not in name}
     densities = {}
     for source, patterns in NOISE_SOURCES.items():
-        chosen = [name for name in names
-                  if any(pattern in name for pattern in patterns) and not is_component(name, names)]
+        # in a fixed order, since the sum of a set's members moves with the hash seed in its last bit
+        chosen = sorted(name for name in names
+                        if any(pattern in name for pattern in patterns) and not is_component(name, names))
         if not chosen:
             raise ModelError(f"{path}: no noise contribution of {source}")
         power = sum(np.array(record[name]) ** 2 for name in chosen)

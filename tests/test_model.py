@@ -1,4 +1,7 @@
 import json
+import os
+import subprocess
+import sys
 import math
 from pathlib import Path
 
@@ -417,3 +420,35 @@ def test_report_names_the_edges(capsys):
     assert "dac1_rise_ns = 0.402" in lines
     assert "dac2_charge_fall = -0.004" in lines
     assert "sndr_fast_db = 60" in lines
+
+
+def noise_record(path):
+    # one point, a gain of 4 from input to output, and many DAC1 contributions of unequal size
+    contributions = {f"onoise.m.xdac1.xu{k}.msky130_fd_pr__nfet_01v8": (1 + k / 7) * 1e-8 for k in range(40)}
+    contributions.update({"onoise_r.xint1.xrinp.rbody": 6e-8, "onoise.m.xint1.xamp.m3.msky130_fd_pr__nfet_01v8_lvt": 3e-8,
+                          "onoise_r.xresonator.xr1.rbody": 1e-8})
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum", *contributions]
+    values = [1e6, 5e-8, 2e-7, *contributions.values()]
+    lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:",
+             *(f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)), "Values:",
+             f" 0\t{values[0]:.9e}", *(f"\t{value:.9e}" for value in values[1:])]
+    path.write_text("\n".join(lines) + "\n")
+    return contributions
+
+
+def test_noise_sum_known_answer_and_order(tmp_path):
+    contributions = noise_record(tmp_path / "noise.raw")
+    densities = blocks.noise_density(tmp_path / "noise.raw")
+    dac1 = sum(value**2 for name, value in contributions.items() if ".xdac1." in name) / 16
+    assert densities["dac1"] == pytest.approx(dac1, rel=1e-9)
+    assert densities["rin"] == pytest.approx((6e-8) ** 2 / 16, rel=1e-9)
+
+    # the same record read under other hash seeds gives the same bits
+    script = ("import sys; from rosebay_droop import blocks; "
+              "print(repr(blocks.noise_density(sys.argv[1])['dac1']))")
+    printed = {subprocess.run([sys.executable, "-c", script, str(tmp_path / "noise.raw")], capture_output=True,
+                              text=True, check=True, cwd=Path(__file__).parent.parent,
+                              env={**os.environ, "PYTHONHASHSEED": str(seed)}).stdout
+               for seed in range(6)}
+    assert printed == {repr(densities["dac1"]) + "\n"}
