@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rosebay_droop import model, model_bench, sine_comparison
+from rosebay_droop import conversion_bench, model, model_bench, replay, sine_comparison
 from rosebay_droop.sine_comparison import SEGMENTS, ComparisonError
 from rosebay_droop.spectrum import analyse
 
@@ -157,3 +157,27 @@ def test_figures_of_a_record(monkeypatch):
     assert figures["transistor_sndr_db"] == pytest.approx(analyse(codes[64:], 64)["sndr_db"])
     assert figures["record_meets_budget"] == float(figures["transistor_sndr_db"] >= figures["record_needed_db"])
     assert {f"model_floor_{name}_dbfs" for name in SEGMENTS} <= set(figures)
+
+
+def test_sine_figures_of_the_conversion_bench(monkeypatch):
+    # the figures that make sine prints, on a record of the model's own closed loop
+    monkeypatch.setattr(sine_comparison, "PHASES", 2)
+    loop = model.ideal_loop(zero=0.58)
+    frequency = model.coherent_frequency(loop, 17, LENGTH)
+    cycles = 64 + LENGTH + 1
+    codes, vo2 = model.simulate(loop, cycles, amplitude=AMPLITUDE, tone_frequency=frequency, phase=0.5,
+                                jitter=False, noise=False, outputs=True)
+    levels = np.rint((codes * model.LEVELS + model.LEVELS) / 2).astype(int)
+    bits = np.vstack([(np.array(loop.thresholds) < 0).astype(float),
+                      (np.arange(model.LEVELS)[None, :] < levels[:, None]).astype(float)])
+    edges = loop.period / 2 + loop.period * np.arange(cycles + 1)
+    def input_voltage(at):
+        return AMPLITUDE * np.sin(2 * np.pi * frequency * (np.asarray(at) - edges[0]) + 0.5)
+
+    samples = {"edges": edges, "bits": bits, "vo2": vo2, "vin": input_voltage(edges), "input": input_voltage}
+    result = replay.replay(loop, samples, [conversion_bench.sine_window()], tone_frequency=frequency)
+    figures = conversion_bench.sine_figures(loop, samples, result, frequency)
+    assert figures["transistor_sndr_db"] == pytest.approx(analyse(codes[63:63 + LENGTH], 64)["sndr_db"])
+    assert figures["sndr_missed_db"] == pytest.approx(0, abs=0.5)
+    assert figures["model_phases_low_db"] <= figures["model_phases_high_db"]
+    assert {"model_confirmed", "record_needed_db", "model_floor_notch_dbfs", "replayed_sndr_db"} <= set(figures)
