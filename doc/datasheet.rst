@@ -207,7 +207,7 @@ The model takes every parameter from block simulations of the same corner and sa
 
 The mean-code gain between −0.5 and +0.5 of full scale agrees within 0.60 % at tt and 1.20 % (ff_hot) at worst (limit 2 %).
 
-The replay drives the model's loop filter with the transistor run's code sequence and input and compares its output with OTA2's differential output at each sampling edge, after a least-squares fit of the model's initial states, an offset at each integrator and the input's gain over each measured window. A white difference of 0.1 LSB rms at the quantizer costs the noiseless model 0.5 dB. In slow mode the difference is 0.041 LSB at tt, so the slow-mode model is confirmed there. In fast mode it is 0.156 LSB at tt and 0.296 LSB at worst (ss_hot), past the 0.1 LSB, so the fast-mode SNDR figures of the model are not yet confirmed by the transistors and the row stands in ``signoff/pending``. Most of the fast-mode difference changes slowly across a window, which is the signature of an error that enters near the input, and no network value, DAC unit, amplifier figure, DAC edge delay or solver tolerance explains it (design notes).
+The replay drives the model's loop filter with the transistor run's code sequence and input and compares its output with OTA2's differential output at each sampling edge, after a least-squares fit of the model's initial states, an offset at each integrator and the input's gain over each measured window. A white difference of 0.1 LSB rms at the quantizer costs the noiseless model 0.5 dB. In slow mode the difference is 0.041 LSB at tt. In fast mode it is 0.156 LSB at tt and 0.296 LSB at worst (ss_hot), past the 0.1 LSB, and the row stands in ``signoff/pending``. The replay is a diagnostic and confirms nothing on its own, since its fit takes up most of what a wrong model makes; the model is confirmed only on the sine records. Most of the fast-mode difference changes slowly across a window, which is the signature of an error that enters near the input, and no network value, DAC unit, amplifier figure, DAC edge delay or solver tolerance explains it (design notes).
 
 The transistor sine records of the present design give the SNDR that the model misses directly. At ss_hot in fast mode (``make sine``, schematic with the extracted ota1, noiseless devices, a −6.01 dBFS tone in bin 17 of 2048) the transistors give 55.7 dB, with the second and third harmonics at −65.8 and −63.5 dBc as summed over their lobes. The noiseless model gives 65.3 dB on the same tone and 59.0 to 65.3 dB over eight tone phases, so the transistor figure lies outside its spread. The replay of that record leaves 0.53 LSB rms, and added at the model's quantizer it brings the model to 55.1 dB, within 0.6 dB of the transistors. The model therefore misses 10.2 dB in fast mode at ss_hot, and its fast-mode SNDR rows are not confirmed. The record at tt and the slow-mode records had not finished when this page was written. On the design before the slow-mode bias change and the resonator, the 2048-sample record with the tone in bin 17 gave the figures below at tt (schematic with the extracted ota1, noiseless devices, against the model with noise and jitter on). The slow-mode gap came with OTA2's output stage at a quarter of its fast bias, where its peak output current reached 2.7 times its standing current, and the slow-mode replay of the present design no longer shows it.
 

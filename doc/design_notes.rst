@@ -492,6 +492,51 @@ Noise record of the model's loop deck
 Record length of the model's SNDR
    With 2048 samples the model's fast-mode SNDR at tt moved from 54.0 to 59.9 dB over 20 noise and jitter seeds (1.6 dB rms), enough for a sound design to fail a row in one sample of twenty. With 8192 samples and the tone in bin 67 it moved by 0.4 to 0.8 dB rms over eight seeds, so the rows take the longer record.
 
+One DAC delay for both code directions
+   The model switched both DACs at the single delay of ``benches/model_quantizer.sp`` and carried no transition charge, so it could not show the unshaped error at the input that the ss_hot sine record has. Each DAC now has a delay for rising and for falling code bits, after the falling clock edge, and each transition adds a charge to its DAC's summing node: a mean for each direction and a spread drawn for every unit and transition. With the ss_hot block figures of the model bench without mismatch, the noiseless model gave the figures below, each the power mean of four 8192-sample records with the tone in bin 67 at phases a quarter turn apart (``tests/test_model.py`` and a scratch script that is not kept, model only). DAC2's error is shaped by the first integrator, so its skew costs nothing that the records resolve. A skew with a charge spread of 0.01 to 0.02 lands at 53.7 to 57.0 dB, where the transistor record at ss_hot stands (55.7 dB).
+
+   .. list-table:: Noiseless model at ss_hot, fast mode
+      :header-rows: 1
+
+      * - DAC1 rising and falling edges
+        - DAC1 charge spread
+        - SNDR
+      * - 373 and 373 ps
+        - none
+        - 61.4 dB
+      * - 402 and 344 ps
+        - none
+        - 59.2 dB
+      * - 373 and 373 ps, DAC2 at 402 and 344 ps
+        - none
+        - 61.8 dB
+      * - 373 and 373 ps
+        - 0.003
+        - 61.2 dB
+      * - 373 and 373 ps
+        - 0.02
+        - 53.8 dB
+      * - 402 and 344 ps
+        - 0.01
+        - 57.0 dB
+      * - 402 and 344 ps
+        - 0.02
+        - 53.7 dB
+
+   The model bench at tt and ss_hot without mismatch, run without the edge bench, printed ``dac_edges_measured = 0`` and the same SNDR as before the change in slow mode and on the 2048-sample records, while the noisy 8192-sample fast-mode record moved from 60.02 to 59.85 dB at tt and from 59.16 to 59.12 dB at ss_hot, for the cause in the next entry. With the block figures of that ss_hot run and the first cut's DAC1 edges on both DACs (402 and 344 ps with a charge spread of 0.01 or 0.02), the bench's record with noise and jitter gave 56.4 and 52.0 dB in fast mode and 62.0 and 60.7 dB in slow mode, where the same charge is a quarter of a unit's charge in the longer period (scratch script, model).
+
+Noise sum in a set's order
+   The model bench summed each source's ``.noise`` contributions in the order of a Python set, which follows the hash seed, so the densities moved in their last bit from one run of the same commit to the next and the noisy fast-mode record at tt read 60.02 dB in one run and 59.85 dB in the next (``signoff sim ... model --corner tt --samples 0``). The contributions are now summed in sorted order.
+
+Scatter of the noiseless model
+   A noiseless loop's SNDR moves by about 1 dB with any change of its code sequence. With the ss_hot block figures, a charge spread of 1e-5 of a unit's charge moved the mean of eight 2048-sample records from 62.2 to 61.5 dB, and one of 0.001 to 63.0 dB (scratch script, model). The model's tests therefore compare power means of four 8192-sample records against a reference that carries a negligible spread of its own.
+
+Floor segments of one sine record
+   The sine comparison reads the in-band floor below, around and above the resonator's notch. Over 32 tone phases of the noiseless model with the ss_hot block figures (2048 samples, bin 17, scratch script, model), one record's floor scattered by 1.9, 2.7 and 1.6 dB (standard deviation) in the three segments, and four of eight records of the model itself, judged against its own eight-phase reference, met the 3 dB rule in every segment. A record that the model describes can therefore read ``model_confirmed = 0``, and the comparison prints each segment's scatter over the phases beside it. A loop without the resonator stood 6.6 to 11.4 dB over the model's floor around the notch in six records.
+
+Harmonics in a shaped floor
+   ``rosebay_droop/spectrum.py`` reported a harmonic as the sum of its lobe, which in a shaped floor is mostly noise. In a scratch script, the lobe of noise alone held four times the floor's share in 0.7 to 5 % of records, because the window's bins are correlated. A harmonic is now read only where one of the three bins at its centre stands 14 times over the floor's mean bin, and its power is the lobe less the floor; otherwise the figure is the floor's share of the lobe with ``hd2_above_floor`` or ``hd3_above_floor`` at 0. In 3000 records of second-order shaped noise and 3000 of white noise, 1 and 2 of 6000 harmonics read as above the floor. A third harmonic 20 dB over the floor's share read within 0.4 dB as the mean of eight records, and within about 0.3 dB rms on one record, since the noise in the lobe adds to the harmonic's bins coherently.
+
 Parallel runs
    Alone, the ``dc_fast`` deck took 537 s of CPU time at tt, and with eight runs beside it on the 8-core machine 1029 to 1122 s of wall time, nearly all of it CPU time. CI therefore runs half as many simulations as cores at once.
 

@@ -97,7 +97,7 @@ All four planted faults were caught in the same run. The Rs fault (Rs ten times 
 
 The model's block runs print figures that no row holds. At tt OTA1 has 65.5 dB of gain in place and a gain-bandwidth of 526 MHz in fast mode, OTA2 55.1 dB and 738 MHz, and the delay from the falling clock edge to the DAC switches is 0.29 ns. Over the band, the input-referred noise is 18.2 nV/√Hz from the input resistors, 6.9 nV/√Hz from OTA1 and 34.8 nV/√Hz from DAC1's unit sinks and return sources, 39.9 nV/√Hz with every source (fast mode, `.noise` estimates). DAC1 dominates, which the plan's noise budget did not expect. The loop benches also print OTA1's DC gain under Tian's injection, 71.8 dB at tt and 65.4 dB at ff_hot, and its input noise at 1 MHz, 7.9 nV/√Hz at tt (a `.noise` estimate). Supply power in fast mode is 11.46 mW at ff_hot, where no limit applies, and 3.90 mW at ss_cold.
 
-The model and the transistors are compared in `doc/datasheet.rst`. The DC conversions replay the transistor codes through the model's loop filter. In slow mode the difference at OTA2's output is 0.041 LSB at tt, within the 0.1 LSB that costs the noiseless model 0.5 dB, so the slow-mode model is confirmed there. In fast mode it is 0.156 to 0.296 LSB, so the fast-mode SNDR rows rest on a model that the transistors do not yet confirm, and `replay_fast` stands in `signoff/pending`. A rerun of the tt record with a relative tolerance of 1e-4 left the difference as it was, so it belongs to the circuit or the model and not to the solver. On the sine record at ss_hot in fast mode (`make sine`, schematic with the extracted ota1, noiseless, bin 17 of 2048) the transistors give 55.7 dB, the noiseless model 65.3 dB on the same tone (59.0 to 65.3 dB over eight tone phases), and the model with the replay difference (0.53 LSB rms) added at its quantizer 55.1 dB, so the model misses 10.2 dB there and the replay accounts for the transistors within 0.6 dB. The record at tt and the slow-mode records had not finished (`sine_records` in `signoff/pending`). OTA2's peak output current is 0.68 to 1.22 of its standing current in fast mode and 0.90 in slow mode, against the rule's 0.5, from capacitive peaks after each clock edge, and three attempts on its output stage did not meet the rule at ss_cold, so its rows are pending. OTA2's lag on the direct step is 0.083 to 0.112 T in fast mode, still over the 0.05 T of the plan, while in slow mode, where OTA2 now keeps its fast-mode bias, it is about 0.02 T. The crossed corners of the specification's ranges, their results and the design failures met on the way are in `doc/design_notes.rst`.
+The model and the transistors are compared in `doc/datasheet.rst`. The DC conversions replay the transistor codes through the model's loop filter. In slow mode the difference at OTA2's output is 0.041 LSB at tt, within the 0.1 LSB that costs the noiseless model 0.5 dB. In fast mode it is 0.156 to 0.296 LSB, and `replay_fast` stands in `signoff/pending`. The replay is a diagnostic and confirms nothing on its own, since its fit takes up most of what a wrong model makes; the model is confirmed only on the sine records. A rerun of the tt record with a relative tolerance of 1e-4 left the difference as it was, so it belongs to the circuit or the model and not to the solver. On the sine record at ss_hot in fast mode (`make sine`, schematic with the extracted ota1, noiseless, bin 17 of 2048) the transistors give 55.7 dB, the noiseless model 65.3 dB on the same tone (59.0 to 65.3 dB over eight tone phases), and the model with the replay difference (0.53 LSB rms) added at its quantizer 55.1 dB, so the model misses 10.2 dB there and the replay accounts for the transistors within 0.6 dB. The record at tt and the slow-mode records had not finished (`sine_records` in `signoff/pending`). OTA2's peak output current is 0.68 to 1.22 of its standing current in fast mode and 0.90 in slow mode, against the rule's 0.5, from capacitive peaks after each clock edge, and three attempts on its output stage did not meet the rule at ss_cold, so its rows are pending. OTA2's lag on the direct step is 0.083 to 0.112 T in fast mode, still over the 0.05 T of the plan, while in slow mode, where OTA2 now keeps its fast-mode bias, it is about 0.02 T. The crossed corners of the specification's ranges, their results and the design failures met on the way are in `doc/design_notes.rst`.
 
 ## Use
 
@@ -130,7 +130,7 @@ The targets below are not part of CI.
 
 Each figure of the specification is printed by a plain ngspice deck under `benches/`, named after the figure's prefix in `signoff/rosebay_droop.limits.toml`, or by a command bench that runs such decks. `rosebay_droop/dc_codes.py` takes the mean of 96 codes after 32 settling cycles for each input of the DC conversions. `ota1_loop` hands its `.noise` plot to `rosebay_droop/ota1_noise.py`, which sums every contribution inside OTA1 by hierarchy, so the estimate holds for the extracted netlist too. The loop benches close each integrator for DC through 1 GH inductors fed by sources that carry only the differential output, so the operating point exists with an unbalanced DAC code, the summing nodes stay at 0.9 V, and the inductors are open at the test frequencies.
 
-The behavioural model is the command bench `model` (`rosebay_droop/model_bench.py`). At its corner and mismatch sample it runs three decks through the sign-off's header and netlist. `benches/model_loop.sp` takes the integrators' network values, the resonator's transadmittance at its zero (fitted as a conductance behind a one-pole lag), each amplifier's gain in place (fitted as a DC gain, a gain-bandwidth and a second pole) and the `.noise` density of the input resistors, OTA1, DAC1's sinks and return sources and the resonator over the band, in both modes. `benches/dac_match.sp` gives the current of each unit of DAC1 and DAC2, and `benches/model_quantizer.sp` the threshold of each comparator and the delay from the falling clock edge to the DAC switches. `rosebay_droop/model.py` then integrates the continuous-time loop exactly between clock edges, with both DACs' NRZ pulses delayed by the measured delay and 5 ps rms of jitter, and the SNDR is taken from an 8192-sample record with a −6 dBFS tone in bin 67. Every figure it prints is a model figure, and its noise densities are `.noise` estimates.
+The behavioural model is the command bench `model` (`rosebay_droop/model_bench.py`). At its corner and mismatch sample it runs three decks through the sign-off's header and netlist. `benches/model_loop.sp` takes the integrators' network values, the resonator's transadmittance at its zero (fitted as a conductance behind a one-pole lag), each amplifier's gain in place (fitted as a DC gain, a gain-bandwidth and a second pole) and the `.noise` density of the input resistors, OTA1, DAC1's sinks and return sources and the resonator over the band, in both modes. `benches/dac_match.sp` gives the current of each unit of DAC1 and DAC2, and `benches/model_quantizer.sp` the threshold of each comparator and the delay from the falling clock edge to the DAC switches. Where the DAC edge bench (`benches/dac_edges.sp`) is present, it gives each DAC's switching delay after the falling clock edge for rising and for falling code bits and the charge that each transition carries, as a mean for each direction and an rms spread; without it both DACs switch both ways at the quantizer deck's delay with no charge, and the bench prints `dac_edges_measured = 0`. `rosebay_droop/model.py` then integrates the continuous-time loop exactly between every clock and DAC edge, adds each transition's charge at its DAC's summing node, applies 5 ps rms of jitter to the DAC edges, and the SNDR is taken from an 8192-sample record with a −6 dBFS tone in bin 67. Every figure it prints is a model figure, and its noise densities are `.noise` estimates.
 
 The DC conversions `dc_fast` and `dc_slow` are command benches (`rosebay_droop/conversion_bench.py`). Each runs the model's three block decks at its corner, then the whole modulator's DC conversion (`benches/dc_fast.sp` or `dc_slow.sp`) with the drain current of every output device of both amplifiers saved at the simulator's own time points, and prints:
 
@@ -141,7 +141,7 @@ The DC conversions `dc_fast` and `dc_slow` are command benches (`rosebay_droop/c
 | `ota1_current_ratio`, `ota2_current_ratio` | the peak net current of each amplifier's output devices over the measured cycles against its output stage's standing current, worse side (`rosebay_droop/output_current.py`) |
 | `replay_rms_lsb` | the rms difference between OTA2's differential output at each sampling edge and the model's loop filter driven by the same codes and input, over each measured window after a least-squares fit of the model's initial states, an offset at each integrator and the input's gain (`rosebay_droop/replay.py`) |
 
-A white difference of 0.1 LSB rms at the quantizer adds 12 % to the shaped quantization noise, which costs the noiseless model 0.5 dB, so the project rows `replay_fast` and `replay_slow` hold the replay to 0.1 LSB. `make sine` and `make sine-slow` run the same command bench on the 2048-sample sine record at tt and ss_hot, and print the transistor record's SNDR, the noiseless model's SNDR on the same tone and its spread over eight tone phases, and the SNDR that the model misses when the replay difference is added at its quantizer.
+A white difference of 0.1 LSB rms at the quantizer adds 12 % to the shaped quantization noise, which costs the noiseless model 0.5 dB, so the project rows `replay_fast` and `replay_slow` hold the replay to 0.1 LSB. `make sine` and `make sine-slow` run the same command bench on the 2048-sample sine record at tt and ss_hot, and compare the transistor record with the noiseless model over eight tone phases of the same tone (`rosebay_droop/sine_comparison.py`). They print the record's SNDR, the model's mean, standard deviation, lowest and highest SNDR, the in-band floor of both in dBFS per bin below, around and above the resonator's notch (bins 5 to 32, 33 to 41 and 42 to 64 less the signal's lobe), and `model_confirmed`, which is 1 when the record's SNDR lies within the model's lowest to highest and each floor segment within 3 dB of the model's mean. They also print the model's SNDR with noise, jitter and mismatch at the locked rows' sigmas on the same tone (`model_noisy_sndr_db`) and the SNDR that the record needs, 54 dB plus that loss plus 1 dB (`record_needed_db`). The replay difference added at the model's quantizer (`replayed_sndr_db`) is a diagnostic only, since the replay's fit takes up most of what a wrong model makes. Harmonics are read above their local floor, or given as the floor with `hd2_above_floor` or `hd3_above_floor` at 0.
 
 `signoff/ota1.toml` signs off the drawn ota1 alone: DRC, LVS, extraction and the locked `ota1_pm` row on a light deck of the same loop network (`benches/ota1_pm.sp`). The rest of that bench comes from the other cells' schematics as the deck's own subcircuits, and signoff notes those devices as in no layout. `signoff/rosebay_droop.toml` judges every row with the extracted ota1 and the other blocks as schematics.
 
