@@ -73,23 +73,23 @@ def test_peak_of_either_sign():
     assert sinking["peak_ua"] == pytest.approx(70)
 
 
-def test_drain_or_source_on_node_gives_the_same():
+def test_source_on_node_known_answer():
     # ngspice gives the same id for a finger whichever terminal the netlist names the drain
     currents = swing([100, 120, 100, 100, 80], [100, 100, 160, 100, 100])
-    first = measure(TIME, currents, [("p", PMOS, "d"), ("n", NMOS, "d")], 0, 4e-9)
-    second = measure(TIME, currents, [("p", PMOS, "s"), ("n", NMOS, "s")], 0, 4e-9)
-    assert second == first
+    figures = measure(TIME, currents, [("p", PMOS, "s"), ("n", NMOS, "s")], 0, 4e-9)
+    assert figures["peak_ua"] == pytest.approx(60)
+    assert figures["standing_ua"] == pytest.approx(102.5)
 
 
-def test_twice_the_current_twice_the_standing():
-    currents = swing([100, 120, 100, 100, 80], [100, 100, 160, 100, 100])
-    doubled = {name: [2 * value for value in values] for name, values in currents.items()}
-    devices = [("p", PMOS, "d"), ("n", NMOS, "d")]
-    single = measure(TIME, currents, devices, 0, 4e-9)
-    double = measure(TIME, doubled, devices, 0, 4e-9)
-    assert double["peak_ua"] == pytest.approx(2 * single["peak_ua"])
-    assert double["standing_ua"] == pytest.approx(2 * single["standing_ua"])
-    assert double["ratio"] == pytest.approx(single["ratio"])
+def test_standing_current_weighted_by_time():
+    # PMOS 100, 300, 100, 100, 100 uA at 0, 1, 1.5, 2 and 4 ns: 550 uA ns over 4 ns, where the plain
+    # mean of the points is 140 uA
+    time = [0.0, 1e-9, 1.5e-9, 2e-9, 4e-9]
+    currents = swing([100, 300, 100, 100, 100], [100, 100, 100, 100, 100])
+    figures = measure(time, currents, [("p", PMOS, "d"), ("n", NMOS, "d")], 0, 4e-9)
+    assert figures["standing_ua"] == pytest.approx(137.5)
+    assert figures["peak_ua"] == pytest.approx(200)
+    assert figures["ratio"] == pytest.approx(200 / 137.5)
 
 
 def test_instances_with_their_path():
