@@ -222,7 +222,6 @@ class Switching:
         self.boundary = min(min(pair) for pair in self.instants)
         if self.boundary <= 0 or max(max(pair) for pair in self.instants) >= loop.period:
             raise ValueError("every DAC edge must fall inside the clock period after the sampling edge")
-        self.period = loop.period
 
         # A positive charge sinks more from the positive summing node, as a high code bit does, whose
         # current dac_currents gives as negative, so the charge enters the model's inputs negated.

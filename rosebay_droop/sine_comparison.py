@@ -45,7 +45,8 @@ def segment_bins(signal_bin):
     for name, (low, high) in bounds.items():
         segments[name] = [k for k in range(low, high + 1) if k > lobe and abs(k - signal_bin) > lobe]
         if len(segments[name]) < NOTCH_HALF_WIDTH:
-            raise ComparisonError(f"the {name} segment keeps {len(segments[name])} bins beside a tone in bin {signal_bin}")
+            raise ComparisonError(f"the {name} segment keeps {len(segments[name])} bins beside a tone "
+                                  f"in bin {signal_bin}")
     return segments
 
 

@@ -13,8 +13,8 @@ LOBE = {"rect": 0, "hann": 2, "blackman_harris": 4}
 NEIGHBOURS = 24
 
 # A harmonic is read only where one of the three bins at its centre holds this many times the floor's
-# mean bin, which noise alone passes well under once in a thousand harmonics. A threshold on the lobe's sum
-# passes noise far more often, since the window's bins are correlated.
+# mean bin, which noise alone passes well under once in a thousand harmonics. A threshold on the
+# lobe's sum passes noise far more often, since the window's bins are correlated.
 HARMONIC_THRESHOLD = 14.0
 
 

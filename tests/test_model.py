@@ -247,7 +247,8 @@ def test_equal_edges_reproduce_the_single_delay():
     edges = model.DacEdges(rise=after_falling_edge, fall=after_falling_edge)
     both = model.with_changes(loop, edges1=edges, edges2=edges)
     frequency = model.coherent_frequency(loop, 17, 2048)
-    runs = [model.simulate(chosen, 600, amplitude=AMPLITUDE, tone_frequency=frequency, seed=4) for chosen in (loop, both)]
+    runs = [model.simulate(chosen, 600, amplitude=AMPLITUDE, tone_frequency=frequency, seed=4)
+            for chosen in (loop, both)]
     assert np.array_equal(runs[0], runs[1])
     bits = (np.random.default_rng(2).random((201, model.LEVELS)) < 0.5).astype(float)
     inputs = np.full((200, 2), 0.01)
@@ -425,8 +426,8 @@ def test_report_names_the_edges(capsys):
 def noise_record(path):
     # one point, a gain of 4 from input to output, and many DAC1 contributions of unequal size
     contributions = {f"onoise.m.xdac1.xu{k}.msky130_fd_pr__nfet_01v8": (1 + k / 7) * 1e-8 for k in range(40)}
-    contributions.update({"onoise_r.xint1.xrinp.rbody": 6e-8, "onoise.m.xint1.xamp.m3.msky130_fd_pr__nfet_01v8_lvt": 3e-8,
-                          "onoise_r.xresonator.xr1.rbody": 1e-8})
+    contributions.update({"onoise_r.xint1.xrinp.rbody": 6e-8, "onoise_r.xresonator.xr1.rbody": 1e-8,
+                          "onoise.m.xint1.xamp.m3.msky130_fd_pr__nfet_01v8_lvt": 3e-8})
     names = ["frequency", "inoise_spectrum", "onoise_spectrum", *contributions]
     values = [1e6, 5e-8, 2e-7, *contributions.values()]
     lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
