@@ -73,8 +73,10 @@ rz_cp inp_c z_cp 12.2k
 rz_cn inn_c z_cn 12.2k
 c2_cp z_cp sum 0.48p
 c2_cn z_cn sum 0.48p
-xc inp_c inn_c vcm vcm ck ckb d_c db_c vdd_c vss comparator
-cload_c d_c 0 40f
+xc inp_c inn_c vcm vcm ck ckb d_c db_c q_c vdd_c vss comparator
+cload_c d_c 0 30f
+cloadb_c db_c 0 30f
+cpin_c q_c 0 40f
 
 * top comparator, threshold +3 LSB
 bsrc_tp src_tp 0 v = 0.9 + 0.5*({centre_t} + {span}*v(ramp))
@@ -85,8 +87,10 @@ rz_tp inp_t z_tp 12.2k
 rz_tn inn_t z_tn 12.2k
 c2_tp z_tp sum 0.48p
 c2_tn z_tn sum 0.48p
-xt inp_t inn_t refp3 refn3 ck ckb d_t db_t vdd vss comparator
-cload_t d_t 0 40f
+xt inp_t inn_t refp3 refn3 ck ckb d_t db_t q_t vdd vss comparator
+cload_t d_t 0 30f
+cloadb_t db_t 0 30f
+cpin_t q_t 0 40f
 
 * bottom comparator, threshold -3 LSB, taps swapped
 bsrc_bp src_bp 0 v = 0.9 + 0.5*({centre_b} + {span}*v(ramp))
@@ -97,17 +101,20 @@ rz_bp inp_b z_bp 12.2k
 rz_bn inn_b z_bn 12.2k
 c2_bp z_bp sum 0.48p
 c2_bn z_bn sum 0.48p
-xb inp_b inn_b refn3 refp3 ck ckb d_b db_b vdd vss comparator
-cload_b d_b 0 40f
+xb inp_b inn_b refn3 refp3 ck ckb d_b db_b q_b vdd vss comparator
+cload_b d_b 0 30f
+cloadb_b db_b 0 30f
+cpin_b q_b 0 40f
 
-* next stage of each code line: one DAC1 and one DAC2 switch pair with its driver, each switching a
-* unit current from the bench, with 30 fF of wire and 10 fF of output load in cload above
-xswitch1_c d_c dp1_c dn1_c sum sum s1_c vdd vss dac1_switch
-xswitch1_t d_t dp1_t dn1_t sum sum s1_t vdd vss dac1_switch
-xswitch1_b d_b dp1_b dn1_b sum sum s1_b vdd vss dac1_switch
-xswitch2_c d_c dp2_c dn2_c sum sum s2_c vdd vss dac2_switch
-xswitch2_t d_t dp2_t dn2_t sum sum s2_t vdd vss dac2_switch
-xswitch2_b d_b dp2_b dn2_b sum sum s2_b vdd vss dac2_switch
+* next stage of each code line pair: one DAC1 and one DAC2 switch pair with its driver, each switching
+* a unit current from the bench, with 30 fF of wire on each line in cload and cloadb above, and the
+* output pin's 30 fF of wire and 10 fF of load in cpin
+xswitch1_c d_c db_c dp1_c dn1_c sum sum s1_c vdd vss dac1_switch
+xswitch1_t d_t db_t dp1_t dn1_t sum sum s1_t vdd vss dac1_switch
+xswitch1_b d_b db_b dp1_b dn1_b sum sum s1_b vdd vss dac1_switch
+xswitch2_c d_c db_c dp2_c dn2_c sum sum s2_c vdd vss dac2_switch
+xswitch2_t d_t db_t dp2_t dn2_t sum sum s2_t vdd vss dac2_switch
+xswitch2_b d_b db_b dp2_b dn2_b sum sum s2_b vdd vss dac2_switch
 iunit1_c s1_c 0 5.714u
 iunit1_t s1_t 0 5.714u
 iunit1_b s1_b 0 5.714u

@@ -38,9 +38,24 @@ rcode3 code3 d3 1k
 rcode4 code4 d4 1k
 rcode5 code5 d5 1k
 rcode6 code6 d6 1k
+* and their complements
+bcodeb0 codeb0 0 v = {vdd}*(abs(v(run)-0) > 0.5)
+bcodeb1 codeb1 0 v = {vdd}*(abs(v(run)-1) > 0.5)
+bcodeb2 codeb2 0 v = {vdd}*(abs(v(run)-2) > 0.5)
+bcodeb3 codeb3 0 v = {vdd}*(abs(v(run)-3) > 0.5)
+bcodeb4 codeb4 0 v = {vdd}*(abs(v(run)-4) > 0.5)
+bcodeb5 codeb5 0 v = {vdd}*(abs(v(run)-5) > 0.5)
+bcodeb6 codeb6 0 v = {vdd}*(abs(v(run)-6) > 0.5)
+rcodeb0 codeb0 db0 1k
+rcodeb1 codeb1 db1 1k
+rcodeb2 codeb2 db2 1k
+rcodeb3 codeb3 db3 1k
+rcodeb4 codeb4 db4 1k
+rcodeb5 codeb5 db5 1k
+rcodeb6 codeb6 db6 1k
 
-xdac1 d0 d1 d2 d3 d4 d5 d6 sum1p sum1n iu1 vdd 0 dac1
-xdac2 d0 d1 d2 d3 d4 d5 d6 sum2p sum2n iu2 vdd 0 dac2
+xdac1 d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 sum1p sum1n iu1 vdd 0 dac1
+xdac2 d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 sum2p sum2n iu2 vdd 0 dac2
 
 * summing nodes held at 0.9 V behind 100 ohm, within a few millivolts as the integrators hold them
 vsum sum 0 0.9

@@ -54,8 +54,15 @@ rs3 codehigh s3 1k
 rs4 0 s4 1k
 rs5 0 s5 1k
 rs6 0 s6 1k
+rsb0 0 sb0 1k
+rsb1 0 sb1 1k
+rsb2 0 sb2 1k
+rsb3 0 sb3 1k
+rsb4 codehigh sb4 1k
+rsb5 codehigh sb5 1k
+rsb6 codehigh sb6 1k
 xint1 inp inn sum1p sum1n out1p out1n out1p out1n vcm ibias1 fast trim0 trim1 trim2 vdd 0 int1
-xdac1 s0 s1 s2 s3 s4 s5 s6 sum1p sum1n iu1 vdd 0 dac1
+xdac1 s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sum1p sum1n iu1 vdd 0 dac1
 
 * second integrator under test
 xint2 out1p out1n sum2p sum2n out2p out2n out2p out2n vcm ibias2 fast trim0 trim1 trim2 vdd 0 int2
@@ -69,14 +76,28 @@ xresonator out2p out2n sum1n sum1p 0 resonator
 vclock clocksource 0 pwl(0 0 {period/2} 0 {period/2+100p} {vdd} {period} {vdd} {period+100p} 0
 + {1.5*period} 0 {1.5*period+100p} {vdd} {2*period} {vdd} {2*period+100p} 0)
 rclock clocksource clk 50
-xquantizer out2p out2n clk iu3 vcm q0 q1 q2 q3 q4 q5 q6 vdd 0 quantizer
-cq0 q0 0 40f
-cq1 q1 0 40f
-cq2 q2 0 40f
-cq3 q3 0 40f
-cq4 q4 0 40f
-cq5 q5 0 40f
-cq6 q6 0 40f
+xquantizer out2p out2n clk iu3 vcm q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6 p0 p1 p2 p3 p4 p5 p6 vdd 0 quantizer
+cq0 q0 0 30f
+cq1 q1 0 30f
+cq2 q2 0 30f
+cq3 q3 0 30f
+cq4 q4 0 30f
+cq5 q5 0 30f
+cq6 q6 0 30f
+cqb0 qb0 0 30f
+cqb1 qb1 0 30f
+cqb2 qb2 0 30f
+cqb3 qb3 0 30f
+cqb4 qb4 0 30f
+cqb5 qb5 0 30f
+cqb6 qb6 0 30f
+cp0 p0 0 40f
+cp1 p1 0 40f
+cp2 p2 0 40f
+cp3 p3 0 40f
+cp4 p4 0 40f
+cp5 p5 0 40f
+cp6 p6 0 40f
 
 * DAC2 code four, then five, one, five: line d4 rises after the second falling clock edge, and
 * lines d1 to d4 fall together two periods later and rise again one period after that.
@@ -94,9 +115,22 @@ vstep stepsource 0 pwl(0 0 {2*period+150p} 0 {2*period+250p} {vdd} {4*period+150
 rd4 stepsource d4 300
 rd5 0 d5 1k
 rd6 0 d6 1k
-xdac2 d0 d1 d2 d3 d4 d5 d6 sum2p sum2n iu2 vdd 0 dac2
+* the complement lines, with the same edges
+vfourb fourbsource 0 pwl(0 0 {4*period+150p} 0 {4*period+250p} {vdd} {5*period+150p} {vdd}
++ {5*period+250p} 0)
+vstepb stepbsource 0 pwl(0 {vdd} {2*period+150p} {vdd} {2*period+250p} 0 {4*period+150p} 0
++ {4*period+250p} {vdd} {5*period+150p} {vdd} {5*period+250p} 0)
+rdb0 0 db0 1k
+rdb1 fourbsource db1 1k
+rdb2 fourbsource db2 1k
+rdb3 fourbsource db3 1k
+rdb4 stepbsource db4 300
+rdb5 codehigh db5 1k
+rdb6 codehigh db6 1k
+xdac2 d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 sum2p sum2n iu2 vdd 0 dac2
 
-* code-line load: wire, output pin, and the gates of a DAC1 driver (about 12 fF)
+* code-line load: wire, output pin, and the gates of a DAC1 driver (about 12 fF), and on each
+* complement line the same without the pin
 * A whole DAC1 here, sinking into a bench node, kept the operating point from converging at tt.
 cd0 d0 0 52f
 cd1 d1 0 52f
@@ -105,6 +139,13 @@ cd3 d3 0 52f
 cd4 d4 0 52f
 cd5 d5 0 52f
 cd6 d6 0 52f
+cdb0 db0 0 42f
+cdb1 db1 0 42f
+cdb2 db2 0 42f
+cdb3 db3 0 42f
+cdb4 db4 0 42f
+cdb5 db5 0 42f
+cdb6 db6 0 42f
 
 * The inductors fix the operating point against the unbalanced DAC codes. Over the transient their
 * currents drift by less than a nanoampere, so both integrators hold still until the step.

@@ -64,11 +64,12 @@ rz0p inp0 z0p 4.5k
 rz0n inn0 z0n 4.5k
 c20p z0p sum 1.5625p
 c20n z0n sum 1.5625p
-xcomp0 inp0 inn0 refn3 refp3 ck ckb d0 db0 vdd vss comparator
+xcomp0 inp0 inn0 refn3 refp3 ck ckb d0 db0 q0 vdd vss comparator
 cwire0 d0 0 30f
-cpin0 d0 0 10f
-xswitch1_0 d0 dp1_0 dn1_0 sum sum s1_0 vdd vss dac1_switch
-xswitch2_0 d0 dp2_0 dn2_0 sum sum s2_0 vdd vss dac2_switch
+cwireb0 db0 0 30f
+cpin0 q0 0 40f
+xswitch1_0 d0 db0 dp1_0 dn1_0 sum sum s1_0 vdd vss dac1_switch
+xswitch2_0 d0 db0 dp2_0 dn2_0 sum sum s2_0 vdd vss dac2_switch
 iunit1_0 s1_0 0 {iu}
 iunit2_0 s2_0 0 {2.4*iu}
 
@@ -81,11 +82,12 @@ rz1p inp1 z1p 4.5k
 rz1n inn1 z1n 4.5k
 c21p z1p sum 1.5625p
 c21n z1n sum 1.5625p
-xcomp1 inp1 inn1 refn2 refp2 ck ckb d1 db1 vdd vss comparator
+xcomp1 inp1 inn1 refn2 refp2 ck ckb d1 db1 q1 vdd vss comparator
 cwire1 d1 0 30f
-cpin1 d1 0 10f
-xswitch1_1 d1 dp1_1 dn1_1 sum sum s1_1 vdd vss dac1_switch
-xswitch2_1 d1 dp2_1 dn2_1 sum sum s2_1 vdd vss dac2_switch
+cwireb1 db1 0 30f
+cpin1 q1 0 40f
+xswitch1_1 d1 db1 dp1_1 dn1_1 sum sum s1_1 vdd vss dac1_switch
+xswitch2_1 d1 db1 dp2_1 dn2_1 sum sum s2_1 vdd vss dac2_switch
 iunit1_1 s1_1 0 {iu}
 iunit2_1 s2_1 0 {2.4*iu}
 
@@ -98,11 +100,12 @@ rz2p inp2 z2p 4.5k
 rz2n inn2 z2n 4.5k
 c22p z2p sum 1.5625p
 c22n z2n sum 1.5625p
-xcomp2 inp2 inn2 refn1 refp1 ck ckb d2 db2 vdd vss comparator
+xcomp2 inp2 inn2 refn1 refp1 ck ckb d2 db2 q2 vdd vss comparator
 cwire2 d2 0 30f
-cpin2 d2 0 10f
-xswitch1_2 d2 dp1_2 dn1_2 sum sum s1_2 vdd vss dac1_switch
-xswitch2_2 d2 dp2_2 dn2_2 sum sum s2_2 vdd vss dac2_switch
+cwireb2 db2 0 30f
+cpin2 q2 0 40f
+xswitch1_2 d2 db2 dp1_2 dn1_2 sum sum s1_2 vdd vss dac1_switch
+xswitch2_2 d2 db2 dp2_2 dn2_2 sum sum s2_2 vdd vss dac2_switch
 iunit1_2 s1_2 0 {iu}
 iunit2_2 s2_2 0 {2.4*iu}
 
@@ -115,11 +118,12 @@ rz3p inp3 z3p 4.5k
 rz3n inn3 z3n 4.5k
 c23p z3p sum 1.5625p
 c23n z3n sum 1.5625p
-xcomp3 inp3 inn3 vcm vcm ck ckb d3 db3 vdd vss comparator
+xcomp3 inp3 inn3 vcm vcm ck ckb d3 db3 q3 vdd vss comparator
 cwire3 d3 0 30f
-cpin3 d3 0 10f
-xswitch1_3 d3 dp1_3 dn1_3 sum sum s1_3 vdd vss dac1_switch
-xswitch2_3 d3 dp2_3 dn2_3 sum sum s2_3 vdd vss dac2_switch
+cwireb3 db3 0 30f
+cpin3 q3 0 40f
+xswitch1_3 d3 db3 dp1_3 dn1_3 sum sum s1_3 vdd vss dac1_switch
+xswitch2_3 d3 db3 dp2_3 dn2_3 sum sum s2_3 vdd vss dac2_switch
 iunit1_3 s1_3 0 {iu}
 iunit2_3 s2_3 0 {2.4*iu}
 
@@ -132,11 +136,12 @@ rz4p inp4 z4p 4.5k
 rz4n inn4 z4n 4.5k
 c24p z4p sum 1.5625p
 c24n z4n sum 1.5625p
-xcomp4 inp4 inn4 refp1 refn1 ck ckb d4 db4 vdd vss comparator
+xcomp4 inp4 inn4 refp1 refn1 ck ckb d4 db4 q4 vdd vss comparator
 cwire4 d4 0 30f
-cpin4 d4 0 10f
-xswitch1_4 d4 dp1_4 dn1_4 sum sum s1_4 vdd vss dac1_switch
-xswitch2_4 d4 dp2_4 dn2_4 sum sum s2_4 vdd vss dac2_switch
+cwireb4 db4 0 30f
+cpin4 q4 0 40f
+xswitch1_4 d4 db4 dp1_4 dn1_4 sum sum s1_4 vdd vss dac1_switch
+xswitch2_4 d4 db4 dp2_4 dn2_4 sum sum s2_4 vdd vss dac2_switch
 iunit1_4 s1_4 0 {iu}
 iunit2_4 s2_4 0 {2.4*iu}
 
@@ -149,11 +154,12 @@ rz5p inp5 z5p 4.5k
 rz5n inn5 z5n 4.5k
 c25p z5p sum 1.5625p
 c25n z5n sum 1.5625p
-xcomp5 inp5 inn5 refp2 refn2 ck ckb d5 db5 vdd vss comparator
+xcomp5 inp5 inn5 refp2 refn2 ck ckb d5 db5 q5 vdd vss comparator
 cwire5 d5 0 30f
-cpin5 d5 0 10f
-xswitch1_5 d5 dp1_5 dn1_5 sum sum s1_5 vdd vss dac1_switch
-xswitch2_5 d5 dp2_5 dn2_5 sum sum s2_5 vdd vss dac2_switch
+cwireb5 db5 0 30f
+cpin5 q5 0 40f
+xswitch1_5 d5 db5 dp1_5 dn1_5 sum sum s1_5 vdd vss dac1_switch
+xswitch2_5 d5 db5 dp2_5 dn2_5 sum sum s2_5 vdd vss dac2_switch
 iunit1_5 s1_5 0 {iu}
 iunit2_5 s2_5 0 {2.4*iu}
 
@@ -166,11 +172,12 @@ rz6p inp6 z6p 4.5k
 rz6n inn6 z6n 4.5k
 c26p z6p sum 1.5625p
 c26n z6n sum 1.5625p
-xcomp6 inp6 inn6 refp3 refn3 ck ckb d6 db6 vdd vss comparator
+xcomp6 inp6 inn6 refp3 refn3 ck ckb d6 db6 q6 vdd vss comparator
 cwire6 d6 0 30f
-cpin6 d6 0 10f
-xswitch1_6 d6 dp1_6 dn1_6 sum sum s1_6 vdd vss dac1_switch
-xswitch2_6 d6 dp2_6 dn2_6 sum sum s2_6 vdd vss dac2_switch
+cwireb6 db6 0 30f
+cpin6 q6 0 40f
+xswitch1_6 d6 db6 dp1_6 dn1_6 sum sum s1_6 vdd vss dac1_switch
+xswitch2_6 d6 db6 dp2_6 dn2_6 sum sum s2_6 vdd vss dac2_switch
 iunit1_6 s1_6 0 {iu}
 iunit2_6 s2_6 0 {2.4*iu}
 

@@ -65,14 +65,21 @@ rd3 codehigh d3 1k
 rd4 0 d4 1k
 rd5 0 d5 1k
 rd6 0 d6 1k
-xdac1 d0 d1 d2 d3 d4 d5 d6 sum1p sum1n iu1 vdd 0 dac1
-xdac2 d0 d1 d2 d3 d4 d5 d6 sum2p sum2n iu2 vdd 0 dac2
+rdb0 0 db0 1k
+rdb1 0 db1 1k
+rdb2 0 db2 1k
+rdb3 0 db3 1k
+rdb4 codehigh db4 1k
+rdb5 codehigh db5 1k
+rdb6 codehigh db6 1k
+xdac1 d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 sum1p sum1n iu1 vdd 0 dac1
+xdac2 d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 sum2p sum2n iu2 vdd 0 dac2
 
 * quantizer on the second integrator's outputs
 * The clock is held low. Held high, the middle comparator sits metastable at the balanced operating point.
 vclock clocksource 0 0
 rclock clocksource clk 50
-xquantizer out2p out2n clk iu3 vcm q0 q1 q2 q3 q4 q5 q6 vdd 0 quantizer
+xquantizer out2p out2n clk iu3 vcm q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6 p0 p1 p2 p3 p4 p5 p6 vdd 0 quantizer
 
 * The inductors fix the operating point against the unbalanced DAC code and are open above 1 Hz.
 * Each integrator is closed for DC through sources that carry only its differential output, so

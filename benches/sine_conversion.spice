@@ -42,6 +42,19 @@ cload4 d4 0 10f
 cload5 d5 0 10f
 cload6 d6 0 10f
 
+* The comparators' set-reset latches start decided. Balanced at mid-rail at the operating point, they
+* leave both code lines of every pair half-way, both switches of every DAC unit half on and the unit
+* stacks out of saturation, which kicks the DAC reference diodes' gates for microseconds. A .nodeset
+* does not survive ngspice's gmin stepping there, so the operating point holds them (.ic) and the
+* transient releases them.
+.ic v(xdut.xquantizer.xcomp0.set)={vdd} v(xdut.xquantizer.xcomp0.setb)=0
+.ic v(xdut.xquantizer.xcomp1.set)={vdd} v(xdut.xquantizer.xcomp1.setb)=0
+.ic v(xdut.xquantizer.xcomp2.set)={vdd} v(xdut.xquantizer.xcomp2.setb)=0
+.ic v(xdut.xquantizer.xcomp3.set)={vdd} v(xdut.xquantizer.xcomp3.setb)=0
+.ic v(xdut.xquantizer.xcomp4.set)=0 v(xdut.xquantizer.xcomp4.setb)={vdd}
+.ic v(xdut.xquantizer.xcomp5.set)=0 v(xdut.xquantizer.xcomp5.setb)={vdd}
+.ic v(xdut.xquantizer.xcomp6.set)=0 v(xdut.xquantizer.xcomp6.setb)={vdd}
+
 .save v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 .save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 .tran {period/16} {(settle_cycles+record_cycles+1)*period}

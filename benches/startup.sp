@@ -28,8 +28,8 @@ vreference referencesource 0 0.4
 rreference referencesource vref 1k
 creference vref 0 2p
 xvtoi vref load3 iu1 iu2 iu3 vcm vdd 0 vtoi
-xdac1 vdd vdd vdd vdd 0 0 0 vcm vcm iu1 vdd 0 dac1
-xdac2 vdd vdd vdd vdd 0 0 0 vcm vcm iu2 vdd 0 dac2
+xdac1 vdd vdd vdd vdd 0 0 0 0 0 0 0 vdd vdd vdd vcm vcm iu1 vdd 0 dac1
+xdac2 vdd vdd vdd vdd 0 0 0 0 0 0 0 vdd vdd vdd vcm vcm iu2 vdd 0 dac2
 xladder iu3 refp1 refp2 refp3 refn1 refn2 refn3 vcm 0 ladder
 
 * live state of the core for the operating point

@@ -18,8 +18,8 @@ xbias_load2 bias2 bias2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 
 * loads: both DACs at code 4 and the ladder
 .subckt loads iu1 iu2 iu3 vcm sum vdd vss
-xdac1 vdd vdd vdd vdd vss vss vss sum1p sum1n iu1 vdd vss dac1
-xdac2 vdd vdd vdd vdd vss vss vss sum2p sum2n iu2 vdd vss dac2
+xdac1 vdd vdd vdd vdd vss vss vss vss vss vss vss vdd vdd vdd sum1p sum1n iu1 vdd vss dac1
+xdac2 vdd vdd vdd vdd vss vss vss vss vss vss vss vdd vdd vdd sum2p sum2n iu2 vdd vss dac2
 rsum1p sum1p sum 100
 rsum1n sum1n sum 100
 rsum2p sum2p sum 100

@@ -1,4 +1,4 @@
-.subckt comparator inp inn refp refn ck ckb d db vdd vss
+.subckt comparator inp inn refp refn ck ckb d db pin vdd vss
 
 * clocked tails, one for each pair
 xtail_a tail_a ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast pull-down for the decision
@@ -42,25 +42,47 @@ xrst_p1 rst_mid xi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xrst_p2 setb set rst_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, doubled
 
 * retiming latch
-* The set-reset latch settles during the high phase, so its buffer sits off the timed path. The falling
-* clock edge switches d directly through a clocked inverter, and a clocked keeper holds d while ck is high.
-* The pull-up and the keeper take their clock from a local inverter on ckb rather than from the
-* shared ck, which carries every front end and switches later.
+* The latch drives a complementary pair of code lines, d and db, from two mirror-image clocked
+* inverters, so that a rising and a falling code bit reach the DAC switches through the same stages.
+* At the falling clock edge one line falls through its pull-down on ckb and the other rises through
+* its pull-up, whose clock passes a local inverter on ckb (latch_ck); in either direction of the code
+* the falling line leads by that inverter. The set-reset latch settles during the high phase, so data
+* and datab sit off the timed path, and each of set and setb carries one inverter. A clocked keeper
+* holds each line from the other while ck is high.
 xdata_n data set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on set
 xdata_p data set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles within the high phase
-xlocal_n latch_ck ckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one clocked pull-up and a keeper
-xlocal_p latch_ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ balances rise and fall
+xdatab_n datab setb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches data_n, the same load on setb
+xdatab_p datab setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches data_p
+xlocal_n latch_ck ckb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two clocked pull-ups and two keepers
+xlocal_p latch_ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ balances rise and fall
+
+* d, low when data is high (set low)
 xdrive_nc d ckb drive_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clock side at d, fast fall into the code line
 xdrive_nd drive_n data vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches drive_nc
 xdrive_pc d latch_ck drive_p vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ clock side at d, fast rise into the code line
 xdrive_pd drive_p data vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches drive_pc
+
+* db, the mirror image from datab
+xdriveb_nc db ckb driveb_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches drive_nc on db
+xdriveb_nd driveb_n datab vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches drive_nd on db
+xdriveb_pc db latch_ck driveb_p vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches drive_pc on db
+xdriveb_pd driveb_p datab vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches drive_pd on db
+
+* keepers, each line held from the other while ckb is low
 xkeep_nc d latch_ck keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, only against leakage
 xkeep_nd keep_n db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, only against leakage
 xkeep_pc d ckb keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, only against leakage
 xkeep_pd keep_p db vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, only against leakage
+xkeepb_nc db latch_ck keepb_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches keep_nc on db
+xkeepb_nd keepb_n d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches keep_nd on db
+xkeepb_pc db ckb keepb_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches keep_pc on db
+xkeepb_pd keepb_p d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches keep_pd on db
 
-* complement output, also the keeper input
-xout_bn db d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on d
-xout_bp db d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balances rise and fall
+* output pin, driven from db so that the pin's load stays off the code lines; a matching inverter
+* on d gives both lines the same load
+xpin_n pin db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the pin and its wire
+xpin_p pin db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balances rise and fall
+xpinb_n pind d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, matches pin_n on d
+xpinb_p pind d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, matches pin_p on d
 
 .ends comparator

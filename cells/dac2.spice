@@ -1,9 +1,9 @@
-.subckt dac2_switch d dp dn outp outn s vdd vss
+.subckt dac2_switch d db dp dn outp outn s vdd vss
 
-* Each switch gate falls only after the other gate has risen, so one switch always carries the unit
-* current. The rising gate sets the switching time.
-xbn db d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; first stage, sharp edge into dpp
-xbp db d vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; balances rise and fall
+* The code line pair d and db comes from the retiming latch, where one line falls on the clock and the
+* other rises after it. The falling line raises its gate (dp when db falls, dn when d falls), and the
+* other gate falls only once the rising line and the risen gate are both high, so one switch always
+* carries the unit current and both code directions pass through mirror-image stages.
 xdpp dp db vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; rise sets the switching time
 xdpg dp dn dp_foot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; no fall until dn is high
 xdpn dp_foot db vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; series pull-down
@@ -16,7 +16,7 @@ xswn outn dn s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 
 .ends dac2_switch
 
-.subckt dac2 d0 d1 d2 d3 d4 d5 d6 outp outn iref vdd vss
+.subckt dac2 d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 outp outn iref vdd vss
 
 * reference diode
 * The units sink 2.4 times iu. The capacitor bank's switch capacitance between C2 and Rz makes the
@@ -40,37 +40,37 @@ xret_p outp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=109.2 l=8 ad=31.67 as=31.67
 xret_n outn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=109.2 l=8 ad=31.67 as=31.67 pd=219 ps=219  ; 16.8 half-units, same overdrive as the sinks
 
 * unit 0
-xu0_switch d0 dp0 dn0 outp outn s0 vdd vss dac2_switch
+xu0_switch d0 db0 dp0 dn0 outp outn s0 vdd vss dac2_switch
 xu0_cas s0 ncas m0 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
 xu0_s0 m0 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
 * unit 1
-xu1_switch d1 dp1 dn1 outp outn s1 vdd vss dac2_switch
+xu1_switch d1 db1 dp1 dn1 outp outn s1 vdd vss dac2_switch
 xu1_cas s1 ncas m1 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
 xu1_s0 m1 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
 * unit 2
-xu2_switch d2 dp2 dn2 outp outn s2 vdd vss dac2_switch
+xu2_switch d2 db2 dp2 dn2 outp outn s2 vdd vss dac2_switch
 xu2_cas s2 ncas m2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
 xu2_s0 m2 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
 * unit 3
-xu3_switch d3 dp3 dn3 outp outn s3 vdd vss dac2_switch
+xu3_switch d3 db3 dp3 dn3 outp outn s3 vdd vss dac2_switch
 xu3_cas s3 ncas m3 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
 xu3_s0 m3 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
 * unit 4
-xu4_switch d4 dp4 dn4 outp outn s4 vdd vss dac2_switch
+xu4_switch d4 db4 dp4 dn4 outp outn s4 vdd vss dac2_switch
 xu4_cas s4 ncas m4 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
 xu4_s0 m4 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
 * unit 5
-xu5_switch d5 dp5 dn5 outp outn s5 vdd vss dac2_switch
+xu5_switch d5 db5 dp5 dn5 outp outn s5 vdd vss dac2_switch
 xu5_cas s5 ncas m5 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
 xu5_s0 m5 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
 * unit 6
-xu6_switch d6 dp6 dn6 outp outn s6 vdd vss dac2_switch
+xu6_switch d6 db6 dp6 dn6 outp outn s6 vdd vss dac2_switch
 xu6_cas s6 ncas m6 vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; cascode holds the stack drain, same density as the sink
 xu6_s0 m6 iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; unit sink, 2.4 times the reference diode
 
