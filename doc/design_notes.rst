@@ -440,6 +440,100 @@ Each block's shortest bench was run once at six crossings of the specification's
    * - ``dc_slow``
      - At ss_cold and ff_hot, on the final design, the slow-mode errors were 0.045 % and 0.243 % of full scale at both inputs, with 1.26 mW and 3.84 mW.
 
+DAC edges
+---------
+
+Rising and falling codes at the DAC switches (R22, R29)
+   ``benches/dac_edges.sp`` drives DAC1 and DAC2 from the quantizer cell itself, with its clock buffer, the code lines' wire loads of the top level and the DAC references from the bias, the V-to-I converter and the DACs' own reference diodes. A sine of 4.5 LSB at 1/7.31 of the 128 MHz clock feeds the quantizer through 300 Ω loaded by Rz and C2, so that every unit changes sides both ways many times and with zero to three neighbours. The summing nodes carry the integrators' closed-loop impedance as a passive network, checked at tt against the real int1 and int2 (see the deck). ``rosebay_droop/dac_edges.py`` times each unit's crossing of its two switch currents (the kit's BSIM channel currents) from the falling clock edge, and integrates its differential current less an ideal step over 2 ns either side, in units of Iu times the period. The record covers 72 cycles, of which the first four are not measured; the figures below count 117 to 129 transitions of each DAC. The rows ``dac1_edge_skew`` (at most 10 ps) and ``dac1_charge_rms`` (at most 0.003) hold DAC1 at the four corners. The transitions' mean charges are printed: a charge of the same size and opposite sign for the two directions is a shift of every edge, shaped like a delay, while their mean is an error that every transition carries whichever way it goes, like the skew.
+
+   In the first cut a rising code bit left the retiming latch through its pull-up, clocked from a local inverter on ckb, and reached the switch through the driver's input inverter and dp's pull-up, while a falling bit left through the pull-down on ckb and raised dn directly: two stages more for a rising bit.
+
+   The first attempt gave each comparator a pair of code lines, d and db, each pulled down by a stack on ckb and its data, and pulled up, once its data had opened the path, by a PMOS gated by the other line; the switch cell took both lines and lost its input inverter (dp rises when db falls, dn when d falls, each gate falls only after the other gate and its own line are high). The operating point found every set-reset latch balanced at 0.90 V despite the ``.nodeset``, both lines of every pair half-way and every unit stack out of saturation, which kicked DAC1's reference diode for microseconds (units at 10 µA after 20 ns, 7.4 µA after 500 ns). The benches now hold the latches with ``.ic``, which survives ngspice's gmin stepping. The rising line then waited for the falling one and rose over about 200 ps at tt, so the falling switch gate waited for it, both switches of a unit stood fully on together for about 100 ps, and with both in triode the unit current split by the few millivolts between the summing nodes: in some transitions the two currents crossed three times, and the measure refused the record.
+
+   The second attempt drives d and db from two mirror-image clocked inverters, each pulled down on ckb and pulled up on a shared local inverter of ckb (latch_ck), with a clocked keeper on each line from the other. In either direction one line falls on ckb and the other rises one small inverter later, so the falling switch gate follows within about 30 ps. At tt this left a skew of 14.8 ps (falling codes later) and 24.4 ps at ss_cold, and 28.6 ps at ss_hot: the output pin's 10 fF sat on d alone. With 10 fF on db too the skew fell to 0.1 ps at tt, 0.05 ps at ss_cold and 0.2 ps at ss_hot, about 1.5 to 2.4 ps for each femtofarad of difference, so the skew would follow whatever the user hangs on the pins.
+
+   The third attempt, the present design, drives each output pin from its own inverter on db inside the comparator, with a matching dummy inverter on d, and the top level runs the line pairs c0 to c6 and cb0 to cb6 to both DACs with 30 fF each, apart from the pins d0 to d6. The figures below come from the present bench; the first cut was rerun on it. The first two attempts ran on an earlier bench whose 3.7 LSB sine never toggled the outer two units, since the seven comparators' kickback pulls the 300 Ω source back by up to 0.1 V while they decide.
+
+   .. list-table:: DAC edges, first cut and present design (``dac_edges``, schematics, fast mode; instants in ns after the falling clock edge, skew in ps, charges in unit charges)
+      :header-rows: 1
+
+      * - Corner
+        - DAC
+        - Rise, fall before
+        - Skew before
+        - Charge rise, fall, rms before
+        - Rise, fall after
+        - Skew after
+        - Charge rise, fall, rms after
+      * - tt
+        - 1
+        - 0.286, 0.247
+        - 39.3
+        - 0.0077, −0.0112, 0.0013
+        - 0.270, 0.271
+        - 0.6
+        - 0.0098, −0.0102, 0.0013
+      * - tt
+        - 2
+        - 0.292, 0.255
+        - 37.3
+        - 0.0075, −0.0099, 0.0024
+        - 0.277, 0.279
+        - 1.4
+        - 0.0083, −0.0081, 0.0020
+      * - ss_cold
+        - 1
+        - 0.436, 0.360
+        - 76.5
+        - −0.0300, 0.0189, 0.0027
+        - 0.388, 0.393
+        - 5.0
+        - −0.0303, 0.0291, 0.0024
+      * - ss_cold
+        - 2
+        - 0.440, 0.371
+        - 68.8
+        - −0.0185, 0.0103, 0.0022
+        - 0.412, 0.414
+        - 2.0
+        - −0.0147, 0.0148, 0.0022
+      * - ss_hot
+        - 1
+        - 0.404, 0.350
+        - 54.4
+        - −0.0192, 0.0100, 0.0012
+        - 0.370, 0.373
+        - 2.4
+        - −0.0166, 0.0165, 0.0027
+      * - ss_hot
+        - 2
+        - 0.406, 0.354
+        - 52.8
+        - −0.0095, 0.0034, 0.0012
+        - 0.384, 0.385
+        - 1.2
+        - −0.0077, 0.0078, 0.0016
+      * - ff_hot
+        - 1
+        - 0.216, 0.190
+        - 26.0
+        - 0.0105, −0.0145, 0.0010
+        - 0.207, 0.207
+        - 0.1
+        - 0.0125, −0.0124, 0.0012
+      * - ff_hot
+        - 2
+        - 0.229, 0.192
+        - 36.9
+        - 0.0058, −0.0100, 0.0027
+        - 0.215, 0.217
+        - 1.7
+        - 0.0056, −0.0060, 0.0028
+
+   The mean of the two directions' charges, which no loop shapes, fell from −0.0017 to −0.0002 of a unit charge at tt and from −0.0055 to −0.0006 at ss_cold for DAC1. The spread of the charges about their means did not fall: it is 0.0012 to 0.0027 before and after, and DAC1's rose at ss_hot from 0.0012 to 0.0027, close to its row's 0.003. It comes from the switches, which sit in triode with their common node about 50 mV under the summing nodes, so that whatever moves that node during a transition moves charge between the sides. A lower-swing switch drive with its crossing set, or a cascode between the switch pair and each summing node, is the next step if the margin is needed; neither was tried. The spreads of the instants, 3 to 9 ps, are mostly the solver's own scatter: ceilings of 20 to 200 ps on the time step moved them by as much, and the skew by up to 4 ps at tt.
+
+   In ``comparator`` at tt the offsets stayed at 0.059, 0.172 and −0.055 LSB, the decision time moved from 0.388 to 0.398 ns, and the centre comparator's supply current rose from 14.9 to 19.6 µA with the second line and the pin buffer. ``dac_match`` gave the same unit currents. The bench takes about 3 CPU-minutes a corner on this machine under load (about 70 s alone in a shorter trial).
+
 Benches
 -------
 
