@@ -17,7 +17,7 @@ DAC1 and DAC2 switching edges and transition charge, driven by the quantizer's o
 * seven comparators' kickback on the 300 ohm source pulls the input back by up to 0.1 V (0.7 LSB) while
 * they decide, and at 3.7 LSB the outer two units never toggled. The first cycles let the clock path and the DAC
 * bias settle from the operating point and are not measured (the measure skips them).
-.param cycles = 72
+.param cycles = 60
 .param tone = {1/(7.31*period)}
 .param amplitude = {4.5*lsb}
 .param tstop = {(cycles+0.5)*period}
@@ -164,11 +164,12 @@ cin2n sum2n 0 0.1p
 
 .control
 set num_threads=1
-* The solver resolves the edges on its own; a 100 ps ceiling samples the settled currents between
-* them. Ceilings of 20, 50, 100 and 200 ps moved DAC1's skew at tt by up to 4 ps and its charge
-* figures by 0.001 of a unit charge, and left the spreads of the instants at a few picoseconds,
-* which is the solver's own scatter.
-tran 100p $&tstop
+* The solver resolves the edges on its own; a 200 ps ceiling samples the settled currents between
+* them. On the first cut, ceilings of 20, 50, 100 and 200 ps moved DAC1's skew at tt by up to 4 ps and
+* its charge figures by 0.001 of a unit charge, and left the spreads of the instants at a few
+* picoseconds, which is the solver's own scatter. At 200 ps and 60 cycles a run takes about 110 s of
+* CPU time at tt, against 145 s at 100 ps and 72 cycles.
+tran 200p $&tstop
 set wr_singlescale
 set wr_vecnames
 * The measure (rosebay_droop/dac_edges.py, the bench's post script) reads this record.

@@ -444,7 +444,7 @@ DAC edges
 ---------
 
 Rising and falling codes at the DAC switches (R22, R29)
-   ``benches/dac_edges.sp`` drives DAC1 and DAC2 from the quantizer cell itself, with its clock buffer, the code lines' wire loads of the top level and the DAC references from the bias, the V-to-I converter and the DACs' own reference diodes. A sine of 4.5 LSB at 1/7.31 of the 128 MHz clock feeds the quantizer through 300 Ω loaded by Rz and C2, so that every unit changes sides both ways many times and with zero to three neighbours. The summing nodes carry the integrators' closed-loop impedance as a passive network, checked at tt against the real int1 and int2 (see the deck). ``rosebay_droop/dac_edges.py`` times each unit's crossing of its two switch currents (the kit's BSIM channel currents) from the falling clock edge, and integrates its differential current less an ideal step over 2 ns either side, in units of Iu times the period. The record covers 72 cycles, of which the first four are not measured; the figures below count 117 to 129 transitions of each DAC. The rows ``dac1_edge_skew`` (at most 10 ps) and ``dac1_charge_rms`` (at most 0.003) hold DAC1 at the four corners. The transitions' mean charges are printed: a charge of the same size and opposite sign for the two directions is a shift of every edge, shaped like a delay, while their mean is an error that every transition carries whichever way it goes, like the skew.
+   ``benches/dac_edges.sp`` drives DAC1 and DAC2 from the quantizer cell itself, with its clock buffer, the code lines' wire loads of the top level and the DAC references from the bias, the V-to-I converter and the DACs' own reference diodes. A sine of 4.5 LSB at 1/7.31 of the 128 MHz clock feeds the quantizer through 300 Ω loaded by Rz and C2, so that every unit changes sides both ways many times and with zero to three neighbours. The summing nodes carry the integrators' closed-loop impedance as a passive network, checked at tt against the real int1 and int2 (see the deck). ``rosebay_droop/dac_edges.py`` times each unit's crossing of its two switch currents (the kit's BSIM channel currents) from the falling clock edge, and integrates its differential current less an ideal step over 2 ns either side, in units of Iu times the period. The record covers 60 cycles, of which the first four are not measured; the figures below count 96 to 106 transitions of each DAC. The rows ``dac1_edge_skew`` (at most 10 ps) and ``dac1_charge_rms`` (at most 0.003) hold DAC1 at the four corners. The transitions' mean charges are printed: a charge of the same size and opposite sign for the two directions is a shift of every edge, shaped like a delay, while their mean is an error that every transition carries whichever way it goes, like the skew.
 
    In the first cut a rising code bit left the retiming latch through its pull-up, clocked from a local inverter on ckb, and reached the switch through the driver's input inverter and dp's pull-up, while a falling bit left through the pull-down on ckb and raised dn directly: two stages more for a rising bit.
 
@@ -467,72 +467,72 @@ Rising and falling codes at the DAC switches (R22, R29)
         - Charge rise, fall, rms after
       * - tt
         - 1
-        - 0.286, 0.247
-        - 39.3
-        - 0.0077, −0.0112, 0.0013
-        - 0.270, 0.271
-        - 0.6
-        - 0.0098, −0.0102, 0.0013
+        - 0.288, 0.248
+        - 39.6
+        - 0.0088, −0.0120, 0.0011
+        - 0.272, 0.271
+        - 0.4
+        - 0.0106, −0.0100, 0.0013
       * - tt
         - 2
-        - 0.292, 0.255
-        - 37.3
-        - 0.0075, −0.0099, 0.0024
-        - 0.277, 0.279
-        - 1.4
-        - 0.0083, −0.0081, 0.0020
+        - 0.294, 0.254
+        - 39.7
+        - 0.0073, −0.0107, 0.0025
+        - 0.280, 0.280
+        - 0.3
+        - 0.0077, −0.0078, 0.0018
       * - ss_cold
         - 1
-        - 0.436, 0.360
-        - 76.5
-        - −0.0300, 0.0189, 0.0027
-        - 0.388, 0.393
-        - 5.0
-        - −0.0303, 0.0291, 0.0024
+        - 0.442, 0.360
+        - 82.2
+        - −0.0292, 0.0197, 0.0030
+        - 0.386, 0.387
+        - 0.8
+        - −0.0321, 0.0293, 0.0015
       * - ss_cold
         - 2
-        - 0.440, 0.371
-        - 68.8
-        - −0.0185, 0.0103, 0.0022
-        - 0.412, 0.414
-        - 2.0
-        - −0.0147, 0.0148, 0.0022
+        - 0.444, 0.368
+        - 75.5
+        - −0.0180, 0.0106, 0.0022
+        - 0.414, 0.414
+        - 0.2
+        - −0.0139, 0.0137, 0.0015
       * - ss_hot
         - 1
-        - 0.404, 0.350
-        - 54.4
-        - −0.0192, 0.0100, 0.0012
-        - 0.370, 0.373
+        - 0.406, 0.348
+        - 58.2
+        - −0.0190, 0.0098, 0.0008
+        - 0.370, 0.371
+        - 0.9
+        - −0.0153, 0.0152, 0.0021
+      * - ss_hot
+        - 2
+        - 0.407, 0.352
+        - 55.0
+        - −0.0093, 0.0034, 0.0014
+        - 0.387, 0.390
         - 2.4
-        - −0.0166, 0.0165, 0.0027
-      * - ss_hot
-        - 2
-        - 0.406, 0.354
-        - 52.8
-        - −0.0095, 0.0034, 0.0012
-        - 0.384, 0.385
-        - 1.2
-        - −0.0077, 0.0078, 0.0016
+        - −0.0072, 0.0069, 0.0012
       * - ff_hot
         - 1
-        - 0.216, 0.190
-        - 26.0
-        - 0.0105, −0.0145, 0.0010
-        - 0.207, 0.207
-        - 0.1
-        - 0.0125, −0.0124, 0.0012
+        - 0.215, 0.190
+        - 25.2
+        - 0.0095, −0.0165, 0.0011
+        - 0.202, 0.203
+        - 1.3
+        - 0.0133, −0.0124, 0.0008
       * - ff_hot
         - 2
         - 0.229, 0.192
-        - 36.9
-        - 0.0058, −0.0100, 0.0027
-        - 0.215, 0.217
-        - 1.7
-        - 0.0056, −0.0060, 0.0028
+        - 37.3
+        - 0.0018, −0.0107, 0.0029
+        - 0.213, 0.214
+        - 1.0
+        - 0.0062, −0.0068, 0.0032
 
-   The mean of the two directions' charges, which no loop shapes, fell from −0.0017 to −0.0002 of a unit charge at tt and from −0.0055 to −0.0006 at ss_cold for DAC1. The spread of the charges about their means did not fall: it is 0.0012 to 0.0027 before and after, and DAC1's rose at ss_hot from 0.0012 to 0.0027, close to its row's 0.003. It comes from the switches, which sit in triode with their common node about 50 mV under the summing nodes, so that whatever moves that node during a transition moves charge between the sides. A lower-swing switch drive with its crossing set, or a cascode between the switch pair and each summing node, is the next step if the margin is needed; neither was tried. The spreads of the instants, 3 to 9 ps, are mostly the solver's own scatter: ceilings of 20 to 200 ps on the time step moved them by as much, and the skew by up to 4 ps at tt.
+   The mean of the two directions' charges, which no loop shapes, fell for DAC1 from −0.0016 to 0.0003 of a unit charge at tt, from −0.0048 to −0.0014 at ss_cold, from −0.0046 to 0.0000 at ss_hot and from −0.0035 to 0.0005 at ff_hot. The spread of the charges about their means did not fall in general: it is 0.0008 to 0.0032 before and after, and DAC1's rose at ss_hot from 0.0008 to 0.0021 (0.0027 in a run with a 100 ps step ceiling and 72 cycles, where the skews were 0.6, 5.0, 2.4 and 0.1 ps at the four corners), within its row's 0.003 but without much room. It comes from the switches, which sit in triode with their common node about 50 mV under the summing nodes, so that whatever moves that node during a transition moves charge between the sides. A lower-swing switch drive with its crossing set, or a cascode between the switch pair and each summing node, is the next step if the margin is needed; neither was tried. The spreads of the instants, 2 to 8 ps, are mostly the solver's own scatter, and so are a few picoseconds of each skew.
 
-   In ``comparator`` at tt the offsets stayed at 0.059, 0.172 and −0.055 LSB, the decision time moved from 0.388 to 0.398 ns, and the centre comparator's supply current rose from 14.9 to 19.6 µA with the second line and the pin buffer. ``dac_match`` gave the same unit currents. The bench takes about 3 CPU-minutes a corner on this machine under load (about 70 s alone in a shorter trial).
+   In ``comparator`` at tt the offsets stayed at 0.059, 0.172 and −0.055 LSB, the decision time moved from 0.388 to 0.398 ns, and the centre comparator's supply current rose from 14.9 to 19.6 µA with the second line and the pin buffer. ``dac_match`` gave the same unit currents. The bench takes about 110 s of CPU time at tt with other runs beside it.
 
 Benches
 -------
