@@ -452,7 +452,7 @@ Rising and falling codes at the DAC switches (R22, R29)
 
    The second attempt drives d and db from two mirror-image clocked inverters, each pulled down on ckb and pulled up on a shared local inverter of ckb (latch_ck), with a clocked keeper on each line from the other. In either direction one line falls on ckb and the other rises one small inverter later, so the falling switch gate follows within about 30 ps. At tt this left a skew of 14.8 ps (falling codes later) and 24.4 ps at ss_cold, and 28.6 ps at ss_hot: the output pin's 10 fF sat on d alone. With 10 fF on db too the skew fell to 0.1 ps at tt, 0.05 ps at ss_cold and 0.2 ps at ss_hot, about 1.5 to 2.4 ps for each femtofarad of difference, so the skew would follow whatever the user hangs on the pins.
 
-   The third attempt, the present design, drives each output pin from its own inverter on db inside the comparator, with a matching dummy inverter on d, and the top level runs the line pairs c0 to c6 and cb0 to cb6 to both DACs with 30 fF each, apart from the pins d0 to d6. The figures below come from the present bench; the first cut was rerun on it. The first two attempts ran on an earlier bench whose 3.7 LSB sine never toggled the outer two units, since the seven comparators' kickback pulls the 300 Ω source back by up to 0.1 V while they decide.
+   The third attempt, the present design, drives each output pin from its own inverter on db inside the comparator, with a matching dummy inverter on d, and the top level runs the line pairs c0 to c6 and cb0 to cb6 to both DACs with 30 fF each, apart from the pins d0 to d6. The figures below come from the present bench; the first cut was rerun on it. The first two attempts ran on an earlier bench (72 cycles, a 100 ps step ceiling) whose 3.7 LSB sine never toggled the outer two units, since the seven comparators' kickback pulls the 300 Ω source back by up to 0.1 V while they decide.
 
    .. list-table:: DAC edges, first cut and present design (``dac_edges``, schematics, fast mode; instants in ns after the falling clock edge, skew in ps, charges in unit charges)
       :header-rows: 1
