@@ -17,7 +17,7 @@ DAC1 and DAC2 switching edges and transition charge, driven by the quantizer's o
 * seven comparators' kickback on the 300 ohm source pulls the input back by up to 0.1 V (0.7 LSB) while
 * they decide, and at 3.7 LSB the outer two units never toggled. The first cycles let the clock path and the DAC
 * bias settle from the operating point and are not measured (the measure skips them).
-.param cycles = 60
+.param cycles = 50
 .param tone = {1/(7.31*period)}
 .param amplitude = {4.5*lsb}
 .param tstop = {(cycles+0.5)*period}
@@ -140,7 +140,7 @@ cin2n sum2n 0 0.1p
 .ic v(xquantizer.xcomp6.set)=0 v(xquantizer.xcomp6.setb)={vdd}
 .nodeset v(xbias.nb)=0.8 v(xbias.pb)={vdd-0.8} v(xbias.y)={vdd} v(xbias.x)=0
 * Newton needs a path to ground at the comparators' floating tail nodes, and 1 Tohm is invisible.
-.option rshunt=1e12
+.option rshunt=1e12 trtol=1
 
 * the switch drain currents of every unit (the kit's BSIM channel current, positive from drain to
 * source), the clock pin and the code lines
@@ -164,12 +164,13 @@ cin2n sum2n 0 0.1p
 
 .control
 set num_threads=1
-* The solver resolves the edges on its own; a 200 ps ceiling samples the settled currents between
-* them. On the first cut, ceilings of 20, 50, 100 and 200 ps moved DAC1's skew at tt by up to 4 ps and
-* its charge figures by 0.001 of a unit charge, and left the spreads of the instants at a few
-* picoseconds, which is the solver's own scatter. At 200 ps and 60 cycles a run takes about 110 s of
-* CPU time at tt, against 145 s at 100 ps and 72 cycles.
-tran 200p $&tstop
+* The solver's own scatter of each crossing moved the charge against the ideal step at the crossing:
+* at ss_hot with the default truncation-error tolerance DAC1's instants spread by 8 ps and its charges
+* by 0.0021 of a unit charge, against 1.3 ps and 0.0008 with trtol=1 (and 2 ps and 0.0009 with reltol
+* 1e-4 at 1.6 times the cost). With trtol=1 the solver resolves the edges finely, so a 400 ps ceiling
+* is enough between them, and a run of 50 cycles takes about 2 CPU-minutes at tt with other runs
+* beside it.
+tran 400p $&tstop
 set wr_singlescale
 set wr_vecnames
 * The measure (rosebay_droop/dac_edges.py, the bench's post script) reads this record.

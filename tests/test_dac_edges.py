@@ -17,10 +17,10 @@ CYCLES = 30
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def codes(cycles=CYCLES):
+def codes(cycles=CYCLES, swing=3.9):
     """A code for each half period after a falling edge: a sine over the seven units, seen as levels."""
     phase = 2 * math.pi * np.arange(cycles) / 7.31
-    return np.clip(np.floor(3.5 + 3.9 * np.sin(phase) + 0.5), 0, 7).astype(int)
+    return np.clip(np.floor(3.5 + swing * np.sin(phase) + 0.5), 0, 7).astype(int)
 
 
 def switch_pair(time, edges, bits, rise, fall, bump=0.0, width=60e-12, tail=0.0):
@@ -45,13 +45,13 @@ def switch_pair(time, edges, bits, rise, fall, bump=0.0, width=60e-12, tail=0.0)
 
 
 def write_record(path, rise=(0.40e-9, 0.30e-9), fall=(0.34e-9, 0.28e-9), bump=0.0, tail=0.0, cycles=CYCLES,
-                 drop=None, line_shift=None, jitter=0.0, wide_unit=None):
+                 drop=None, line_shift=None, jitter=0.0, wide_unit=None, swing=3.9):
     time = np.arange(0, (cycles + 0.5) * PERIOD, STEP)
     # clock rising at half a period, 100 ps edges
     phase = np.mod(time - PERIOD / 2, PERIOD)
     clock = np.interp(phase, [0, 100e-12, PERIOD / 2, PERIOD / 2 + 100e-12, PERIOD], [0, VDD, VDD, 0, 0])
     edges = np.arange(cycles + 1) * PERIOD + 50e-12
-    levels = codes(cycles + 1)
+    levels = codes(cycles + 1, swing)
     columns = {"time": time, "v(clk)": clock}
     rng = np.random.default_rng(1)
     for unit in range(7):
@@ -128,6 +128,13 @@ def test_code_edge_without_its_crossing_fails(tmp_path):
     # unit 2's code line changes a period late once, so its current crossings do not match the line
     path = write_record(tmp_path / "record.txt", line_shift=PERIOD + 150e-12)
     with pytest.raises(EdgeError, match="code-line edges"):
+        measure(path, VDD)
+
+
+def test_unit_that_never_toggles_fails(tmp_path):
+    # a sine that stays inside the outer thresholds leaves units 0 and 6 still
+    path = write_record(tmp_path / "record.txt", swing=2.9)
+    with pytest.raises(EdgeError, match="unit 0: 0 rising transitions"):
         measure(path, VDD)
 
 
