@@ -444,7 +444,7 @@ DAC edges
 ---------
 
 Rising and falling codes at the DAC switches (R22, R29)
-   ``benches/dac_edges.sp`` drives DAC1 and DAC2 from the quantizer cell itself, with its clock buffer, the code lines' wire loads of the top level and the DAC references from the bias, the V-to-I converter and the DACs' own reference diodes. A sine of 4.5 LSB at 1/7.31 of the 128 MHz clock feeds the quantizer through 300 Ω loaded by Rz and C2, so that every unit changes sides both ways many times and with zero to three neighbours. The summing nodes carry the integrators' closed-loop impedance as a passive network, checked at tt against the real int1 and int2 (see the deck). ``rosebay_droop/dac_edges.py`` times each unit's crossing of its two switch currents (the kit's BSIM channel currents) from the falling clock edge, and integrates its differential current less an ideal step over 2 ns either side, in units of Iu times the period. The record covers 60 cycles, of which the first four are not measured; the figures below count 96 to 106 transitions of each DAC. The rows ``dac1_edge_skew`` (at most 10 ps) and ``dac1_charge_rms`` (at most 0.003) hold DAC1 at the four corners. The transitions' mean charges are printed: a charge of the same size and opposite sign for the two directions is a shift of every edge, shaped like a delay, while their mean is an error that every transition carries whichever way it goes, like the skew.
+   ``benches/dac_edges.sp`` drives DAC1 and DAC2 from the quantizer cell itself, with its clock buffer, the code lines' wire loads of the top level and the DAC references from the bias, the V-to-I converter and the DACs' own reference diodes. A sine of 4.5 LSB at 1/7.31 of the 128 MHz clock feeds the quantizer through 300 Ω loaded by Rz and C2, so that every unit changes sides both ways many times and with zero to three neighbours. The summing nodes carry the integrators' closed-loop impedance as a passive network, checked at tt against the real int1 and int2 (see the deck). ``rosebay_droop/dac_edges.py`` times each unit's crossing of its two switch currents (the kit's BSIM channel currents) from the falling clock edge, and integrates its differential current less an ideal step over 2 ns either side, in units of Iu times the period. The record covers 50 cycles, of which the first four are not measured; the figures below count 79 to 87 transitions of each DAC. The rows ``dac1_edge_skew`` (at most 10 ps) and ``dac1_charge_rms`` (at most 0.003) hold DAC1 at the four corners. The transitions' mean charges are printed: a charge of the same size and opposite sign for the two directions is a shift of every edge, shaped like a delay, while their mean is an error that every transition carries whichever way it goes, like the skew.
 
    In the first cut a rising code bit left the retiming latch through its pull-up, clocked from a local inverter on ckb, and reached the switch through the driver's input inverter and dp's pull-up, while a falling bit left through the pull-down on ckb and raised dn directly: two stages more for a rising bit.
 
@@ -467,72 +467,74 @@ Rising and falling codes at the DAC switches (R22, R29)
         - Charge rise, fall, rms after
       * - tt
         - 1
-        - 0.288, 0.248
-        - 39.6
-        - 0.0088, −0.0120, 0.0011
-        - 0.272, 0.271
-        - 0.4
-        - 0.0106, −0.0100, 0.0013
+        - 0.284, 0.250
+        - 33.8
+        - 0.0075, −0.0115, 0.0009
+        - 0.274, 0.276
+        - 1.6
+        - 0.0100, −0.0091, 0.0008
       * - tt
         - 2
-        - 0.294, 0.254
-        - 39.7
-        - 0.0073, −0.0107, 0.0025
-        - 0.280, 0.280
-        - 0.3
-        - 0.0077, −0.0078, 0.0018
-      * - ss_cold
-        - 1
-        - 0.442, 0.360
-        - 82.2
-        - −0.0292, 0.0197, 0.0030
-        - 0.386, 0.387
+        - 0.294, 0.256
+        - 38.4
+        - 0.0073, −0.0105, 0.0023
+        - 0.285, 0.286
         - 0.8
-        - −0.0321, 0.0293, 0.0015
+        - 0.0099, −0.0105, 0.0021
+      * - ss_cold
+        - 1
+        - 0.440, 0.363
+        - 77.2
+        - −0.0261, 0.0193, 0.0009
+        - 0.397, 0.399
+        - 2.3
+        - −0.0280, 0.0281, 0.0010
       * - ss_cold
         - 2
-        - 0.444, 0.368
-        - 75.5
-        - −0.0180, 0.0106, 0.0022
-        - 0.414, 0.414
-        - 0.2
-        - −0.0139, 0.0137, 0.0015
+        - 0.442, 0.364
+        - 78.8
+        - −0.0172, 0.0127, 0.0010
+        - 0.412, 0.415
+        - 3.2
+        - −0.0150, 0.0141, 0.0011
       * - ss_hot
         - 1
-        - 0.406, 0.348
-        - 58.2
-        - −0.0190, 0.0098, 0.0008
-        - 0.370, 0.371
-        - 0.9
-        - −0.0153, 0.0152, 0.0021
-      * - ss_hot
-        - 2
-        - 0.407, 0.352
-        - 55.0
-        - −0.0093, 0.0034, 0.0014
-        - 0.387, 0.390
-        - 2.4
-        - −0.0072, 0.0069, 0.0012
-      * - ff_hot
-        - 1
-        - 0.215, 0.190
-        - 25.2
-        - 0.0095, −0.0165, 0.0011
-        - 0.202, 0.203
-        - 1.3
-        - 0.0133, −0.0124, 0.0008
-      * - ff_hot
-        - 2
-        - 0.229, 0.192
-        - 37.3
-        - 0.0018, −0.0107, 0.0029
-        - 0.213, 0.214
+        - 0.390, 0.347
+        - 42.7
+        - −0.0191, 0.0095, 0.0008
+        - 0.371, 0.372
         - 1.0
-        - 0.0062, −0.0068, 0.0032
+        - −0.0189, 0.0189, 0.0007
+      * - ss_hot
+        - 2
+        - 0.399, 0.354
+        - 44.7
+        - −0.0082, 0.0029, 0.0011
+        - 0.388, 0.388
+        - 0.3
+        - −0.0065, 0.0066, 0.0009
+      * - ff_hot
+        - 1
+        - 0.219, 0.192
+        - 26.7
+        - 0.0099, −0.0126, 0.0013
+        - 0.213, 0.213
+        - 0.5
+        - 0.0130, −0.0118, 0.0013
+      * - ff_hot
+        - 2
+        - 0.225, 0.196
+        - 28.5
+        - 0.0054, −0.0078, 0.0030
+        - 0.219, 0.221
+        - 2.0
+        - 0.0082, −0.0084, 0.0031
 
-   The mean of the two directions' charges, which no loop shapes, fell for DAC1 from −0.0016 to 0.0003 of a unit charge at tt, from −0.0048 to −0.0014 at ss_cold, from −0.0046 to 0.0000 at ss_hot and from −0.0035 to 0.0005 at ff_hot. The spread of the charges about their means did not fall in general: it is 0.0008 to 0.0032 before and after, and DAC1's rose at ss_hot from 0.0008 to 0.0021 (0.0027 in a run with a 100 ps step ceiling and 72 cycles, where the skews were 0.6, 5.0, 2.4 and 0.1 ps at the four corners), within its row's 0.003 but without much room. It comes from the switches, which sit in triode with their common node about 50 mV under the summing nodes, so that whatever moves that node during a transition moves charge between the sides. A lower-swing switch drive with its crossing set, or a cascode between the switch pair and each summing node, is the next step if the margin is needed; neither was tried. The spreads of the instants, 2 to 8 ps, are mostly the solver's own scatter, and so are a few picoseconds of each skew.
+   The mean of the two directions' charges, which no loop shapes, fell for DAC1 from −0.0020 to 0.0005 of a unit charge at tt, from −0.0034 to 0.0000 at ss_cold, from −0.0048 to 0.0000 at ss_hot and from −0.0014 to 0.0006 at ff_hot. The spread of the charges about their means is 0.0007 to 0.0013 for DAC1 before and after, well within its row, and 0.0009 to 0.0031 for DAC2, whose figures are printed only; the spread of about 0.02 that R29 reports is not seen on this bench with either design. With ngspice's default truncation-error tolerance the same bench read DAC1's spreads at up to 0.0030 and its instants' spreads at 3 to 9 ps, and moved the first cut's skew at ss_hot between 42.7 and 58.2 ps with the step ceiling and the record length: the solver's scatter of each crossing moves the step against which the charge is taken. The bench therefore runs at trtol=1, where the instants spread by 0.4 to 3.6 ps. With 200 ps, 60 cycles and the default tolerance the present design read skews of 0.4, 0.8, 0.9 and 1.3 ps at tt, ss_cold, ss_hot and ff_hot.
 
-   In ``comparator`` at tt the offsets stayed at 0.059, 0.172 and −0.055 LSB, the decision time moved from 0.388 to 0.398 ns, and the centre comparator's supply current rose from 14.9 to 19.6 µA with the second line and the pin buffer. ``dac_match`` gave the same unit currents. The bench takes about 110 s of CPU time at tt with other runs beside it.
+   In ``comparator`` at tt the offsets stayed at 0.059, 0.172 and −0.055 LSB, the decision time moved from 0.388 to 0.398 ns, and the centre comparator's supply current rose from 14.9 to 19.6 µA with the second line and the pin buffer. ``dac_match`` gave the same unit currents. The bench takes about 2 CPU-minutes a corner with other runs beside it.
+
+   ``dc_fast`` at tt (schematics with the extracted ota1) on the present design: loop delay 0.274 ns (row at most 0.78 ns), errors of 0.050 % and 0.248 % of full scale at +0.5 and −0.5 of full scale (mean codes 5.250 and 1.771), 6.43 mW, model gain 0.30 % off, a replay difference of 0.058 LSB, and output-current ratios of 0.26 (OTA1) and 0.83 (OTA2, still over its 0.5). The replay difference was 0.174 LSB in the last recorded run; the conversion benches now start the comparators' latches decided (``.ic``), so the DAC bias no longer starts from the half-on switches of a balanced latch, which R30 blames for the positive window's excess. The negative window's error is two counts in 96 cycles.
 
 Benches
 -------
