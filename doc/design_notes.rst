@@ -534,7 +534,7 @@ Rising and falling codes at the DAC switches (R22, R29)
 
    In ``comparator`` at tt the offsets stayed at 0.059, 0.172 and −0.055 LSB, the decision time moved from 0.388 to 0.398 ns, and the centre comparator's supply current rose from 14.9 to 19.6 µA with the second line and the pin buffer. ``dac_match`` gave the same unit currents. The bench takes about 2 CPU-minutes a corner with other runs beside it.
 
-   ``dc_fast`` at tt (schematics with the extracted ota1) on the present design: loop delay 0.274 ns (row at most 0.78 ns), errors of 0.050 % and 0.248 % of full scale at +0.5 and −0.5 of full scale (mean codes 5.250 and 1.771), 6.43 mW, model gain 0.30 % off, a replay difference of 0.058 LSB, and output-current ratios of 0.26 (OTA1) and 0.83 (OTA2, still over its 0.5). The replay difference was 0.174 LSB in the last recorded run; the conversion benches now start the comparators' latches decided (``.ic``), so the DAC bias no longer starts from the half-on switches of a balanced latch, which R30 blames for the positive window's excess. The negative window's error is two counts in 96 cycles.
+   ``dc_fast`` at tt (schematics with the extracted ota1) on the present design: loop delay 0.274 ns (row at most 0.78 ns), errors of 0.050 % and 0.248 % of full scale at +0.5 and −0.5 of full scale (mean codes 5.250 and 1.771), 6.43 mW, model gain 0.30 % off, a replay difference of 0.058 LSB, and output-current ratios of 0.26 (OTA1) and 0.83 (OTA2, still over its 0.5). The replay difference was 0.174 LSB in the last recorded run, and R30 traces the positive window's excess to the DAC bias settling from the balanced latches of the operating point; the conversion benches now start the latches decided (``.ic``), which is the likely reason for the change, though no run separated it from the new latch. The negative window's error is about 1.7 counts in 96 cycles.
 
 Benches
 -------
