@@ -29,10 +29,10 @@ Every block is a hand-written SPICE subcircuit on the kit's devices under `cells
 |---|---|
 | ota1, ota2 | TCFC amplifiers with mode-switched Rs, Cm1, Cm2 and CMFB sense pins |
 | capbank | MIM integrating capacitors with LVT mode and trim switches |
-| comparator | StrongARM with paired signal and reference inputs, SR latch, retiming latch |
+| comparator | StrongARM with paired signal and reference inputs, SR latch, retiming latch with mirror-image drivers of a complementary code line pair, and an output-pin buffer |
 | clkbuf | clock buffers for the seven comparators |
 | ladder | res_high_po threshold ladder fed by Iu, centred on vcm |
-| dac1, dac2 | seven cascoded unit sinks each, with a switch cell (switch pair and driver) for every unit and PMOS return sources |
+| dac1, dac2 | seven cascoded unit sinks each, with a switch cell (switch pair and driver, fed by both lines of its code pair) for every unit and PMOS return sources |
 | bias | beta multiplier with start-up and mode-switched outputs |
 | vtoi | V-to-I converter, Iu copies and vcm |
 
