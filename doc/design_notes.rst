@@ -532,7 +532,7 @@ Rising and falling codes at the DAC switches (R22, R29)
 
    The mean of the two directions' charges, which no loop shapes, fell for DAC1 from −0.0020 to 0.0005 of a unit charge at tt, from −0.0034 to 0.0000 at ss_cold, from −0.0048 to 0.0000 at ss_hot and from −0.0014 to 0.0006 at ff_hot. The spread of the charges about their means is 0.0007 to 0.0013 for DAC1 before and after, well within its row, and 0.0009 to 0.0031 for DAC2, whose figures are printed only; the spread of about 0.02 that R29 reports is not seen on this bench with either design. With ngspice's default truncation-error tolerance the same bench read DAC1's spreads at up to 0.0030 and its instants' spreads at 3 to 9 ps, and moved the first cut's skew at ss_hot between 42.7 and 58.2 ps with the step ceiling and the record length: the solver's scatter of each crossing moves the step against which the charge is taken. The bench therefore runs at trtol=1, where the instants spread by 0.4 to 3.6 ps. With 200 ps, 60 cycles and the default tolerance the present design read skews of 0.4, 0.8, 0.9 and 1.3 ps at tt, ss_cold, ss_hot and ff_hot.
 
-   In ``comparator`` (no mismatch) the offsets stayed within 0.002 LSB of the first cut's at every corner but one: at ss_hot the +3 LSB comparator read 0.048 against 0.173 LSB, one step of the bench's 0.125 LSB ramp. The decision time to a settled set-reset latch rose from 0.388 to 0.398 ns at tt, 0.529 to 0.573 ns at ss_cold, 0.619 to 0.704 ns at ss_hot and 0.316 to 0.332 ns at ff_hot, since setb now carries the datab inverter as set carries data's, and the centre comparator's supply current from 14.9 to 19.6 µA at tt with the second line and the pin buffer. ``dac_match`` gave the same unit currents. The model bench at tt without mismatch read a quantizer delay of 0.273 ns from the falling edge to DAC1's gates crossing, and 59.5 dB (fast) and 63.2 dB (slow) from its noiseless-device loop with noise and jitter; it still takes one delay for both directions and no transition charge.
+   In ``comparator`` (no mismatch) the offsets stayed within 0.002 LSB of the first cut's at every corner but one: at ss_hot the +3 LSB comparator read 0.048 against 0.173 LSB, one step of the bench's 0.125 LSB ramp. The decision time to a settled set-reset latch rose from 0.388 to 0.398 ns at tt, 0.529 to 0.573 ns at ss_cold, 0.619 to 0.704 ns at ss_hot and 0.316 to 0.332 ns at ff_hot, since setb now carries the datab inverter as set carries data's, and the centre comparator's supply current from 14.9 to 19.6 µA at tt with the second line and the pin buffer. ``dac_match`` gave the same unit currents. The model bench at tt without mismatch read a quantizer delay of 0.273 ns from the falling edge to DAC1's gates crossing, and an SNDR of 59.5 dB (fast) and 63.2 dB (slow) with its .noise estimates and 5 ps of clock jitter; it still takes one delay for both directions and no transition charge.
 
    ``dc_fast`` at tt (schematics with the extracted ota1) on the present design: loop delay 0.274 ns (row at most 0.78 ns), errors of 0.050 % and 0.248 % of full scale at +0.5 and −0.5 of full scale (mean codes 5.250 and 1.771), 6.43 mW, model gain 0.30 % off, a replay difference of 0.058 LSB, and output-current ratios of 0.26 (OTA1) and 0.83 (OTA2, still over its 0.5). The replay difference was 0.174 LSB in the last recorded run, and R30 traces the positive window's excess to the DAC bias settling from the balanced latches of the operating point; the conversion benches now start the latches decided (``.ic``), which is the likely reason for the change, though no run separated it from the new latch. The negative window's error is about 1.7 counts in 96 cycles.
 
