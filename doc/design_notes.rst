@@ -440,6 +440,102 @@ Each block's shortest bench was run once at six crossings of the specification's
    * - ``dc_slow``
      - At ss_cold and ff_hot, on the final design, the slow-mode errors were 0.045 % and 0.243 % of full scale at both inputs, with 1.26 mW and 3.84 mW.
 
+DAC edges
+---------
+
+Rising and falling codes at the DAC switches (R22, R29)
+   ``benches/dac_edges.sp`` drives DAC1 and DAC2 from the quantizer cell itself, with its clock buffer, the code lines' wire loads of the top level and the DAC references from the bias, the V-to-I converter and the DACs' own reference diodes. A sine of 4.5 LSB at 1/7.31 of the 128 MHz clock feeds the quantizer through 300 Ω loaded by Rz and C2, so that every unit changes sides both ways many times and with zero to three neighbours. The summing nodes carry the integrators' closed-loop impedance as a passive network, checked at tt against the real int1 and int2 (see the deck). ``rosebay_droop/dac_edges.py`` times each unit's crossing of its two switch currents (the kit's BSIM channel currents) from the falling clock edge, and integrates its differential current less an ideal step over 2 ns either side, in units of Iu times the period. The record covers 50 cycles, of which the first four are not measured; the figures below count 79 to 87 transitions of each DAC. The rows ``dac1_edge_skew`` (at most 10 ps) and ``dac1_charge_rms`` (at most 0.003) hold DAC1 at the four corners. The transitions' mean charges are printed: a charge of the same size and opposite sign for the two directions is a shift of every edge, shaped like a delay, while their mean is an error that every transition carries whichever way it goes, like the skew.
+
+   In the first cut a rising code bit left the retiming latch through its pull-up, clocked from a local inverter on ckb, and reached the switch through the driver's input inverter and dp's pull-up, while a falling bit left through the pull-down on ckb and raised dn directly: two stages more for a rising bit.
+
+   The first attempt gave each comparator a pair of code lines, d and db, each pulled down by a stack on ckb and its data, and pulled up, once its data had opened the path, by a PMOS gated by the other line; the switch cell took both lines and lost its input inverter (dp rises when db falls, dn when d falls, each gate falls only after the other gate and its own line are high). The operating point found every set-reset latch balanced at 0.90 V despite the ``.nodeset``, both lines of every pair half-way and every unit stack out of saturation, which kicked DAC1's reference diode for microseconds (units at 10 µA after 20 ns, 7.4 µA after 500 ns). The benches now hold the latches with ``.ic``, which survives ngspice's gmin stepping. The rising line then waited for the falling one and rose over about 200 ps at tt, so the falling switch gate waited for it, both switches of a unit stood fully on together for about 100 ps, and with both in triode the unit current split by the few millivolts between the summing nodes: in some transitions the two currents crossed three times, and the measure refused the record.
+
+   The second attempt drives d and db from two mirror-image clocked inverters, each pulled down on ckb and pulled up on a shared local inverter of ckb (latch_ck), with a clocked keeper on each line from the other. In either direction one line falls on ckb and the other rises one small inverter later, so the falling switch gate follows within about 30 ps. At tt this left a skew of 14.8 ps (falling codes later) and 24.4 ps at ss_cold, and 28.6 ps at ss_hot: the output pin's 10 fF sat on d alone. With 10 fF on db too the skew fell to 0.1 ps at tt, 0.05 ps at ss_cold and 0.2 ps at ss_hot, about 1.5 to 2.4 ps for each femtofarad of difference, so the skew would follow whatever the user hangs on the pins.
+
+   The third attempt, the present design, drives each output pin from its own inverter on db inside the comparator, with a matching dummy inverter on d, and the top level runs the line pairs c0 to c6 and cb0 to cb6 to both DACs with 30 fF each, apart from the pins d0 to d6. The figures below come from the present bench; the first cut was rerun on it. The first two attempts ran on an earlier bench (72 cycles, a 100 ps step ceiling) whose 3.7 LSB sine never toggled the outer two units, since the seven comparators' kickback pulls the 300 Ω source back by up to 0.1 V while they decide.
+
+   .. list-table:: DAC edges, first cut and present design (``dac_edges``, schematics, fast mode; instants in ns after the falling clock edge, skew in ps, charges in unit charges)
+      :header-rows: 1
+
+      * - Corner
+        - DAC
+        - Rise, fall before
+        - Skew before
+        - Charge rise, fall, rms before
+        - Rise, fall after
+        - Skew after
+        - Charge rise, fall, rms after
+      * - tt
+        - 1
+        - 0.284, 0.250
+        - 33.8
+        - 0.0075, −0.0115, 0.0009
+        - 0.274, 0.276
+        - 1.6
+        - 0.0100, −0.0091, 0.0008
+      * - tt
+        - 2
+        - 0.294, 0.256
+        - 38.4
+        - 0.0073, −0.0105, 0.0023
+        - 0.285, 0.286
+        - 0.8
+        - 0.0099, −0.0105, 0.0021
+      * - ss_cold
+        - 1
+        - 0.440, 0.363
+        - 77.2
+        - −0.0261, 0.0193, 0.0009
+        - 0.397, 0.399
+        - 2.3
+        - −0.0280, 0.0281, 0.0010
+      * - ss_cold
+        - 2
+        - 0.442, 0.364
+        - 78.8
+        - −0.0172, 0.0127, 0.0010
+        - 0.412, 0.415
+        - 3.2
+        - −0.0150, 0.0141, 0.0011
+      * - ss_hot
+        - 1
+        - 0.390, 0.347
+        - 42.7
+        - −0.0191, 0.0095, 0.0008
+        - 0.371, 0.372
+        - 1.0
+        - −0.0189, 0.0189, 0.0007
+      * - ss_hot
+        - 2
+        - 0.399, 0.354
+        - 44.7
+        - −0.0082, 0.0029, 0.0011
+        - 0.388, 0.388
+        - 0.3
+        - −0.0065, 0.0066, 0.0009
+      * - ff_hot
+        - 1
+        - 0.219, 0.192
+        - 26.7
+        - 0.0099, −0.0126, 0.0013
+        - 0.213, 0.213
+        - 0.5
+        - 0.0130, −0.0118, 0.0013
+      * - ff_hot
+        - 2
+        - 0.225, 0.196
+        - 28.5
+        - 0.0054, −0.0078, 0.0030
+        - 0.219, 0.221
+        - 2.0
+        - 0.0082, −0.0084, 0.0031
+
+   The mean of the two directions' charges, which no loop shapes, fell for DAC1 from −0.0020 to 0.0005 of a unit charge at tt, from −0.0034 to 0.0000 at ss_cold, from −0.0048 to 0.0000 at ss_hot and from −0.0014 to 0.0006 at ff_hot. The spread of the charges about their means is 0.0007 to 0.0013 for DAC1 before and after, well within its row, and 0.0009 to 0.0031 for DAC2, whose figures are printed only; the spread of about 0.02 that R29 reports is not seen on this bench with either design. With ngspice's default truncation-error tolerance the same bench read DAC1's spreads at up to 0.0030 and its instants' spreads at 3 to 9 ps, and moved the first cut's skew at ss_hot between 42.7 and 58.2 ps with the step ceiling and the record length: the solver's scatter of each crossing moves the step against which the charge is taken. The bench therefore runs at trtol=1, where the instants spread by 0.4 to 3.6 ps. With 200 ps, 60 cycles and the default tolerance the present design read skews of 0.4, 0.8, 0.9 and 1.3 ps at tt, ss_cold, ss_hot and ff_hot.
+
+   In ``comparator`` (no mismatch) the offsets stayed within 0.002 LSB of the first cut's at every corner but one: at ss_hot the +3 LSB comparator read 0.048 against 0.173 LSB, one step of the bench's 0.125 LSB ramp. The decision time to a settled set-reset latch rose from 0.388 to 0.398 ns at tt, 0.529 to 0.573 ns at ss_cold, 0.619 to 0.704 ns at ss_hot and 0.316 to 0.332 ns at ff_hot, since setb now carries the datab inverter as set carries data's, and the centre comparator's supply current from 14.9 to 19.6 µA at tt with the second line and the pin buffer. ``dac_match`` gave the same unit currents. The model bench at tt without mismatch read a quantizer delay of 0.273 ns from the falling edge to DAC1's gates crossing, and an SNDR of 59.5 dB (fast) and 63.2 dB (slow) with its .noise estimates and 5 ps of clock jitter; it still takes one delay for both directions and no transition charge.
+
+   ``dc_fast`` at tt (schematics with the extracted ota1) on the present design: loop delay 0.274 ns (row at most 0.78 ns), errors of 0.050 % and 0.248 % of full scale at +0.5 and −0.5 of full scale (mean codes 5.250 and 1.771), 6.43 mW, model gain 0.30 % off, a replay difference of 0.058 LSB, and output-current ratios of 0.26 (OTA1) and 0.83 (OTA2, still over its 0.5). The replay difference was 0.174 LSB in the last recorded run, and R30 traces the positive window's excess to the DAC bias settling from the balanced latches of the operating point; the conversion benches now start the latches decided (``.ic``), which is the likely reason for the change, though no run separated it from the new latch. The negative window's error is about 1.7 counts in 96 cycles.
+
 Benches
 -------
 
