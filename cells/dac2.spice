@@ -22,22 +22,26 @@ xswn outn dn s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 * The units sink 2.4 times iu. The capacitor bank's switch capacitance between C2 and Rz makes the
 * direct step see 1.35 times Rz in fast mode, so the units are 0.8 of the 3 iu that the coefficient
 * table asks for. That sets a2 tz near 1.2 in fast mode and a2 near 1.0.
-xref_cas iref ncas rc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode, same density as the units
-xref_s0 rc iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; replica of the unit stack
+* The diode is a whole unit at 2.4 iu, which gives the unit gates 2.4 times the conductance of a
+* one-iu diode and brings their time constant from about 100 ns to about 45 ns at tt.
+xref_cas iref ncas rc vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; the unit's cascode
+xref_s0 rc iref vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=8.3 ad=2.645 as=2.645 pd=18.82 ps=18.82  ; the unit's sink, 2.4 iu from iu2
 
 * return source bias
-xpb_diode pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=8 ad=3.77 as=3.77 pd=26.58 ps=26.58  ; half-units of the return sources
+* The return sources are drawn at half their first length, a quarter of the gate area, and the diode
+* runs at 2 iu. Together they bring pb's time constant from about 320 ns to about 40 ns at tt.
+xpb_diode pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=4 ad=3.77 as=3.77 pd=26.58 ps=26.58  ; four half-units at 2 iu, the return sources' length
 * No cascode here: pb must not wait for ncas, which pb itself supplies.
-xpb_s0 pb iref vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=8.3 ad=1.102 as=1.102 pd=8.18 ps=8.18  ; copy of the unit stack
+xpb_s0 pb iref vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8.3 ad=2.204 as=2.204 pd=16.18 ps=16.18  ; 2 iu, copy of the unit stack
 
 * cascode bias
-xnc_src ncas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8 ad=1.885 as=1.885 pd=13.58 ps=13.58  ; half of iu into the bias diode
+xnc_src ncas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.25 l=4 ad=0.9425 as=0.9425 pd=7.08 ps=7.08  ; one half-unit, half of iu into the bias diode
 xnc_diode ncas ncas nt vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half-width cascode replica
 xnc_drop nt ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; triode drop sets the stack drain near 0.5 v
 
 * return sources, 8.4 iu each side
-xret_p outp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=109.2 l=8 ad=31.67 as=31.67 pd=219 ps=219  ; 16.8 half-units, same overdrive as the sinks
-xret_n outn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=109.2 l=8 ad=31.67 as=31.67 pd=219 ps=219  ; 16.8 half-units, same overdrive as the sinks
+xret_p outp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54.6 l=4 ad=15.83 as=15.83 pd=109.8 ps=109.8  ; 16.8 half-units, a quarter of the first gate area on pb
+xret_n outn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54.6 l=4 ad=15.83 as=15.83 pd=109.8 ps=109.8  ; 16.8 half-units, a quarter of the first gate area on pb
 
 * unit 0
 xu0_switch d0 dp0 dn0 outp outn s0 vdd vss dac2_switch

@@ -49,9 +49,9 @@ xref_cas fb pcas ref_m vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.6
 xiu1_src iu1_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.26 v overdrive, 48 um2
 xiu1_cas iu1 pcas iu1_m vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; wide cascode leaves room for the ladder at 1.12 v
 
-* iu2 copy
-xiu2_src iu2_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.26 v overdrive, 48 um2
-xiu2_cas iu2 pcas iu2_m vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; wide cascode leaves room for the ladder at 1.12 v
+* iu2 copy, 2.4 iu for a diode of a whole DAC2 unit
+xiu2_src iu2_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.8 l=4 ad=8.352 as=8.352 pd=58.18 ps=58.18  ; 2.4 copies, same overdrive
+xiu2_cas iu2 pcas iu2_m vdd sky130_fd_pr__pfet_01v8_lvt w=38.4 l=0.5 ad=11.14 as=11.14 pd=77.38 ps=77.38  ; 2.4 cascodes, same density
 
 * iu3 copy
 xiu3_src iu3_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.26 v overdrive, 48 um2
@@ -59,10 +59,10 @@ xiu3_cas iu3 pcas iu3_m vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.
 
 * vcm copy
 xvcm_src vcm_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.26 v overdrive, 48 um2
-xvcm_cas vcm pcas vcm_m vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; wide cascode leaves room for the ladder at 1.12 v
+xvcm_cas cm pcas vcm_m vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; wide cascode leaves room for the ladder at 1.12 v
 
-* vcm from iu through 2.25 rref
-xrcm0 vcm c0 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
+* reference for vcm, iu through 2.25 rref
+xrcm0 cm c0 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
 xrcm1 c0 c1 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
 xrcm2 c1 c2 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
 xrcm3 c2 c3 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
@@ -78,7 +78,25 @@ xrcm12 c11 c12 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
 xrcm13 c12 c13 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
 xrcm14 c13 c14 vss sky130_fd_pr__res_high_po w=1.41 l=42.78  ; 10.13 kohm unit
 xrcm15 c14 vss vss sky130_fd_pr__res_high_po w=1.41 l=34.21  ; 7.6 kohm with the end resistance of the ratio, the last three quarters of a unit
-xcdec vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; decoupling
+xcm_dec cm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; filters the string's noise, nothing kicks cm
+
+* vcm buffer
+* The ladder hangs about 12 pF on vcm behind its 12.5 kohm steps, and each rising clock edge draws about
+* 16 fC from it. On the 160 kohm string alone vcm took about 1 us to recover, so a two-stage amplifier
+* follows cm at about 5 MHz and holds vcm's mean with its gain.
+xbuf_bias_src buf_bias_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; half of iu
+xbuf_bias_cas buf_bias pcas buf_bias_m vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same density as the copies
+xbuf_bias buf_bias buf_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; diode for the tail and the sink
+xbuf_tail buf_tail buf_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half of iu
+xbuf_in_cm buf_out1 cm buf_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; weak inversion for gm, 8 um2 for offset
+xbuf_in_vcm buf_mirror vcm buf_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; matches in_cm
+xbuf_load_mirror buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirror load
+xbuf_load_out1 buf_out1 buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirror load
+xbuf_out vcm buf_out1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; iu at the loads' density
+xbuf_sink vcm buf_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; iu
+xbuf_cc buf_out1 buf_cz sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36  ; miller capacitor, 1 pf
+xbuf_rz buf_cz vcm vss sky130_fd_pr__res_high_po w=1.41 l=33.8  ; nulling resistor, 8 kohm
+xcdec vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; holds vcm against each edge's kick
 
 * estimated wire load
 c_gate gate vss 20f
@@ -86,6 +104,7 @@ c_iu1 iu1 vss 30f
 c_iu2 iu2 vss 30f
 c_iu3 iu3 vss 30f
 c_vcm vcm vss 50f
+c_cm cm vss 10f
 
 .ends vtoi_copy
 
