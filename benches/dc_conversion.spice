@@ -13,9 +13,10 @@ creference vref 0 2p
 vclock clocksource 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclock clocksource clk 50
 
-* input, +0.5 then -0.5 of full scale, 32 settling and 96 measured cycles each
+* input, +0.5 of full scale after the wake-up lead-in, then -0.5 after 32 settling cycles, 96 measured
+* cycles each
 .param settle_cycles=32 measured_cycles=96
-.param vin_pos=0.2 vin_neg=-0.2 step_time={(settle_cycles+measured_cycles)*period}
+.param vin_pos=0.2 vin_neg=-0.2 step_time={(lead_in_cycles+measured_cycles)*period}
 vinp inpsource 0 pwl(0 {0.9+vin_pos/2} {step_time} {0.9+vin_pos/2} {step_time+0.5n} {0.9+vin_neg/2})
 vinn innsource 0 pwl(0 {0.9-vin_pos/2} {step_time} {0.9-vin_pos/2} {step_time+0.5n} {0.9-vin_neg/2})
 rinp inpsource inp 20
@@ -42,20 +43,42 @@ cload4 d4 0 10f
 cload5 d5 0 10f
 cload6 d6 0 10f
 
+* The operating point has no clock history, so each set-reset latch starts set to a code of 4.
+.nodeset v(xdut.xquantizer.xcomp0.set)={vdd} v(xdut.xquantizer.xcomp0.setb)=0 v(d0)={vdd}
+.nodeset v(xdut.xquantizer.xcomp1.set)={vdd} v(xdut.xquantizer.xcomp1.setb)=0 v(d1)={vdd}
+.nodeset v(xdut.xquantizer.xcomp2.set)={vdd} v(xdut.xquantizer.xcomp2.setb)=0 v(d2)={vdd}
+.nodeset v(xdut.xquantizer.xcomp3.set)={vdd} v(xdut.xquantizer.xcomp3.setb)=0 v(d3)={vdd}
+.nodeset v(xdut.xquantizer.xcomp4.set)=0 v(xdut.xquantizer.xcomp4.setb)={vdd} v(d4)=0
+.nodeset v(xdut.xquantizer.xcomp5.set)=0 v(xdut.xquantizer.xcomp5.setb)={vdd} v(d5)=0
+.nodeset v(xdut.xquantizer.xcomp6.set)=0 v(xdut.xquantizer.xcomp6.setb)={vdd} v(d6)=0
+
 .save v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 .save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(supply) i(vsupply)
 .save v(xdut.xdac1.dp5) v(xdut.xdac1.dn5) v(xdut.xdac1.dp1) v(xdut.xdac1.dn1)
-.tran {period/16} {2*step_time}
+
+* bias figures of the wake-up
+.save v(xdut.vcm) @m.xdut.xdac1.xu0_s0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac1.xret_p.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xdut.xdac2.xu0_s0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac2.xret_p.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* The output currents peak for a few hundred picoseconds after each clock edge, and the solver's own
+* steps reach a sixteenth of a period between edges, which read the peaks about 10 % low.
+.tran {period/16} {step_time+(settle_cycles+measured_cycles)*period} 0 {max_step}
 
 .csparam period={period}
 .csparam half_vdd={vdd/2}
-.csparam window_pos={settle_cycles*period}
+.csparam window_pos={lead_in_cycles*period}
 .csparam window_neg={step_time+settle_cycles*period}
 .csparam window_end={step_time}
+.csparam lead_in_cycles={lead_in_cycles}
+.csparam settle_cycles={settle_cycles}
+.csparam measured_cycles={measured_cycles}
 
 .control
 set num_threads=1
 run
+echo "lead_in_cycles = $&lead_in_cycles"
+echo "settle_cycles = $&settle_cycles"
+echo "measured_cycles = $&measured_cycles"
 
 * supply power over the measured cycles of the positive input
 let supply_power = -v(supply)*i(vsupply)*1000
@@ -100,9 +123,9 @@ end
 set wr_singlescale
 set wr_vecnames
 
-* record at the simulator's own time points for the replay and the output currents
+* record at the simulator's own time points for the replay, the output currents and the wake-up
 * The bench appends the output devices' currents to this line.
-wrdata conversion_record.txt v(clk) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
+wrdata conversion_record.txt v(clk) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.vcm) @m.xdut.xdac1.xu0_s0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac1.xret_p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac2.xu0_s0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac2.xret_p.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * code record
 linearize v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)

@@ -13,8 +13,8 @@ creference vref 0 2p
 vclock clocksource 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclock clocksource clk 50
 
-* -6 dBFS tone in bin 17 of 2048, after 64 settling cycles
-.param settle_cycles=64 record_cycles=2048 tone_bin=17
+* -6 dBFS tone in bin 17 of 2048, after a lead-in of 64 cycles, longer than the wake-up in either mode
+.param lead_in_cycles=64 record_cycles=2048 tone_bin=17
 .param amplitude={0.4*pow(10, -6/20)} frequency={tone_bin/(record_cycles*period)}
 vinp inpsource 0 sin(0.9 {amplitude/2} {frequency} 0 0 0)
 vinn innsource 0 sin(0.9 {-amplitude/2} {frequency} 0 0 0)
@@ -42,13 +42,27 @@ cload4 d4 0 10f
 cload5 d5 0 10f
 cload6 d6 0 10f
 
+* The operating point has no clock history, so each set-reset latch starts set to a code of 4.
+.nodeset v(xdut.xquantizer.xcomp0.set)={vdd} v(xdut.xquantizer.xcomp0.setb)=0 v(d0)={vdd}
+.nodeset v(xdut.xquantizer.xcomp1.set)={vdd} v(xdut.xquantizer.xcomp1.setb)=0 v(d1)={vdd}
+.nodeset v(xdut.xquantizer.xcomp2.set)={vdd} v(xdut.xquantizer.xcomp2.setb)=0 v(d2)={vdd}
+.nodeset v(xdut.xquantizer.xcomp3.set)={vdd} v(xdut.xquantizer.xcomp3.setb)=0 v(d3)={vdd}
+.nodeset v(xdut.xquantizer.xcomp4.set)=0 v(xdut.xquantizer.xcomp4.setb)={vdd} v(d4)=0
+.nodeset v(xdut.xquantizer.xcomp5.set)=0 v(xdut.xquantizer.xcomp5.setb)={vdd} v(d5)=0
+.nodeset v(xdut.xquantizer.xcomp6.set)=0 v(xdut.xquantizer.xcomp6.setb)={vdd} v(d6)=0
+
 .save v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 .save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
-.tran {period/16} {(settle_cycles+record_cycles+1)*period}
+
+* a maximum step that resolves the output currents' peaks, as in the DC conversion
+.tran {period/16} {(lead_in_cycles+record_cycles+1)*period} 0 {max_step}
+
+.csparam lead_in_cycles={lead_in_cycles}
 
 .control
 set num_threads=1
 run
+echo "lead_in_cycles = $&lead_in_cycles"
 
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,4 @@
 Rosebay-Droop sine conversion, slow mode
-.param period=31.25n fast_level=0
+.param period=31.25n fast_level=0 max_step=122p
 .include sine_conversion.spice
 .end

@@ -92,7 +92,8 @@ def transfer_plot(figures):
         codes = model.simulate(loop, cycles, dc=level * model.FULL_SCALE, jitter=False, noise=False)
         means.append(codes[model_bench.DC_SETTLING:].mean())
     axis.plot(inputs, np.array(means) - inputs, marker="o", ms=3, label="model, fast mode")
-    codes = measure_codes(read_codes(MODEL_RUN / "dc_codes.txt"), VDD)
+    codes = measure_codes(read_codes(MODEL_RUN / "dc_codes.txt"), VDD, model_bench.DC_LEAD_IN["fast"],
+                          model_bench.DC_SETTLING)
     axis.plot([0.5, -0.5], [codes["signed_error_pos_pct"] / 50, codes["signed_error_neg_pct"] / 50], "s",
               label="transistors, schematic with extracted ota1")
     finish(figure, axis, "input (full scale)", "mean code less input (full scale)",

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rosebay_droop import model, model_bench, output_current, replay, sine_codes
+from rosebay_droop import model, model_bench, output_current, replay, sine_codes, wake_up
 from rosebay_droop.dc_codes import RecordError
 from rosebay_droop.dc_codes import measure as measure_codes
 from rosebay_droop.dc_codes import read_record as read_codes
@@ -48,12 +48,32 @@ def with_currents(devices):
     return edit
 
 
-def current_ratios(record, devices, start, stop):
-    """Peak output current against the standing current, worse side of each amplifier."""
+def measured_spans(edges, windows):
+    """Time spans of the measured windows, each from its first sampling edge to a period after its last."""
+    spans = []
+    for first, count in windows:
+        if first < 0 or count < 1 or first + count >= len(edges):
+            raise replay.ReplayError(f"window of {count} cycles from {first} does not fit {len(edges)} edges")
+        last = float(edges[first + count])
+        spans.append((float(edges[first]), 2 * last - float(edges[first + count - 1])))
+    return spans
+
+
+def current_ratios(record, devices, spans):
+    """Peak output current against the standing current over the spans, worse side of each amplifier.
+
+    The peak is the largest of the spans' and the standing current their mean weighted by length.
+    """
     figures = {}
     for cell in AMPLIFIERS:
-        sides = [output_current.measure(record["time"], record, devices[cell, node], start, stop)
-                 for node in OUTPUT_NODES]
+        sides = []
+        for node in OUTPUT_NODES:
+            parts = [output_current.measure(record["time"], record, devices[cell, node], start, stop)
+                     for start, stop in spans]
+            lengths = [stop - start for start, stop in spans]
+            peak = max(part["peak_ua"] for part in parts)
+            standing = sum(part["standing_ua"] * length for part, length in zip(parts, lengths)) / sum(lengths)
+            sides.append({"peak_ua": peak, "standing_ua": standing, "ratio": peak / standing})
         worst = max(sides, key=lambda side: side["ratio"])
         figures[f"{cell}_peak_ua"] = worst["peak_ua"]
         figures[f"{cell}_standing_ua"] = worst["standing_ua"]
@@ -61,8 +81,20 @@ def current_ratios(record, devices, start, stop):
     return figures
 
 
+def check_counts(deck_figures, mode):
+    """The deck's lead-in, settling and measured cycles against the ones that the windows and the model use."""
+    expected = {"lead_in_cycles": model_bench.DC_LEAD_IN[mode], "settle_cycles": model_bench.DC_SETTLING,
+                "measured_cycles": model_bench.DC_MEASURED}
+    for name, count in expected.items():
+        if name not in deck_figures:
+            raise DeckError(f"the conversion printed no {name}")
+        if deck_figures[name] != count:
+            raise DeckError(f"the deck's {name} is {deck_figures[name]:g}, the bench's {count}")
+
+
 def dc_figures(folder, vdd, loop, mode, deck_figures):
-    figures = dict(measure_codes(read_codes(folder / "dc_codes.txt"), vdd))
+    figures = dict(measure_codes(read_codes(folder / "dc_codes.txt"), vdd, model_bench.DC_LEAD_IN[mode],
+                                 model_bench.DC_SETTLING))
     for name in ("power_mw", "eld_ns"):
         if name not in deck_figures:
             raise DeckError(f"the conversion printed no {name}")
@@ -71,18 +103,40 @@ def dc_figures(folder, vdd, loop, mode, deck_figures):
         positive = (2 * figures["mean_code_pos"] - model.LEVELS) / model.LEVELS
         negative = (2 * figures["mean_code_neg"] - model.LEVELS) / model.LEVELS
         transistor_gain = positive - negative
-        model_gain = model_bench.model_gain(loop)
+        model_gain = model_bench.model_gain(loop, mode)
         figures["gain_model"] = model_gain
         figures["gain_transistor"] = transistor_gain
         figures["gain_error_pct"] = 100 * abs(model_gain / transistor_gain - 1)
     return figures
 
 
-def dc_windows():
+def dc_windows(mode):
     # the measured cycles of each input, each replayed on its own, ending one edge before the record
-    cycles = model_bench.DC_SETTLING + model_bench.DC_MEASURED
-    return [(model_bench.DC_SETTLING, model_bench.DC_MEASURED - 1),
-            (cycles + model_bench.DC_SETTLING, model_bench.DC_MEASURED - 1)]
+    step = model_bench.DC_LEAD_IN[mode] + model_bench.DC_MEASURED
+    return [(model_bench.DC_LEAD_IN[mode], model_bench.DC_MEASURED - 1),
+            (step + model_bench.DC_SETTLING, model_bench.DC_MEASURED - 1)]
+
+
+def dc_wake_up(record, vdd, mode):
+    """The wake-up from the operating point, over the lead-in and the first measured window.
+
+    The wake-up must end within the lead-in, or the first window would measure a circuit still settling.
+    """
+    lead_in = model_bench.DC_LEAD_IN[mode]
+    figures = wake_up.measure(record, vdd, 0, lead_in + model_bench.DC_MEASURED)
+    if figures["wake_up_cycles"] > lead_in:
+        raise wake_up.WakeUpError(f"the circuit wakes up in {figures['wake_up_cycles']} cycles, after the "
+                                  f"lead-in of {lead_in}")
+    return figures
+
+
+def window_rms(result, windows):
+    """The replay's rms difference in each window, in LSB."""
+    counts = [count for _, count in windows]
+    if sum(counts) != len(result["difference"]) or min(counts) < 1:
+        raise replay.ReplayError(f"the replay's {len(result['difference'])} differences do not fill windows of {counts}")
+    pieces = np.split(result["difference"], np.cumsum(counts)[:-1])
+    return [float(np.sqrt(np.mean(piece**2)) / result["lsb"]) for piece in pieces]
 
 
 def sine_window():
@@ -112,15 +166,21 @@ def run(kind, mode, folder, header, netlist, vdd):
                             edit=with_currents(devices))
     record = replay.read_columns(folder / RECORD)
 
-    # currents over the measured cycles, after the loop has settled from its operating point
-    settle = (sine_codes.SETTLING_CYCLES if kind == "sine" else model_bench.DC_SETTLING) * loop.period
-    figures = current_ratios(record, devices, settle, record["time"][-1])
-
     samples = replay.sample(record, vdd)
     if kind == "dc":
-        result = replay.replay(loop, samples, dc_windows())
+        check_counts(deck_figures, mode)
+        figures = dc_wake_up(record, vdd, mode)
+        windows = dc_windows(mode)
+        figures.update(current_ratios(record, devices, measured_spans(samples["edges"], windows)))
+        result = replay.replay(loop, samples, windows)
+        figures["replay_pos_lsb"], figures["replay_neg_lsb"] = window_rms(result, windows)
         figures.update(dc_figures(folder, vdd, loop, mode, deck_figures))
     else:
+        if deck_figures.get("lead_in_cycles") != sine_codes.SETTLING_CYCLES:
+            raise DeckError(f"the deck's lead-in is {deck_figures.get('lead_in_cycles')}, the bench's "
+                            f"{sine_codes.SETTLING_CYCLES}")
+        first, count = sine_window()
+        figures = current_ratios(record, devices, measured_spans(samples["edges"], [(first, count)]))
         transistor = sine_codes.analyse_record(folder / "sine_codes.txt", vdd)
         frequency = model.coherent_frequency(loop, transistor["signal_bin"], sine_codes.RECORD_LENGTH)
         result = replay.replay(loop, samples, [sine_window()], tone_frequency=frequency)

@@ -1,8 +1,5 @@
-import os
-import sys
 from pathlib import Path
 
-SETTLING_CYCLES = 32
 MEASURED_CYCLES = 96
 CODE_LINES = [f"v(d{bit})" for bit in range(7)]
 COLUMNS = ["time", "v(clk)", "v(inp)", "v(inn)", "v(vref)", *CODE_LINES]
@@ -74,12 +71,12 @@ def differential_input(record, at):
     return interpolate(times, record["v(inp)"], at) - interpolate(times, record["v(inn)"], at)
 
 
-def segment(record, edges, vdd, sign):
+def segment(record, edges, vdd, sign, settling):
     chosen = [at for at in edges if differential_input(record, at) * sign > 0]
-    if len(chosen) < SETTLING_CYCLES + MEASURED_CYCLES:
+    if len(chosen) < settling + MEASURED_CYCLES:
         raise RecordError(f"{len(chosen)} clock edges with the {'positive' if sign > 0 else 'negative'} input, "
-                          f"expected {SETTLING_CYCLES + MEASURED_CYCLES}")
-    measured = chosen[SETTLING_CYCLES:SETTLING_CYCLES + MEASURED_CYCLES]
+                          f"expected {settling + MEASURED_CYCLES}")
+    measured = chosen[settling:settling + MEASURED_CYCLES]
     codes = [code_at(record, at, vdd) for at in measured]
     mean_code = sum(codes) / len(codes)
     times = record["time"]
@@ -94,10 +91,11 @@ def segment(record, edges, vdd, sign):
     return {"mean_code": mean_code, "vin": vin, "error_pct": 50 * (output - target)}
 
 
-def measure(record, vdd):
+def measure(record, vdd, lead_in, settling):
+    """Mean codes and errors of the positive input after the lead-in and the negative one after settling."""
     edges = rising_edges(record["time"], record["v(clk)"], vdd / 2)
-    positive = segment(record, edges, vdd, +1)
-    negative = segment(record, edges, vdd, -1)
+    positive = segment(record, edges, vdd, +1, lead_in)
+    negative = segment(record, edges, vdd, -1, settling)
     return {
         "mean_code_pos": positive["mean_code"],
         "mean_code_neg": negative["mean_code"],
@@ -109,19 +107,3 @@ def measure(record, vdd):
         "error_neg_pct": abs(negative["error_pct"]),
     }
 
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = measure(read_record(folder / "dc_codes.txt"), vdd)
-    except (KeyError, OSError, RecordError) as error:
-        print(f"dc_codes: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -30,8 +30,10 @@ TONE_DBFS = -6.0
 SHORT_TONE_BIN = 17
 SHORT_RECORD_LENGTH = 2048
 
-# DC conversion of the transistor bench, +0.5 then -0.5 of full scale
+# DC conversion of the transistor bench: +0.5 of full scale measured after the wake-up lead-in, then
+# -0.5 measured after 32 settling cycles; the decks hold the same counts and print them
 DC_INPUT = 0.2
+DC_LEAD_IN = {"fast": 64, "slow": 48}
 DC_SETTLING = 32
 DC_MEASURED = 96
 
@@ -185,13 +187,15 @@ def sndr(loop, seed, tone_bin=TONE_BIN, length=RECORD_LENGTH):
     return analyse(sine_record(loop, seed, tone_bin=tone_bin, length=length), length // (2 * OVERSAMPLING_RATIO))
 
 
-def model_gain(loop):
+def model_gain(loop, mode):
     # the transistor bench's steps, without noise or jitter, which its transient lacks
-    cycles = DC_SETTLING + DC_MEASURED
-    dc = np.concatenate([np.full(cycles, DC_INPUT), np.full(cycles, -DC_INPUT)])
-    codes = model.simulate(loop, 2 * cycles, dc=dc, jitter=False, noise=False)
-    positive = codes[DC_SETTLING:cycles].mean()
-    negative = codes[cycles + DC_SETTLING:].mean()
+    lead_in = DC_LEAD_IN[mode]
+    step = lead_in + DC_MEASURED
+    cycles = step + DC_SETTLING + DC_MEASURED
+    dc = np.concatenate([np.full(step, DC_INPUT), np.full(cycles - step, -DC_INPUT)])
+    codes = model.simulate(loop, cycles, dc=dc, jitter=False, noise=False)
+    positive = codes[lead_in:step].mean()
+    negative = codes[step + DC_SETTLING:].mean()
     return positive - negative
 
 

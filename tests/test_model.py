@@ -58,7 +58,7 @@ def test_resonator_gives_the_plan_dc_gain():
     second_unit = 0.5
     expected = 1 - loop.rin * second_unit * loop.resonator / model.FULL_SCALE
     assert means[0] - means[1] == pytest.approx(expected, abs=0.002)
-    assert 0.97 < model_bench.model_gain(loop) < 0.995
+    assert 0.97 < model_bench.model_gain(loop, "fast") < 0.995
 
 
 def test_doubled_jitter_costs_six_db():
