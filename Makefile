@@ -33,7 +33,7 @@ untrimmed:
 	signoff sim $(CONFIG) dc_fast --corner ff_hot,ss_hot --at trim=4 --out build/untrimmed
 
 sine: layout
-	signoff sim $(EXTRA) sine_fast --corner tt,ss_hot --out build/sine_fast
+	signoff sim $(EXTRA) sine_fast --corner tt,ss_hot,ss_cold --out build/sine_fast
 
 sine-slow: layout
 	signoff sim $(EXTRA) sine_slow --corner tt,ss_hot --out build/sine_slow

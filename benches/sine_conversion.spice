@@ -13,8 +13,8 @@ creference vref 0 2p
 vclock clocksource 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclock clocksource clk 50
 
-* -6 dBFS tone in bin 17 of 2048, after 64 settling cycles
-.param settle_cycles=64 record_cycles=2048 tone_bin=17
+* -6 dBFS tone in bin 17 of 2048, after a lead-in of 64 cycles, longer than the wake-up in either mode
+.param lead_in_cycles=64 record_cycles=2048 tone_bin=17
 .param amplitude={0.4*pow(10, -6/20)} frequency={tone_bin/(record_cycles*period)}
 vinp inpsource 0 sin(0.9 {amplitude/2} {frequency} 0 0 0)
 vinn innsource 0 sin(0.9 {-amplitude/2} {frequency} 0 0 0)
@@ -57,17 +57,22 @@ cload6 d6 0 10f
 
 .save v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 .save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
-.tran {period/16} {(settle_cycles+record_cycles+1)*period}
+
+* The sine records judge codes only, so they keep the solver's own step up to a sixteenth of a
+* period. The output currents are read by the DC conversions at their finer step.
+.tran {period/16} {(lead_in_cycles+record_cycles+1)*period} 0 {max_step}
+
+.csparam lead_in_cycles={lead_in_cycles}
 
 .control
 set num_threads=1
 run
+echo "lead_in_cycles = $&lead_in_cycles"
 
 set wr_singlescale
 set wr_vecnames
 
-* record at the simulator's own time points for the replay and the output currents
-* The bench appends the output devices' currents to this line.
+* record at the simulator's own time points for the replay
 wrdata conversion_record.txt v(clk) v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 
 * code record

@@ -36,6 +36,8 @@ NOISE_SOURCES = {
 
 EDGE_DECK = BENCHES / "dac_edges.sp"
 EDGE_RECORD = "dac_edges_record.txt"
+EDGE_DECK_CYCLES = 50
+MODEL_EDGE_CYCLES = 32
 EDGE_FIGURES = ("rise_ns", "fall_ns", "charge_rise", "charge_fall", "charge_rms")
 
 # The edge bench switches the DACs at the fast-mode clock. A transition's charge belongs to its switch,
@@ -140,12 +142,25 @@ def edge_figures(folder, header, netlist):
         return None
     if dac_edges is None or not EDGE_DECK.exists():
         raise ModelError("the edge bench needs both benches/dac_edges.sp and rosebay_droop/dac_edges.py")
-    run_deck("model_edges", EDGE_DECK, folder, header, netlist)
+    run_deck("model_edges", EDGE_DECK, folder, header, netlist, edit=shorter_edge_record)
     try:
         measured = dac_edges.measure(Path(folder) / EDGE_RECORD)
     except (ValueError, OSError, KeyError) as error:
         raise ModelError(f"dac_edges: {error}") from None
     return checked_edges(measured)
+
+
+def shorter_edge_record(text):
+    """The edge deck at MODEL_EDGE_CYCLES, for the model's use.
+
+    The model runs at every corner and mismatch sample and again under the DAC fault, so it takes a
+    shorter record than the rows' 50 cycles. Its 28 measured cycles still give each DAC more than the
+    measure's 20 transitions in each direction.
+    """
+    line = f".param cycles = {EDGE_DECK_CYCLES}"
+    if text.count(line) != 1:
+        raise ModelError(f"the edge deck has no single line '{line}'")
+    return text.replace(line, f".param cycles = {MODEL_EDGE_CYCLES}")
 
 
 def checked_edges(measured):

@@ -63,7 +63,7 @@ def test_resonator_gives_the_plan_dc_gain():
     second_unit = 0.5
     expected = 1 - loop.rin * second_unit * loop.resonator / model.FULL_SCALE
     assert means[0] - means[1] == pytest.approx(expected, abs=0.002)
-    assert 0.97 < model_bench.model_gain(loop) < 0.995
+    assert 0.97 < model_bench.model_gain(loop, "fast") < 0.995
 
 
 def test_doubled_jitter_costs_six_db():
@@ -383,17 +383,26 @@ class EdgeBench:
 
 def test_edge_bench_runs_its_deck_and_measures_its_record(tmp_path, monkeypatch):
     deck = tmp_path / "dac_edges.sp"
-    deck.write_text("* stand-in\n")
+    deck.write_text("* stand-in\n.param cycles = 50\n")
     runs = []
     bench = EdgeBench(edge_bench_figures())
     monkeypatch.setattr(blocks, "EDGE_DECK", deck)
     monkeypatch.setattr(blocks, "dac_edges", bench)
-    monkeypatch.setattr(blocks, "run_deck", lambda name, path, folder, header, netlist: runs.append((name, path)))
+    monkeypatch.setattr(blocks, "run_deck", lambda name, path, folder, header, netlist, edit:
+                        runs.append((name, path, edit(path.read_text()))))
     edges = blocks.edge_figures(tmp_path, "header.spice", "cells.spice")
-    assert runs == [("model_edges", deck)]
+    assert runs == [("model_edges", deck, "* stand-in\n.param cycles = 32\n")]
     assert bench.paths == [tmp_path / "dac_edges_record.txt"]
     assert edges["dac1"]["rise_ns"] == 0.402
     assert edges["dac2"]["charge_rms"] == 0.01
+
+
+def test_model_shortens_the_real_edge_deck():
+    text = blocks.EDGE_DECK.read_text()
+    shorter = blocks.shorter_edge_record(text)
+    assert ".param cycles = 32" in shorter and ".param cycles = 50" not in shorter
+    with pytest.raises(ModelError):
+        blocks.shorter_edge_record(text.replace(".param cycles = 50", ".param cycles = 40"))
 
 
 def test_edge_bench_half_present_fails(tmp_path, monkeypatch):
