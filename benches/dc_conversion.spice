@@ -58,7 +58,8 @@ cload6 d6 0 10f
 
 .save v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 .save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(supply) i(vsupply)
-.save v(xdut.xdac1.dp5) v(xdut.xdac1.dn5) v(xdut.xdac1.dp1) v(xdut.xdac1.dn1)
+.save @m.xdut.xdac1.xu5_switch.xswp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac1.xu5_switch.xswn.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xdac1.xu1_switch.xswp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac1.xu1_switch.xswn.msky130_fd_pr__nfet_01v8[id]
 
 * bias figures of the wake-up
 .save v(xdut.vcm) @m.xdut.xdac1.xu0_s0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac1.xret_p.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -91,24 +92,25 @@ print power_mw
 
 * loop delay
 * At +0.5 of full scale DAC1 unit 5 toggles, at -0.5 unit 1. The unit's current changes sides where
-* its two switch gates cross, which the make-before-break drivers place after the strong rising edge.
-* Four such crossings in each measured window are timed from the clock's falling edge before them,
-* and the worst is kept.
+* its two switch currents cross, as in dac_edges. Four such crossings in each measured window are
+* timed from the clock's falling edge before them, and the worst is kept. The clock search starts a
+* quarter period before the window, whose start falls on a falling clock edge.
 let eld_worst = 0
 let eld_found = 0
 foreach window 1 2
   if $window = 1
     let window_start = window_pos
-    let dac_gate = v(xdut.xdac1.dp5)-v(xdut.xdac1.dn5)
+    let dac_switch = @m.xdut.xdac1.xu5_switch.xswp.msky130_fd_pr__nfet_01v8[id]-@m.xdut.xdac1.xu5_switch.xswn.msky130_fd_pr__nfet_01v8[id]
   else
     let window_start = window_neg
-    let dac_gate = v(xdut.xdac1.dp1)-v(xdut.xdac1.dn1)
+    let dac_switch = @m.xdut.xdac1.xu1_switch.xswp.msky130_fd_pr__nfet_01v8[id]-@m.xdut.xdac1.xu1_switch.xswn.msky130_fd_pr__nfet_01v8[id]
   end
+  let clock_start = window_start-period/4
   foreach edge 1 2 3 4
     let dac_edge = -1
     let clock_edge = -1
-    meas tran dac_edge when dac_gate=0 cross=$edge from=$&window_start
-    meas tran clock_edge when v(clk)=$&half_vdd fall=last from=$&window_start to=$&dac_edge
+    meas tran dac_edge when dac_switch=0 cross=$edge from=$&window_start
+    meas tran clock_edge when v(clk)=$&half_vdd fall=last from=$&clock_start to=$&dac_edge
     if dac_edge > 0 and clock_edge > 0
       let eld_found = eld_found+1
       if dac_edge-clock_edge > eld_worst

@@ -1,4 +1,4 @@
-Comparator thresholds and loop delay for the behavioural model
+Comparator thresholds for the behavioural model
 .include ../cells/bias.spice
 .include ../cells/vtoi.spice
 .include ../cells/clkbuf.spice
@@ -193,17 +193,12 @@ set num_threads=1
 tran 100p $&tstop
 
 * Each threshold is the input at the sampling edge before the first high code, less half a ramp step.
-* The loop delay runs from the falling clock edge to the DAC1 switch gates crossing, worst of the
-* rising and falling code edges of all seven lines.
-let failed = 0
-let delay_worst = 0
 let step = 1.5*lsb/8
 foreach k 0 1 2 3 4 5 6
   let td = -1
   meas tran td when v(d$k)=$&half rise=1 from=$&ta
   if td < 0
     echo "no trip found on comparator $k"
-    let failed = 1
   else
     let edge = floor((td - period/2)/period)*period + period/2
     let before = edge - 100p
@@ -217,29 +212,8 @@ foreach k 0 1 2 3 4 5 6
       echo "threshold{$k}_v = $&threshold"
     else
       echo "no input level read on comparator $k"
-      let failed = 1
     end
   end
-  foreach crossing 1 2
-    let gate_cross = -1
-    let clock_fall = -1
-    meas tran gate_cross when v(dp1_$k)=v(dn1_$k) cross=$crossing from=$&ta
-    if gate_cross > 0
-      meas tran clock_fall when v(clk)=$&half fall=last from=$&ta to=$&gate_cross
-    end
-    if gate_cross < 0 | clock_fall < 0
-      echo "no DAC1 edge $crossing on line $k"
-      let failed = 1
-    else
-      if gate_cross - clock_fall > delay_worst
-        let delay_worst = gate_cross - clock_fall
-      end
-    end
-  end
-end
-if failed = 0
-  let eld_ns = delay_worst*1e9
-  echo "eld_ns = $&eld_ns"
 end
 .endc
 

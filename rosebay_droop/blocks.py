@@ -7,10 +7,7 @@ from rosebay_droop import model
 from rosebay_droop.decks import run as run_deck
 from rosebay_droop.ota1_noise import is_component, read_spectra
 
-try:
-    from rosebay_droop import dac_edges
-except ImportError:
-    dac_edges = None
+from rosebay_droop import dac_edges
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 PERIOD = {"fast": 7.8125e-9, "slow": 31.25e-9}
@@ -36,8 +33,6 @@ NOISE_SOURCES = {
 
 EDGE_DECK = BENCHES / "dac_edges.sp"
 EDGE_RECORD = "dac_edges_record.txt"
-EDGE_DECK_CYCLES = 50
-MODEL_EDGE_CYCLES = 32
 EDGE_FIGURES = ("rise_ns", "fall_ns", "charge_rise", "charge_fall", "charge_rms")
 
 # The edge bench switches the DACs at the fast-mode clock. A transition's charge belongs to its switch,
@@ -133,34 +128,13 @@ def noise_density(path):
 
 
 def edge_figures(folder, header, netlist):
-    """Each DAC's switching delays and transition charges from the edge bench, or None without the bench.
-
-    Without the bench the model keeps the quantizer deck's single delay for both directions and no
-    charge, and says so where it prints its figures.
-    """
-    if dac_edges is None and not EDGE_DECK.exists():
-        return None
-    if dac_edges is None or not EDGE_DECK.exists():
-        raise ModelError("the edge bench needs both benches/dac_edges.sp and rosebay_droop/dac_edges.py")
-    run_deck("model_edges", EDGE_DECK, folder, header, netlist, edit=shorter_edge_record)
+    """Each DAC's switching delays and transition charges from the edge bench."""
+    run_deck("model_edges", EDGE_DECK, folder, header, netlist)
     try:
         measured = dac_edges.measure(Path(folder) / EDGE_RECORD)
     except (ValueError, OSError, KeyError) as error:
         raise ModelError(f"dac_edges: {error}") from None
     return checked_edges(measured)
-
-
-def shorter_edge_record(text):
-    """The edge deck at MODEL_EDGE_CYCLES, for the model's use.
-
-    The model runs at every corner and mismatch sample and again under the DAC fault, so it takes a
-    shorter record than the rows' 50 cycles. Its 28 measured cycles still give each DAC more than the
-    measure's 20 transitions in each direction.
-    """
-    line = f".param cycles = {EDGE_DECK_CYCLES}"
-    if text.count(line) != 1:
-        raise ModelError(f"the edge deck has no single line '{line}'")
-    return text.replace(line, f".param cycles = {MODEL_EDGE_CYCLES}")
 
 
 def checked_edges(measured):
@@ -196,10 +170,12 @@ def block_figures(folder, header, netlist):
     dac = run_deck("model_dac", BENCHES / "dac_match.sp", folder, header, netlist, required=units)
     thresholds = [f"threshold{k}_v" for k in range(model.LEVELS)]
     quantizer = run_deck("model_quantizer", BENCHES / "model_quantizer.sp", folder, header, netlist,
-                         required=(*thresholds, "eld_ns"))
+                         required=thresholds)
+    edges = edge_figures(folder, header, netlist)
 
-    figures = {"eld_ns": quantizer["eld_ns"],
-               "edges": edge_figures(folder, header, netlist),
+    # the loop delay after the falling clock edge, DAC1's mean of both directions
+    figures = {"eld_ns": (edges["dac1"]["rise_ns"] + edges["dac1"]["fall_ns"]) / 2,
+               "edges": edges,
                "thresholds": [quantizer[name] for name in thresholds],
                "dac1": [1e-9 * dac[f"dac1_unit{k}_na"] for k in range(model.LEVELS)],
                "dac2": [1e-9 * dac[f"dac2_unit{k}_na"] for k in range(model.LEVELS)]}

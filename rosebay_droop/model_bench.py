@@ -40,10 +40,7 @@ def build_loop(figures, mode):
     period = PERIOD[mode]
     block = figures[mode]
     listed = sum(block["noise"][source] for source in NOISE_SOURCES)
-    edges = figures.get("edges")
-    switching = {}
-    if edges is not None:
-        switching = {f"edges{dac}": dac_edges_of(edges[f"dac{dac}"], period) for dac in (1, 2)}
+    switching = {f"edges{dac}": dac_edges_of(figures["edges"][f"dac{dac}"], period) for dac in (1, 2)}
     return model.Loop(period=period, **block["network"], dac1=tuple(figures["dac1"]), dac2=tuple(figures["dac2"]),
                       thresholds=tuple(figures["thresholds"]), delay=period / 2 + 1e-9 * figures["eld_ns"],
                       amplifier1=model.Amplifier(**block["amplifier1"]),
@@ -93,14 +90,9 @@ def report(figures, results, short):
 
     # The charges are those of the edge bench's fast-mode period.
     edges = figures["edges"]
-    print(f"dac_edges_measured = {int(edges is not None)}")
-    if edges is None:
-        print("model: no DAC edge bench, so both DACs switch both ways at eld_ns with no transition charge",
-              file=sys.stderr)
-    else:
-        for dac in (1, 2):
-            for name in EDGE_FIGURES:
-                print(f"dac{dac}_{name} = {edges[f'dac{dac}'][name]:.4g}")
+    for dac in (1, 2):
+        for name in EDGE_FIGURES:
+            print(f"dac{dac}_{name} = {edges[f'dac{dac}'][name]:.4g}")
     for dac in (1, 2):
         print(f"dac{dac}_spread_pct = {relative_spread(figures[f'dac{dac}']):.4g}")
     print(f"threshold_error_sigma_lsb = {threshold_spread(figures['thresholds']):.4g}")

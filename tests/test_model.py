@@ -383,50 +383,31 @@ class EdgeBench:
 
 def test_edge_bench_runs_its_deck_and_measures_its_record(tmp_path, monkeypatch):
     deck = tmp_path / "dac_edges.sp"
-    deck.write_text("* stand-in\n.param cycles = 50\n")
+    deck.write_text("* stand-in\n")
     runs = []
     bench = EdgeBench(edge_bench_figures())
     monkeypatch.setattr(blocks, "EDGE_DECK", deck)
     monkeypatch.setattr(blocks, "dac_edges", bench)
-    monkeypatch.setattr(blocks, "run_deck", lambda name, path, folder, header, netlist, edit:
-                        runs.append((name, path, edit(path.read_text()))))
+    monkeypatch.setattr(blocks, "run_deck", lambda name, path, folder, header, netlist: runs.append((name, path)))
     edges = blocks.edge_figures(tmp_path, "header.spice", "cells.spice")
-    assert runs == [("model_edges", deck, "* stand-in\n.param cycles = 32\n")]
+    assert runs == [("model_edges", deck)]
     assert bench.paths == [tmp_path / "dac_edges_record.txt"]
     assert edges["dac1"]["rise_ns"] == 0.402
     assert edges["dac2"]["charge_rms"] == 0.01
 
 
-def test_model_shortens_the_real_edge_deck():
-    text = blocks.EDGE_DECK.read_text()
-    shorter = blocks.shorter_edge_record(text)
-    assert ".param cycles = 32" in shorter and ".param cycles = 50" not in shorter
-    with pytest.raises(ModelError):
-        blocks.shorter_edge_record(text.replace(".param cycles = 50", ".param cycles = 40"))
-
-
-def test_edge_bench_half_present_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(blocks, "EDGE_DECK", tmp_path / "dac_edges.sp")
-    monkeypatch.setattr(blocks, "dac_edges", None)
-    assert blocks.edge_figures(tmp_path, "header.spice", "cells.spice") is None
-    monkeypatch.setattr(blocks, "dac_edges", EdgeBench(edge_bench_figures()))
-    with pytest.raises(ModelError):
+def test_edge_bench_failure_stops_the_model(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run_deck", lambda name, path, folder, header, netlist: None)
+    with pytest.raises(ModelError, match="dac_edges"):
         blocks.edge_figures(tmp_path, "header.spice", "cells.spice")
 
 
 def test_report_names_the_edges(capsys):
     figures = json.loads(SS_HOT.read_text())
     results = {mode: {"sndr_db": 60.0, "signal_dbfs": -6.0} for mode in model_bench.PERIOD}
-    model_bench.report(figures, results, {})
-    printed = capsys.readouterr()
-    assert "dac_edges_measured = 0" in printed.out
-    assert "dac1_rise_ns" not in printed.out
-    assert "eld_ns" in printed.err
-
     figures["edges"] = blocks.checked_edges(edge_bench_figures())
     model_bench.report(figures, results, {})
     lines = capsys.readouterr().out.splitlines()
-    assert "dac_edges_measured = 1" in lines
     assert "dac1_rise_ns = 0.402" in lines
     assert "dac2_charge_fall = -0.004" in lines
     assert "sndr_fast_db = 60" in lines
