@@ -60,8 +60,9 @@ cload6 d6 0 10f
 .save v(xdut.vcm) @m.xdut.xdac1.xu0_s0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac1.xret_p.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xdac2.xu0_s0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac2.xret_p.msky130_fd_pr__pfet_01v8_lvt[id]
 
-* The output currents peak for a few hundred picoseconds after each clock edge, and the solver's own
-* steps reach a sixteenth of a period between edges, which read the peaks about 10 % low.
+* The output currents peak for a few hundred picoseconds after each clock edge. In fast mode the solver's
+* own steps of up to a sixteenth of a period read the peaks about 10 % low and a 122 ps maximum step holds
+* them within 2 %, while in slow mode its own steps already do, so max_step is a sixteenth of a period there.
 .tran {period/16} {step_time+(settle_cycles+measured_cycles)*period} 0 {max_step}
 
 .csparam period={period}

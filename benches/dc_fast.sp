@@ -1,4 +1,4 @@
 Rosebay-Droop DC conversion, fast mode
-.param period=7.8125n fast_level={vdd} lead_in_cycles=64 max_step=122p
+.param period=7.8125n fast_level={vdd} lead_in_cycles=80 max_step=122p
 .include dc_conversion.spice
 .end

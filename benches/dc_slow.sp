@@ -1,4 +1,4 @@
 Rosebay-Droop DC conversion, slow mode
-.param period=31.25n fast_level=0 lead_in_cycles=48 max_step=122p
+.param period=31.25n fast_level=0 lead_in_cycles=32 max_step={period/16}
 .include dc_conversion.spice
 .end

@@ -54,7 +54,7 @@ cload6 d6 0 10f
 .save v(clk) v(inp) v(inn) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 .save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 
-* a maximum step that resolves the output currents' peaks, as in the DC conversion
+* the maximum step of the DC conversion in the same mode
 .tran {period/16} {(lead_in_cycles+record_cycles+1)*period} 0 {max_step}
 
 .csparam lead_in_cycles={lead_in_cycles}

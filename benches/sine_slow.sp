@@ -1,4 +1,4 @@
 Rosebay-Droop sine conversion, slow mode
-.param period=31.25n fast_level=0 max_step=122p
+.param period=31.25n fast_level=0 max_step={period/16}
 .include sine_conversion.spice
 .end

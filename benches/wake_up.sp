@@ -12,7 +12,7 @@ creference vref 0 2p
 
 * The clock runs at 32 MHz for the slow lead-in, then at 128 MHz from the falling edge where fast rises,
 * 100 ps edges through 50 ohm.
-.param slow_period=31.25n fast_period=7.8125n slow_cycles=48 fast_cycles=160
+.param slow_period=31.25n fast_period=7.8125n slow_cycles=32 fast_cycles=160
 .param switch_time={slow_cycles*slow_period}
 vclock_slow clockslow 0 pulse(0 {vdd} {slow_period/2} 100p 100p {slow_period/2-100p} {slow_period} {slow_cycles})
 vclock_fast clocksource clockslow pulse(0 {vdd} {switch_time+fast_period/2} 100p 100p {fast_period/2-100p} {fast_period})

@@ -83,7 +83,8 @@ xcm_dec cm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; filters the string's nois
 * vcm buffer
 * The ladder hangs about 12 pF on vcm behind its 12.5 kohm steps, and each rising clock edge draws about
 * 16 fC from it. On the 160 kohm string alone vcm took about 1 us to recover, so a two-stage amplifier
-* follows cm at about 5 MHz and holds vcm's mean with its gain.
+* drives vcm from cm. The ladder's taps settle back through vcm for about 100 ns after each disturbance,
+* and the output stage runs at 2 iu with a 0.5 pF miller capacitor to keep vcm within 0.5 mV meanwhile.
 xbuf_bias_src buf_bias_m gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; half of iu
 xbuf_bias_cas buf_bias pcas buf_bias_m vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; same density as the copies
 xbuf_bias buf_bias buf_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; diode for the tail and the sink
@@ -92,10 +93,10 @@ xbuf_in_cm buf_out1 cm buf_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2
 xbuf_in_vcm buf_mirror vcm buf_tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; matches in_cm
 xbuf_load_mirror buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirror load
 xbuf_load_out1 buf_out1 buf_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirror load
-xbuf_out vcm buf_out1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; iu at the loads' density
-xbuf_sink vcm buf_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; iu
-xbuf_cc buf_out1 buf_cz sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36  ; miller capacitor, 1 pf
-xbuf_rz buf_cz vcm vss sky130_fd_pr__res_high_po w=1.41 l=33.8  ; nulling resistor, 8 kohm
+xbuf_out vcm buf_out1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 2 iu at the mirror loads' density
+xbuf_sink vcm buf_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 2 iu
+xbuf_cc buf_out1 buf_cz sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81  ; miller capacitor, 0.5 pf
+xbuf_rz buf_cz vcm vss sky130_fd_pr__res_high_po w=1.41 l=16.9  ; nulling resistor, 4 kohm, near 1/gm of the output stage
 xcdec vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; holds vcm against each edge's kick
 
 * estimated wire load

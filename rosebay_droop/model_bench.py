@@ -33,7 +33,7 @@ SHORT_RECORD_LENGTH = 2048
 # DC conversion of the transistor bench: +0.5 of full scale measured after the wake-up lead-in, then
 # -0.5 measured after 32 settling cycles; the decks hold the same counts and print them
 DC_INPUT = 0.2
-DC_LEAD_IN = {"fast": 64, "slow": 48}
+DC_LEAD_IN = {"fast": 80, "slow": 32}
 DC_SETTLING = 32
 DC_MEASURED = 96
 

@@ -15,7 +15,7 @@ Rosebay-Droop is a supply-droop digitizer for an AI accelerator, built as an ana
                               thermometer, NRZ, half a period late
 ```
 
-Both integrators are active-RC. Each uses a fully differential three-stage amplifier with transconductance and capacitive feedback compensation (TCFC) and its own common-mode feedback. A series resistor Rs in the outer Miller path, sized to 1/gm of the stage it wraps, cancels the right-half-plane zero that otherwise sits near crossover ("A 18-mW, 20-MHz bandwidth, 12-bit continuous-time ΣΔ modulator using a power-efficient multi-stage amplifier", Section 3.1). DAC2 reaches the quantizer both through C2 and directly through Rz, which compensates the loop delay. A beta-multiplier bias with start-up feeds the amplifiers, and a V-to-I converter forces the bench reference across a res_high_po copy of the input resistors, so that the DAC unit current Iu = vref/Rref tracks them and the mean code equals vin/vref. The common-mode reference vcm = 0.9 V is Iu through 2.25·Rref.
+Both integrators are active-RC. Each uses a fully differential three-stage amplifier with transconductance and capacitive feedback compensation (TCFC) and its own common-mode feedback. A series resistor Rs in the outer Miller path, sized to 1/gm of the stage it wraps, cancels the right-half-plane zero that otherwise sits near crossover ("A 18-mW, 20-MHz bandwidth, 12-bit continuous-time ΣΔ modulator using a power-efficient multi-stage amplifier", Section 3.1). DAC2 reaches the quantizer both through C2 and directly through Rz, which compensates the loop delay. A beta-multiplier bias with start-up feeds the amplifiers, and a V-to-I converter forces the bench reference across a res_high_po copy of the input resistors, so that the DAC unit current Iu = vref/Rref tracks them and the mean code equals vin/vref. The common-mode reference vcm = 0.9 V is Iu through 2.25·Rref, which a two-stage amplifier buffers, so that the quantizer's kickback and the ladder's decoupling capacitors cannot slow it down.
 
 The second integrator is scaled for speed. R2 (4.00 kΩ) and Rz (4.50 kΩ) are a third of the plan's values and C2 (1.5625 pF) three times its value, which keeps c and moves the summing-node pole up. The capacitor bank's switches put about 0.55 pF (fast mode) on the node between C2 and Rz, whose charge comes through Rz but never reaches the summing node, so the direct step sees Rz·(1 + Cp/C2), 6.06 kΩ in fast mode and 5.35 kΩ in slow mode at tt. The DAC2 units are therefore 2.4·Iu rather than the 3·Iu of the loop table, which gives a2·τz = 1.23 in fast mode and 1.09 in slow mode, with a2 = 1.00 (both from the model's loop run at tt). The loop delay measured on the transistors, from the sampling edge to the end of OTA2's lag on the direct step, is about 0.62 T at tt.
 
@@ -34,7 +34,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices under `cells
 | ladder | res_high_po threshold ladder fed by Iu, centred on vcm |
 | dac1, dac2 | seven cascoded unit sinks each, with a switch cell (switch pair and driver) for every unit and PMOS return sources |
 | bias | beta multiplier with start-up and mode-switched outputs |
-| vtoi | V-to-I converter, Iu copies and vcm |
+| vtoi | V-to-I converter, Iu copies and the vcm buffer |
 
 ![ota1 as drawn](doc/ota1_layout.png)
 
@@ -128,18 +128,21 @@ The targets below are not part of CI.
 
 ## Verification
 
-Each figure of the specification is printed by a plain ngspice deck under `benches/`, named after the figure's prefix in `signoff/rosebay_droop.limits.toml`, or by a command bench that runs such decks. `rosebay_droop/dc_codes.py` takes the mean of 96 codes after 32 settling cycles for each input of the DC conversions. `ota1_loop` hands its `.noise` plot to `rosebay_droop/ota1_noise.py`, which sums every contribution inside OTA1 by hierarchy, so the estimate holds for the extracted netlist too. The loop benches close each integrator for DC through 1 GH inductors fed by sources that carry only the differential output, so the operating point exists with an unbalanced DAC code, the summing nodes stay at 0.9 V, and the inductors are open at the test frequencies.
+Each figure of the specification is printed by a plain ngspice deck under `benches/`, named after the figure's prefix in `signoff/rosebay_droop.limits.toml`, or by a command bench that runs such decks. `rosebay_droop/dc_codes.py` takes the mean of 96 codes for each input of the DC conversions, at the positive input after a wake-up lead-in (80 cycles in fast mode, 32 in slow mode) and at the negative input 32 cycles after the step. `ota1_loop` hands its `.noise` plot to `rosebay_droop/ota1_noise.py`, which sums every contribution inside OTA1 by hierarchy, so the estimate holds for the extracted netlist too. The loop benches close each integrator for DC through 1 GH inductors fed by sources that carry only the differential output, so the operating point exists with an unbalanced DAC code, the summing nodes stay at 0.9 V, and the inductors are open at the test frequencies.
 
 The behavioural model is the command bench `model` (`rosebay_droop/model_bench.py`). At its corner and mismatch sample it runs three decks through the sign-off's header and netlist. `benches/model_loop.sp` takes the integrators' network values, the resonator's transadmittance at its zero (fitted as a conductance behind a one-pole lag), each amplifier's gain in place (fitted as a DC gain, a gain-bandwidth and a second pole) and the `.noise` density of the input resistors, OTA1, DAC1's sinks and return sources and the resonator over the band, in both modes. `benches/dac_match.sp` gives the current of each unit of DAC1 and DAC2, and `benches/model_quantizer.sp` the threshold of each comparator and the delay from the falling clock edge to the DAC switches. `rosebay_droop/model.py` then integrates the continuous-time loop exactly between clock edges, with both DACs' NRZ pulses delayed by the measured delay and 5 ps rms of jitter, and the SNDR is taken from an 8192-sample record with a −6 dBFS tone in bin 67. Every figure it prints is a model figure, and its noise densities are `.noise` estimates.
 
-The DC conversions `dc_fast` and `dc_slow` are command benches (`rosebay_droop/conversion_bench.py`). Each runs the model's three block decks at its corner, then the whole modulator's DC conversion (`benches/dc_fast.sp` or `dc_slow.sp`) with the drain current of every output device of both amplifiers saved at the simulator's own time points, and prints:
+The DC conversions `dc_fast` and `dc_slow` are command benches (`rosebay_droop/conversion_bench.py`). Each runs the model's three block decks at its corner, then the whole modulator's DC conversion (`benches/dc_fast.sp` or `dc_slow.sp`) with the drain current of every output device of both amplifiers saved at the simulator's own time points, which a maximum step of 122 ps in fast mode keeps close enough to resolve the current peaks, and prints:
 
 | figure | what it is |
 |---|---|
 | `error_pos_pct`, `error_neg_pct`, `power_mw`, `eld_ns` | the conversion's figures as before |
 | `gain_model`, `gain_transistor`, `gain_error_pct` | the mean-code gain between −0.5 and +0.5 of full scale from the model with this corner's block figures and from the same transistor conversion (fast mode) |
 | `ota1_current_ratio`, `ota2_current_ratio` | the peak net current of each amplifier's output devices over the measured cycles against its output stage's standing current, worse side (`rosebay_droop/output_current.py`) |
-| `replay_rms_lsb` | the rms difference between OTA2's differential output at each sampling edge and the model's loop filter driven by the same codes and input, over each measured window after a least-squares fit of the model's initial states, an offset at each integrator and the input's gain (`rosebay_droop/replay.py`) |
+| `wake_up_cycles` | the clock cycles from the first edge after the operating point, with every set-reset latch set, until a DAC1 and a DAC2 unit current and both DACs' return currents hold within 0.1 % of their final values, vcm within 0.5 mV and every code is a valid thermometer code (`rosebay_droop/wake_up.py`); each figure is taken as its mean over each cycle, its final value as the mean over the last 32 cycles of the first window, and the bench fails if the wake-up outlasts the lead-in |
+| `replay_rms_lsb` | the rms difference between OTA2's differential output at each sampling edge and the model's loop filter driven by the same codes and input, over each measured window after a least-squares fit of the model's initial states, an offset at each integrator and the input's gain (`rosebay_droop/replay.py`), and the same over each window alone as `replay_pos_lsb` and `replay_neg_lsb` |
+
+The bench `wake_up` (`benches/wake_up.sp`, tt) runs the whole modulator in slow mode for 32 cycles from its operating point, raises `fast` at a falling clock edge where the clock changes to 128 MHz, and prints `mode_change_cycles`, the same wake-up figure counted from the first fast-mode edge (`rosebay_droop/wake_up.py`).
 
 A white difference of 0.1 LSB rms at the quantizer adds 12 % to the shaped quantization noise, which costs the noiseless model 0.5 dB, so the project rows `replay_fast` and `replay_slow` hold the replay to 0.1 LSB. `make sine` and `make sine-slow` run the same command bench on the 2048-sample sine record at tt and ss_hot, and print the transistor record's SNDR, the noiseless model's SNDR on the same tone and its spread over eight tone phases, and the SNDR that the model misses when the replay difference is added at its quantizer.
 
