@@ -29,7 +29,7 @@ pending:
 clean:
 	rm -rf build
 
-untrimmed:
+untrimmed: layout
 	signoff sim $(CONFIG) dc_fast --corner ff_hot,ss_hot --at trim=4 --out build/untrimmed
 
 sine: layout
@@ -39,8 +39,8 @@ sine-slow: layout
 	signoff sim $(EXTRA) sine_slow --corner tt,ss_hot --out build/sine_slow
 
 # Every bench runs even when an earlier one misses a row, and the target fails if any did.
-crossed:
-	status=0; for bench in ota1_loop ota2_loop direct_step vtoi_loop startup comparator dac_match; do \
+crossed: layout
+	status=0; for bench in ota1_loop ota2_loop direct_step vtoi_loop startup comparator dac_match dac_edges; do \
 	    signoff sim $(EXTRA) $$bench --samples 0 --corner $(CROSSED) --out build/crossed/$$bench || status=1; done; \
 	signoff sim $(EXTRA) dc_slow --corner ss_cold,ff_hot --out build/crossed/dc_slow || status=1; exit $$status
 
@@ -58,4 +58,5 @@ picture: layout
 plots: layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/plots/model || test -s build/plots/model/spec/model/tt/model_parameters.json
 	signoff sim $(CONFIG) ota1_loop --corner tt --out build/plots/ota1_loop || test -s build/plots/ota1_loop/spec/ota1_loop/tt/ota1_loop_gain_1.txt
+	signoff sim $(CONFIG) dc_fast --corner tt --out build/plots/dc_fast || test -s build/plots/dc_fast/spec/dc_fast/tt/dc_codes.txt
 	PYTHONPATH=$(CURDIR) python3 doc/plots.py

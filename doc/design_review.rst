@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added two cases later. Rows R13 to R17 are cases that the first whole circuit, the crossed corners and the model showed, and rows R18 to R28 come from a review of the built design and of the changed plan (resonator, slow-mode output current, one DC conversion per corner). Each finding below has a failing case that was worked by hand or with a behavioural loop, a severity, the fix taken into the design, and the bench, row or fault that shows the fix holds. Rows marked pending are listed in ``signoff/pending`` until they are met.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added two cases later. Rows R13 to R17 are cases that the first whole circuit, the crossed corners and the model showed, rows R18 to R28 come from a review of the built design and of the changed plan (resonator, slow-mode output current, one DC conversion per corner), and rows R29 to R35 from a comparison of transistor sine records with the model. Each finding below has a failing case that was worked by hand or with a behavioural loop, a severity, the fix taken into the design, and the bench, row or fault that shows the fix holds. Rows marked pending are listed in ``signoff/pending`` until they are met.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R20
      - ``spectrum.py`` reports a harmonic as the sum of its lobe bins, which in a shaped floor is mostly noise, so a record with no distortion reads HD3 near −61 dBc.
      - medium
-     - A harmonic is to be read as its power above the local floor, with tests of a shaped-noise record with and without a known third harmonic.
-     - planned with the CI and bench work that follows
+     - A harmonic is read as its power above the local floor, or given as the floor with a flag when it does not stand above it.
+     - pytest, with a shaped-noise record with and without a known third harmonic
    * - R21
      - The model samples noise from 1 to 4 MHz (0.25 to 1 MHz slow), so flicker below never reaches it, and DAC1's return sources (104 µm² per Iu) make DAC1 twice the input resistors' noise.
      - medium
@@ -120,8 +120,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R22
      - Rising and falling codes reach the DAC switches through different numbers of stages, some 40 to 80 ps apart by estimate, an error that the loop does not shape and the model applies as one delay.
      - medium
-     - Separate rising and falling delays measured and applied in the model, and the stages equalized within 10 ps. Extra edge delays fitted to the tt replay of the DC record did not explain its difference (design notes).
-     - planned with the CI and bench work that follows
+     - Separate rising and falling delays measured and applied in the model, and the stages equalized within 10 ps (R29).
+     - ``dac_edges``, ``model``
    * - R23
      - ``comparator.sp`` keeps the first-cut Rz, C2 and DAC2 units, and ``model_quantizer.sp`` loads the V-to-I outputs with 10 kΩ and feeds the DAC switches from bench sources.
      - medium
@@ -152,3 +152,38 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - low
      - No unit changes with mode in the chosen design, so ``dac_match`` and the model's DAC deck measure the one set that both modes use.
      - ``dac_match``, ``model``
+   * - R29
+     - At ss_hot in fast mode the noiseless transistor sine record (−6 dBFS, bin 17 of 2048) gave 55.7 dB against 59.0 to 65.3 dB from the noiseless model over eight tone phases, with a flat in-band floor and HD2 near −65 dBc: an unshaped error at the input. A DAC1 unit changed sides 402 ps after the falling clock edge for a rising code bit and 344 ps for a falling one, because a rising bit crossed two stages more through the retiming latch and the switch driver, and the model took one delay for both.
+     - high
+     - The retiming latch drives a complementary pair of code lines from two mirror-image clocked inverters, and the switch cells raise each gate from the falling line of the pair, so both directions pass the same stages. The output pins hang on their own inverters, because a pin load on one line of the pair skews it by about 2 ps a femtofarad. The model takes a delay for each direction and a charge for each transition from ``dac_edges`` at its corner, for both DACs.
+     - ``dac_edges`` rows ``dac1_edge_skew`` (at most 10 ps) and ``dac1_charge_rms`` (at most 0.003 of a unit charge) at four corners; ``model``; the transistor sine records of ``make sine`` and ``make sine-slow`` (``sine_records``, pending)
+   * - R30
+     - The benches measured before the bias had settled. The operating point left the set-reset latches balanced at mid-rail, and the first clock edges kicked DAC2's unit and return-source gates (time constants of about 100 and 300 ns) and vcm (about 1 µs behind the string and the ladder), so the first DC window read the replay at 0.213 LSB against 0.059 for the second.
+     - high
+     - The conversion benches hold the latches decided in the operating point and begin measuring after a lead-in longer than the measured wake-up. DAC2's reference diode is a whole unit at 2.4 Iu, its return sources are drawn at half length on a 2 Iu diode, and a two-stage buffer drives vcm from the reference string.
+     - ``dc_fast`` and ``dc_slow`` print the wake-up cycles, rows ``wake_up_fast``, ``wake_up_slow``; ``wake_up`` after a change from slow to fast mode, row ``wake_up_mode``
+   * - R31
+     - The DC replay fits initial states, a DC term at each integrator and the input's gain over each window, which absorbs most of what a wrong model makes: a loop without the resonator replays at 0.044 LSB while it costs 3.4 dB.
+     - high
+     - The replay stays a diagnostic. The model is judged on the transistor sine records, whose SNDR must lie within the noiseless model's spread over eight tone phases and whose floor must lie within 3 dB of the model's mean in each of three band segments.
+     - ``make sine``, ``make sine-slow`` (``sine_records``, pending); pytest with a loop that lacks the resonator
+   * - R32
+     - The replay's tests passed with the replay shifted by one edge, the DAC delay ignored, the tone's sine and cosine swapped or the gain column dropped, and five tests could never fail.
+     - medium
+     - The tests build the transistor side from a closed loop of the model itself with a known error and fail on each of those slips.
+     - pytest
+   * - R33
+     - The output currents were read at the solver's own points, up to 488 ps apart in fast mode, while the peaks last a few hundred picoseconds.
+     - medium
+     - The fast-mode conversion runs with a 122 ps maximum step, which reads the peaks within 2 % of finer steps at tt, and the currents are read over the measured cycles only. Slow mode's own steps already resolve them.
+     - ``dc_fast``, ``dc_slow`` output-current rows
+   * - R34
+     - The README and datasheet described an older design than the one CI ran, with figures from several runs.
+     - medium
+     - The datasheet holds one results table, taken from one full CI run of the present design and named in its caption, with the transistor sine records beside the model's SNDR rows. The README points to it.
+     - the datasheet against the CI run it names
+   * - R35
+     - Slow mode keeps OTA2 at its fast-mode bias, Rs, Cm1 and Cm2, which the mode pin's description does not cover, and slow-mode power rose from 1.99 to 4.67 mW.
+     - medium
+     - Impedance scaling of the second integrator in slow mode (R2, Rz and the sense resistors four times longer, DAC2 a quarter) so that OTA2's loads and bias fall by four together.
+     - planned with the slow-mode work that follows; ``dc_slow`` power and output currents

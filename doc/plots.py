@@ -18,6 +18,7 @@ BUILD = ROOT / "build"
 DOC = ROOT / "doc"
 MODEL_RUN = BUILD / "plots/model/spec/model/tt"
 LOOP_RUN = BUILD / "plots/ota1_loop/spec/ota1_loop/tt"
+DC_RUN = BUILD / "plots/dc_fast/spec/dc_fast/tt"
 MODES = ("fast", "slow")
 SIZE = (6.4, 3.6)
 VDD = 1.8
@@ -92,7 +93,7 @@ def transfer_plot(figures):
         codes = model.simulate(loop, cycles, dc=level * model.FULL_SCALE, jitter=False, noise=False)
         means.append(codes[model_bench.DC_SETTLING:].mean())
     axis.plot(inputs, np.array(means) - inputs, marker="o", ms=3, label="model, fast mode")
-    codes = measure_codes(read_codes(MODEL_RUN / "dc_codes.txt"), VDD, model_bench.DC_LEAD_IN["fast"],
+    codes = measure_codes(read_codes(DC_RUN / "dc_codes.txt"), VDD, model_bench.DC_LEAD_IN["fast"],
                           model_bench.DC_SETTLING)
     axis.plot([0.5, -0.5], [codes["signed_error_pos_pct"] / 50, codes["signed_error_neg_pct"] / 50], "s",
               label="transistors, schematic with extracted ota1")

@@ -54,50 +54,7 @@ The drawn ota1 is 172.3 by 73.2 µm (12,613 µm², from the GDS that `make layou
 
 ## Results
 
-The table below comes from `.ci/run` in a fresh clone with an empty HOME on the design before the resonator, the 1.3 % longer Rref and the slow-mode bias change (commit f14669d), and has not been taken again from a run of the present design, whose DC, current and replay figures are given after it, at the four corners of the locked limits: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). Worst is the worst corner's value, and the rows with samples give the worst sample or the statistic that the row names. Every bench that holds the first integrator simulates the extracted ota1, with the other blocks as schematics. The model rows come from the model bench, whose block runs use the same netlists.
-
-| row | figure | limit | tt | worst | run |
-|---|---|---|---|---|---|
-| ota1_pm | OTA1 loop phase margin, fast mode, in signoff/ota1.toml | ≥ 50° | 90.0° | 80.2° (ff_hot) | extracted ota1, light deck |
-| ota1_ugf | OTA1 loop unity-gain frequency, fast mode | ≥ 150 MHz | 272.7 MHz | 197.9 MHz (ss_hot) | schematic, ota1 extracted |
-| ota1_pm | OTA1 loop phase margin, fast mode | ≥ 50° | 90.0° | 80.2° (ff_hot) | schematic, ota1 extracted |
-| ota1_pm_slow | OTA1 loop phase margin, slow mode | ≥ 50° | 89.7° | 87.2° (ff_hot) | schematic, ota1 extracted |
-| ota1_cm_pm | OTA1 CMFB loop phase margin, fast mode | ≥ 45° | 63.6° | 59.6° (ff_hot) | schematic, ota1 extracted |
-| ota1_cm_pm_slow | OTA1 CMFB loop phase margin, slow mode | ≥ 45° | 74.7° | 74.7° (tt) | schematic, ota1 extracted |
-| rs_pm_gain | phase margin gained by Rs, fast mode (stretch) | ≥ 15° | 28.3° | 23.3° (ff_hot) | schematic, ota1 extracted |
-| ota2_pm | OTA2 loop phase margin, fast mode | ≥ 50° | 75.3° | 70.2° (ss_cold) | schematic, ota1 extracted |
-| ota2_pm_slow | OTA2 loop phase margin, slow mode | ≥ 50° | 70.8° | 63.1° (ff_hot) | schematic, ota1 extracted |
-| ota2_cm_pm | OTA2 CMFB loop phase margin, fast mode | ≥ 45° | 74.5° | 71.9° (ff_hot) | schematic, ota1 extracted |
-| ota2_cm_pm_slow | OTA2 CMFB loop phase margin, slow mode | ≥ 45° | 69.9° | 68.9° (ff_hot) | schematic, ota1 extracted |
-| direct_lag | OTA2 lag on the direct step, fast mode (not met) | ≤ 0.05 T | 0.082 T | 0.111 T (ss_hot) | schematic, ota1 extracted |
-| direct_lag_slow | OTA2 lag on the direct step, slow mode (not met) | ≤ 0.05 T | 0.083 T | 0.097 T (ss_hot) | schematic, ota1 extracted |
-| vtoi_pm | V-to-I loop phase margin | ≥ 45° | 64.7° | 64.6° (ff_hot) | schematic |
-| bias_startup | bias settling after a 100 µs supply ramp | ≤ 10 µs | 0 µs | 0 µs (tt) | schematic, ota1 extracted |
-| bias_live | final bias current against the live operating point | ≤ 5 % | 0.0000 % | 0.0003 % (ff_hot) | schematic, ota1 extracted |
-| comp_offset_sigma | centre comparator offset sigma, 30 samples | ≤ 0.2 LSB | 0.076 LSB | 0.100 LSB (ff_hot) | schematic |
-| comp_offset_top_sigma | +3 LSB comparator offset sigma, 30 samples | ≤ 0.2 LSB | 0.114 LSB | 0.149 LSB (ss_hot) | schematic |
-| comp_offset_bottom_sigma | −3 LSB comparator offset sigma, 30 samples | ≤ 0.2 LSB | 0.124 LSB | 0.156 LSB (ss_hot) | schematic |
-| comp_decision | comparator decision and SR latch | ≤ 2.5 ns | 0.39 ns | 0.62 ns (ss_hot) | schematic |
-| dac1_spread | DAC1 unit spread, mean of 30 samples (tt, ss_cold) | ≤ 0.07 % | 0.057 % | 0.068 % (ss_cold) | schematic |
-| dac2_spread | DAC2 unit spread, mean of 30 samples (tt, ss_cold) | ≤ 0.5 % | 0.218 % | 0.260 % (ss_cold) | schematic |
-| dc_fast_pos | fast mode, +0.5 of full scale, mean-code error | ≤ 1 % FS | 0.10 % | 0.39 % (ff_hot) | schematic, ota1 extracted |
-| dc_fast_neg | fast mode, −0.5 of full scale, mean-code error | ≤ 1 % FS | 0.05 % | 0.10 % (ss_cold) | schematic, ota1 extracted |
-| loop_delay | falling clock edge to DAC1 switching | ≤ 0.78 ns | 0.29 ns | 0.43 ns (ss_cold) | schematic, ota1 extracted |
-| power_fast | supply power, fast mode, tt only | ≤ 11 mW | 6.33 mW |  | schematic, ota1 extracted |
-| dc_slow_pos | slow mode, +0.5 of full scale, tt only | ≤ 1 % FS | 0.099 % |  | schematic, ota1 extracted |
-| dc_slow_neg | slow mode, −0.5 of full scale, tt only | ≤ 1 % FS | 0.099 % |  | schematic, ota1 extracted |
-| sndr_fast | SNDR, fast mode, −6 dBFS, 5 samples | ≥ 54 dB | 56.7 dB | 55.1 dB (ss_hot) | model |
-| sndr_slow | SNDR, slow mode, −6 dBFS, 5 samples | ≥ 54 dB | 56.8 dB | 56.4 dB (ff_hot) | model |
-| sndr_fast_stretch | SNDR, fast mode (stretch, not met) | ≥ 57 dB | 56.7 dB | 55.1 dB (ss_hot) | model |
-| model_gain | mean-code gain, model against transistors | ≤ 2 % | 0.30 % | 0.90 % (ff_hot) | model and schematic, ota1 extracted |
-
-In that run `signoff/ota1.toml` ended in SIGNOFF PASS: zero DRC errors in the KLayout and Magic decks, an LVS match of 67 devices and 11 ports, 839 fF of extracted wiring capacitance, an area of 12,613 µm², and `ota1_pm` met on the extracted netlist. `signoff/rosebay_droop.toml` ends in SIGNOFF OPEN, with the two direct-lag rows failing, both listed in `signoff/pending`. The stretch row `sndr_fast_stretch` is printed as missed in 9 of its 20 samples and gates nothing.
-
-All four planted faults were caught in the same run. The Rs fault (Rs ten times too long in the schematic and the layout script) took `ota1_pm` to 13.2° at ss_cold, the metal bridge across Rs failed LVS, the disabled start-up left the bias 100 % off its live state at ss_cold, and the 10 % wide DAC1 unit took the model's fast-mode SNDR to 41.7 to 44.3 dB in all 20 samples.
-
-The model's block runs print figures that no row holds. At tt OTA1 has 65.5 dB of gain in place and a gain-bandwidth of 526 MHz in fast mode, OTA2 55.1 dB and 738 MHz, and the delay from the falling clock edge to the DAC switches is 0.29 ns. Over the band, the input-referred noise is 18.2 nV/√Hz from the input resistors, 6.9 nV/√Hz from OTA1 and 34.8 nV/√Hz from DAC1's unit sinks and return sources, 39.9 nV/√Hz with every source (fast mode, `.noise` estimates). DAC1 dominates, which the plan's noise budget did not expect. The loop benches also print OTA1's DC gain under Tian's injection, 71.8 dB at tt and 65.4 dB at ff_hot, and its input noise at 1 MHz, 7.9 nV/√Hz at tt (a `.noise` estimate). Supply power in fast mode is 11.46 mW at ff_hot, where no limit applies, and 3.90 mW at ss_cold.
-
-The model and the transistors are compared in `doc/datasheet.rst`. The DC conversions replay the transistor codes through the model's loop filter. In slow mode the difference at OTA2's output is 0.041 LSB at tt, within the 0.1 LSB that costs the noiseless model 0.5 dB. In fast mode it is 0.156 to 0.296 LSB, and `replay_fast` stands in `signoff/pending`. The replay is a diagnostic and confirms nothing on its own, since its fit takes up most of what a wrong model makes; the model is confirmed only on the sine records. A rerun of the tt record with a relative tolerance of 1e-4 left the difference as it was, so it belongs to the circuit or the model and not to the solver. On the sine record at ss_hot in fast mode (`make sine`, schematic with the extracted ota1, noiseless, bin 17 of 2048) the transistors give 55.7 dB, the noiseless model 65.3 dB on the same tone (59.0 to 65.3 dB over eight tone phases), and the model with the replay difference (0.53 LSB rms) added at its quantizer 55.1 dB, so the model misses 10.2 dB there and the replay accounts for the transistors within 0.6 dB. The record at tt and the slow-mode records had not finished (`sine_records` in `signoff/pending`). OTA2's peak output current is 0.68 to 1.22 of its standing current in fast mode and 0.90 in slow mode, against the rule's 0.5, from capacitive peaks after each clock edge, and three attempts on its output stage did not meet the rule at ss_cold, so its rows are pending. OTA2's lag on the direct step is 0.083 to 0.112 T in fast mode, still over the 0.05 T of the plan, while in slow mode, where OTA2 now keeps its fast-mode bias, it is about 0.02 T. The crossed corners of the specification's ranges, their results and the design failures met on the way are in `doc/design_notes.rst`.
+Every figure of the specification, its limit, its typical and worst values and the run that made it are in the datasheet, `doc/datasheet.rst`, taken from one full CI run of the present design. Items not met yet are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -120,19 +77,22 @@ The targets below are not part of CI.
 | target | what it runs |
 |---|---|
 | `make layout` | the Magic script of ota1 |
-| `make picture` | `doc/ota1_layout.png` from the built GDS |
-| `make sine`, `make sine-slow` | the whole modulator at tt and ss_hot with a −6 dBFS tone in bin 17 of 2048 samples after 64 settling cycles, its SNDR from `rosebay_droop/spectrum.py`, and the replay through the model described under Verification |
+| `make picture` | `doc/ota1_layout.png` from the built GDS, through KLayout's Python module (`$PYTHON_EXE`) |
+| `make sine` | the whole modulator in fast mode at tt, ss_hot and ss_cold with a −6 dBFS tone in bin 17 of 2048 samples after a 64-cycle lead-in, compared with the model as described under Verification |
+| `make sine-slow` | the same in slow mode at tt and ss_hot |
 | `make crossed` | each block's shortest bench at the six crossed corners of `benches/extra.toml`, and `dc_slow` at ss_cold and ff_hot |
 | `make untrimmed` | the fast-mode DC bench with trim code 4 at ff_hot and ss_hot |
-| `make plots` | the model and `ota1_loop` at tt, then the datasheet's plots from them and from the two sine runs (`doc/plots.py`, which needs matplotlib) |
+| `make plots` | the model, `ota1_loop` and `dc_fast` at tt, then the datasheet's plots from them and from the tt sine runs (`doc/plots.py`, which needs matplotlib) |
 
 ## Verification
 
 Each figure of the specification is printed by a plain ngspice deck under `benches/`, named after the figure's prefix in `signoff/rosebay_droop.limits.toml`, or by a command bench that runs such decks. `rosebay_droop/dc_codes.py` takes the mean of 96 codes for each input of the DC conversions, at the positive input after a wake-up lead-in (80 cycles in fast mode, 32 in slow mode) and at the negative input 32 cycles after the step. `ota1_loop` hands its `.noise` plot to `rosebay_droop/ota1_noise.py`, which sums every contribution inside OTA1 by hierarchy, so the estimate holds for the extracted netlist too. The loop benches close each integrator for DC through 1 GH inductors fed by sources that carry only the differential output, so the operating point exists with an unbalanced DAC code, the summing nodes stay at 0.9 V, and the inductors are open at the test frequencies.
 
-The behavioural model is the command bench `model` (`rosebay_droop/model_bench.py`). At its corner and mismatch sample it runs three decks through the sign-off's header and netlist. `benches/model_loop.sp` takes the integrators' network values, the resonator's transadmittance at its zero (fitted as a conductance behind a one-pole lag), each amplifier's gain in place (fitted as a DC gain, a gain-bandwidth and a second pole) and the `.noise` density of the input resistors, OTA1, DAC1's sinks and return sources and the resonator over the band, in both modes. `benches/dac_match.sp` gives the current of each unit of DAC1 and DAC2, and `benches/model_quantizer.sp` the threshold of each comparator and the delay from the falling clock edge to the DAC switches. Where the DAC edge bench (`benches/dac_edges.sp`) is present, it gives each DAC's switching delay after the falling clock edge for rising and for falling code bits and the charge that each transition carries, as a mean for each direction and an rms spread; without it both DACs switch both ways at the quantizer deck's delay with no charge, and the bench prints `dac_edges_measured = 0`. `rosebay_droop/model.py` then integrates the continuous-time loop exactly between every clock and DAC edge, adds each transition's charge at its DAC's summing node, applies 5 ps rms of jitter to the DAC edges, and the SNDR is taken from an 8192-sample record with a −6 dBFS tone in bin 67. Every figure it prints is a model figure, and its noise densities are `.noise` estimates.
+The behavioural model is the command bench `model` (`rosebay_droop/model_bench.py`, with the block runs and their fits in `rosebay_droop/blocks.py`). At its corner and mismatch sample it runs four decks through the sign-off's header and netlist. `benches/model_loop.sp` takes the integrators' network values, the resonator's transadmittance at its zero (fitted as a conductance behind a one-pole lag), each amplifier's gain in place (fitted as a DC gain, a gain-bandwidth and a second pole) and the `.noise` density of the input resistors, OTA1, DAC1's sinks and return sources and the resonator over the band, in both modes. `benches/dac_match.sp` gives the current of each unit of DAC1 and DAC2, `benches/model_quantizer.sp` the threshold of each comparator, and `benches/dac_edges.sp` each DAC's switching delay after the falling clock edge for rising and for falling code bits and the charge that each transition carries, as a mean for each direction and an rms spread. `rosebay_droop/model.py` then integrates the continuous-time loop exactly between every clock and DAC edge, adds each transition's charge at its DAC's summing node with a spread drawn from a fixed seed, applies 5 ps rms of jitter to the DAC edges, and the SNDR is taken from an 8192-sample record with a −6 dBFS tone in bin 67. Every figure it prints is a model figure, and its noise densities are `.noise` estimates.
 
-The DC conversions `dc_fast` and `dc_slow` are command benches (`rosebay_droop/conversion_bench.py`). Each runs the model's three block decks at its corner, then the whole modulator's DC conversion (`benches/dc_fast.sp` or `dc_slow.sp`) with the drain current of every output device of both amplifiers saved at the simulator's own time points, which a maximum step of 122 ps in fast mode keeps close enough to resolve the current peaks, and prints:
+The bench `dac_edges` drives both DACs from the quantizer cell itself, with its clock buffer, the code lines' wire loads and the DACs' own references, under a sine that makes every unit change sides both ways. `rosebay_droop/dac_edges.py` times each unit's crossing of its two switch currents from the falling clock edge and integrates its differential current less an ideal step over 2 ns either side, in units of the unit current times the period. The rows `dac1_edge_skew` and `dac1_charge_rms` hold DAC1's figures at the four corners, and DAC2's are printed.
+
+The DC conversions `dc_fast` and `dc_slow` are command benches (`rosebay_droop/conversion_bench.py`). Each runs the model's four block decks at its corner, then the whole modulator's DC conversion (`benches/dc_fast.sp` or `dc_slow.sp`) with the drain current of every output device of both amplifiers saved at the simulator's own time points, which a maximum step of 122 ps in fast mode keeps close enough to resolve the current peaks, and prints:
 
 | figure | what it is |
 |---|---|
