@@ -204,6 +204,82 @@ Start-up bench loads
 V-to-I loop margin
    With a 1 pF compensation capacitor the V-to-I loop had 46.7° of phase margin. It uses 2 pF.
 
+Bias kicked at wake-up
+   The whole modulator's operating point has no clock, so its loop is open at DC and both integrators sit at their rails. In a scratch copy of ``dc_fast`` at tt with the latches set (schematic with the extracted ota1, +0.25 of full scale, 256 cycles), out1 and out2 started within 20 mV of the rails, OTA2's summing nodes at 1.67 V and 0.11 V, the DAC2 units on the low side with their cascodes and sinks in triode, and the positive return source with 0.13 V across it. Once the clock ran, the loop left the rails within about 16 cycles. The units that came out of triode returned their gate charge to the unit gate, which rose by 32 mV in the first cycle and carried the DAC2 units 19 % high. The return source's drain fell by 0.77 V over the same cycles and pulled pb down by 10 mV, 5.7 % more return current, and the cascode bias rose by 0.35 V. DAC1's summing nodes stay near the input common mode through Rin, so DAC1 moved by 0.07 % at most, in the first cycle.
+
+   With 11 pF of return-source gates on pb, the return currents then took 184 cycles to come within 0.1 % of their mean over the last 32 cycles of the run, and the unit currents 65 cycles. vcm had a second cause, described in the next entry. In a scratch bias deck (the bias cell, the V-to-I converter, both DACs with their outputs held at 0.9 V and the quantizer with its clock stopped), a 20 fC charge step on each node measured the time constants below, as the time to recover to 1/e and to a tenth of the step (schematic).
+
+   .. list-table:: Recovery after a 20 fC step (scratch bias deck)
+      :header-rows: 1
+
+      * - Node
+        - Before, tt
+        - After, tt
+        - After, ss_cold
+        - After, ss_hot
+        - After, ff_hot
+      * - DAC2 pb
+        - 351 and 889 ns
+        - 44 and 102 ns
+        - 39 and 89 ns
+        - 54 and 124 ns
+        - 52 and 126 ns
+      * - DAC2 unit gate
+        - 103 and 238 ns
+        - 47 and 106 ns
+        - 43 and 98 ns
+        - 60 and 137 ns
+        - 54 and 122 ns
+      * - vcm, first buffer
+        - 17 and 349 ns
+        - 11 and 28 ns
+        - 11 and 28 ns
+        - 15 and 40 ns
+        - 9 and 28 ns
+
+   An AC impedance run of the same deck at tt gave the same picture: pb 321 ns behind 31 kΩ before and 42 ns behind 16 kΩ after, the unit gate 101 ns behind 30 kΩ before and 45 ns behind 12 kΩ after, and vcm 1.03 µs behind 79 kΩ before and 200 Ω at low frequency with the first buffer of the next entry. DAC1's pb (286 ns) and unit gate (1.6 µs, about 55 pF of unit sinks) are as slow as DAC2's were, but nothing kicks them, and they are left as drawn.
+
+   The DAC2 reference diode is now a whole unit, sink and cascode, fed 2.4 Iu by a V-to-I copy 2.4 times wider, which gives the unit gate 2.4 times the conductance. The return sources are drawn at L = 4 µm instead of 8 µm with half the width, a quarter of the gate area on pb, and the pb diode runs at 2 Iu. Both add 2.4 Iu, about 25 µW at tt.
+
+vcm and the quantizer's kickback
+   vcm fed the ladder's centre, and through its 12.5 kΩ steps the ladder hangs six 2 pF tap capacitors on it, so vcm's 160 kΩ string recovered with a time constant of about 1 µs. Each rising clock edge draws charge from vcm and the taps as the comparators' clocked tails turn their input pairs on, and most of it returns at the falling edge. In a scratch deck of the quantizer with vcm held by a source (tt, ±0.1 V at its inputs), each rising edge drew 16.1 fC from vcm and the falling edge returned 13.6 fC. In the whole modulator that was a 7 mV square wave on vcm at the clock rate, and since the first edge starts it from the operating point, vcm's cycle mean began 3.9 mV low and was still 0.34 mV off after 192 cycles (the scratch copy of the previous entry). A string with more current or less capacitance would cost tens of microwatts for each halving of the time constant. A two-stage amplifier in ``cells/vtoi.spice`` now drives vcm from the string, whose top is now the node cm.
+
+   Its first version had half of Iu in its input pair, Iu in its output stage and a 1 pF Miller capacitor. In ``dc_fast`` at ss_hot (schematic with the extracted ota1) vcm's cycle mean began 4.0 mV low, overshot by 0.9 mV around cycle 40 and took 62 cycles to come within 0.5 mV, 2 short of the 64-cycle lead-in of that run, and 40 cycles at tt. A longer record at ss_hot with more nodes saved showed the ladder's taps settling back through vcm for about 100 ns after the first edges (refp3 4.3 mV low at cycle 16 and 0.19 mV high at cycle 80), while cm held within 0.05 mV, so the buffer's output impedance near 1 MHz let the ladder's current move vcm. The output stage now runs at 2 Iu with a 0.5 pF Miller capacitor and a 4 kΩ nulling resistor, for about 25 µW in all at tt, and vcm's wake-up at ss_hot fell to 14 cycles in a scratch copy of the DC deck (161 cycles, default steps). After a 20 fC step on vcm in the scratch bias deck, vcm came within 1/e of the step in 6.5 to 9.8 ns and within 1 % in 118 to 170 ns at the four corners, against 271 ns (tt) and 428 ns (ss_hot) for the first version, with an undershoot of about 12 % of the step from the ladder's taps in both.
+
+   vcm moved from 0.893 to 0.901 V at tt, because the ladder's own centre sits 1.3 % low since Rref was lengthened, and the buffer now supplies the tie. The V-to-I loop keeps 61.7° of margin at ff_hot and 63.6° at tt (``vtoi_loop``, schematic, first version of the buffer, whose bias copy is unchanged since), against 64.7° before.
+
+Return sources at half length
+   A shorter DAC2 return source at L = 2 µm once cost OTA2's common-mode loop its margin, so ``ota2_loop`` was rerun with the return sources at L = 4 µm (schematic with the extracted ota1). The lowest margins moved by 1.7° at most, and the slow-mode margins rose.
+
+   .. list-table:: ``ota2_loop``, before and after
+      :header-rows: 1
+
+      * - Corner
+        - Fast, differential
+        - Fast, common mode
+        - Slow, differential
+        - Slow, common mode
+      * - tt
+        - 75.1° to 75.0°
+        - 74.4° to 74.4°
+        - 70.7° to 75.6°
+        - 69.8° to 75.2°
+      * - ss_cold
+        - 69.6° to 67.9°
+        - 77.1° to 77.0°
+        - 77.9° to 75.8°
+        - 74.3° to 78.3°
+      * - ss_hot
+        - 69.8° to 68.1°
+        - 73.7° to 73.5°
+        - 79.7° to 76.4°
+        - 70.5° to 75.0°
+      * - ff_hot
+        - 71.9° to 72.2°
+        - 71.8° to 71.8°
+        - 63.1° to 67.4°
+        - 68.9° to 72.4°
+
 Direct path through OTA2
    ``direct_step`` measured OTA2's lag on the direct step at 0.165 T at tt in fast mode and 0.182 T at ss_cold, against the 0.05 T that the loop compensation assumes, with OTA2's loop crossing at 124 MHz. Three attempts followed. Scaling R2 and Rz down by two and C2 and the DAC2 units up by two, with a smaller Cm1 and Cm2 and a longer Rs, gave 0.088 T at tt with the loop at 253 MHz and 70°. Scaling by three with Cm1 at 14 µm, Cm2 at 3 µm, Rs at 10 µm and smaller sense capacitors left the common-mode loop at −4.7° at tt, so the step oscillated, and the differential loop at 40° at ss_cold. The third attempt, kept, scales by three with Cm1 at 15 µm, Cm2 at 3 µm, Rs at 9 µm and a 128 fF capacitor on the CMFB gates, for a loop at 235 to 290 MHz with 70° or more and a lag of 0.085 T at tt and 0.111 T at ss_hot. The output still waits about 0.25 ns before it moves, which the amplifier's higher poles set, so a faster crossing alone does not reach 0.05 T, and the rows stay pending. The measured step was also 1.2 to 1.3 times 2·Iu·Rz (200 mV against 154 mV at tt), which the next entry explains.
 
@@ -550,6 +626,109 @@ Replay of the DC record
 
 Solver tolerance of the DC record
    The tt ``dc_fast`` record rerun with a relative tolerance of 1e-4 instead of the default 1e-3 gave the same codes in every measured cycle, the same errors and model gain, a loop delay of 0.285 against 0.291 ns, and a replay difference of 0.173 against 0.174 LSB, in about three times the CPU time. The difference that the model misses therefore belongs to the circuit or the model and not to the solver, and the benches keep the default tolerance. The peak output currents read higher with the finer steps (OTA1 0.39 against 0.29 of its standing current, OTA2 1.05 against 0.86), because the peaks last a few hundred picoseconds and the default steps sample them coarsely. The ratios printed at the default tolerance can therefore read about 20 % low.
+
+
+Maximum step for the output currents
+   ngspice's own steps in the DC conversion reach the output step, a sixteenth of a period, while the amplifiers' output-current peaks last a few hundred picoseconds. A scratch copy of the fast-mode DC deck (tt, schematic with the extracted ota1, +0.5 of full scale, 80 cycles from the operating point with the latches set, the design before the bias changes) read the currents over cycles 32 to 80 at five maximum steps. The window's largest peak depends on which code transitions happen to fall in it, and the trajectories part after a few cycles, so the mean over the cycles of each cycle's largest OTA2 peak is given beside the ratios.
+
+   .. list-table:: Fast-mode step study (scratch deck, tt)
+      :header-rows: 1
+
+      * - Maximum step
+        - Time points
+        - CPU time
+        - OTA1 ratio
+        - OTA2 ratio
+        - Mean of OTA2's peaks
+      * - the solver's own, 488 ps
+        - 5,116
+        - 229 s
+        - 0.146
+        - 0.804
+        - 214 µA
+      * - 122 ps (T/64)
+        - 7,963
+        - 262 s
+        - 0.097
+        - 0.787
+        - 236 µA
+      * - 61 ps (T/128)
+        - 12,311
+        - 428 s
+        - 0.156
+        - 0.847
+        - 240 µA
+      * - 31 ps (T/256)
+        - 21,963
+        - 797 s
+        - 0.151
+        - 0.788
+        - 238 µA
+      * - 15 ps (T/512)
+        - 41,919
+        - 1,308 s
+        - 0.095
+        - 0.776
+        - 237 µA
+
+   The solver's own steps read OTA2's peaks 10 % low, and from 122 ps down the mean stays within 2 % of the 15 ps figure for 14 % more CPU time than the solver's own steps, against 87 % more at 61 ps. The fast-mode benches therefore take a 122 ps maximum step. The same study in slow mode (tt, 48 cycles, window from cycle 16, present design) gave OTA2 ratios of 0.724, 0.721, 0.713 and 0.714 and mean peaks of 224, 221, 222 and 221 µA at the solver's own 1.95 ns, 488 ps, 244 ps and 122 ps, in 288, 346, 511 and 683 s, so slow mode keeps the solver's own steps. ``dc_slow`` at tt with a 122 ps step took 3,295 s of CPU time for its conversion deck.
+
+Wake-up lead-in of the conversion benches
+   The DC and sine decks start every set-reset latch set, to a code of 4, and begin their first measured window after a lead-in whose count the deck holds and prints, 80 cycles in fast mode and 32 in slow mode. The negative window keeps its 32 settling cycles after the input step. ``conversion_bench`` takes the same counts from ``model_bench`` for the windows, the replay and the model's gain run, stops if the deck's differ, and fails if the wake-up that it measures over the lead-in and the first window outlasts the lead-in. The output-current ratios are read over the two measured windows only.
+
+   The table gives the wake-up and the figures that it moves, from ``signoff sim signoff/rosebay_droop.toml dc_fast`` or ``dc_slow`` (schematic with the extracted ota1). The first two columns are the first version of the vcm buffer with lead-ins of 64 (fast) and 48 (slow) cycles, the slow one at a 122 ps maximum step. The column Before is the design before this work, from the README and ``signoff/pending``, with 32 settling cycles and the solver's own steps, and its wake-up counts come from the scratch copy of the entry on the bias kicked at wake-up (old cells, +0.25 of full scale, 256 cycles).
+
+   .. list-table:: Wake-up and conversion figures (cycles of the mode's clock)
+      :header-rows: 1
+
+      * - Figure
+        - Before, fast, tt
+        - First buffer, fast, tt
+        - First buffer, fast, ss_hot
+        - Final, fast, tt
+        - First buffer, slow, tt
+        - Final, slow, tt
+      * - ``wake_up_cycles``
+        - not measured
+        - 41
+        - 62
+        - 44
+        - 10
+        - 11
+      * - DAC2 unit, DAC2 return, vcm
+        - 65, 184, 180
+        - 30, 41, 40
+        - 41, 54, 62
+        - 32, 44, 16
+        - 7, 10, 9
+        - 8, 11, 3
+      * - ``replay_pos_lsb``, ``replay_neg_lsb``
+        - 0.213, 0.059
+        - 0.154, 0.046
+        - 0.170, 0.105
+        - 0.058, 0.043
+        - 0.010, 0.006
+        - 0.058, 0.039
+      * - ``ota1_current_ratio``, ``ota2_current_ratio``
+        - 0.29, 1.01
+        - 0.188, 0.888
+        - 0.194, 0.680
+        - 0.183, 0.874
+        - 0.302, 0.780
+        - 0.318, 0.786
+      * - ``power_mw``
+        - 6.33
+        - 6.36
+        - 5.42
+        - 6.37
+        - 4.71
+        - 4.72
+
+   DAC1's currents settled within 2 cycles and the codes were valid from the second edge in every run. The final design's ``dc_fast`` at tt read errors of −0.099 % and +0.099 % of full scale, a loop delay of 0.290 ns and a model gain 0.60 % off, where the first buffer's run read 0.050 %, 0.099 %, 0.291 ns and 0.30 %. The positive mean code moved by one code in 96. In slow mode the replay read 0.010 and 0.006 LSB at a 122 ps maximum step against 0.058 and 0.039 LSB at the solver's own steps, so in slow mode most of what ``replay_slow`` reads comes from the solver's steps, while the output currents do not move with them. At ss_hot a longer scratch record with the first buffer (450 cycles at the solver's own steps) read 0.310 LSB for a window from cycle 64 and 0.149 to 0.194 LSB for windows from cycles 96 to 320, so at that corner the rest of the positive window's difference does not come from the wake-up.
+
+
+Latches held in the operating point
+   The first lead-in decks set each set-reset latch and code line with ``.nodeset`` to a code of 4. In ``dc_fast`` at tt the operating point then held the code lines at 1, 0, 1, 1, 1, 1, 1 (d0 to d6), since the nodeset only starts Newton and dynamic gmin stepping moved four latches, so the first edge read a code that is no thermometer code. The decks now hold the same nodes with ``.ic`` while the operating point is found, and a three-cycle scratch copy at tt started at exactly code 4 and kept it until the first decision. The ``.nodeset`` runs are the ones in the tables above.
 
 
 Measures that combine other measures
