@@ -33,6 +33,7 @@ NOISE_SOURCES = {
 
 EDGE_DECK = BENCHES / "dac_edges.sp"
 EDGE_RECORD = "dac_edges_record.txt"
+EDGE_OPTIONS = ".option rshunt=1e12 trtol=1"
 EDGE_FIGURES = ("rise_ns", "fall_ns", "charge_rise", "charge_fall", "charge_rms")
 
 # The edge bench switches the DACs at the fast-mode clock. A transition's charge belongs to its switch,
@@ -127,9 +128,24 @@ def noise_density(path):
     return densities
 
 
+def solver_tolerance(text):
+    """The edge deck at ngspice's own truncation-error tolerance, for the model's use.
+
+    The rows hold the skew to 10 ps and the charge spread to 0.003, so their bench runs at trtol=1.
+    The model runs at every corner and mismatch sample and again under the DAC fault, and at the
+    default tolerance the edge deck takes half the time. At tt its delays moved by 4 ps at most and
+    its mean charges by 0.002 of a unit charge, and the solver's scatter raises the charge spread at
+    ss_hot from about 0.0008 to 0.0021, which leaves the model pessimistic by a few tenths of a dB.
+    """
+    line = EDGE_OPTIONS
+    if text.count(line) != 1:
+        raise ModelError(f"the edge deck has no single line '{line}'")
+    return text.replace(line, line.replace(" trtol=1", ""))
+
+
 def edge_figures(folder, header, netlist):
     """Each DAC's switching delays and transition charges from the edge bench."""
-    run_deck("model_edges", EDGE_DECK, folder, header, netlist)
+    run_deck("model_edges", EDGE_DECK, folder, header, netlist, edit=solver_tolerance)
     try:
         measured = dac_edges.measure(Path(folder) / EDGE_RECORD)
     except (ValueError, OSError, KeyError) as error:

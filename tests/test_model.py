@@ -388,7 +388,7 @@ def test_edge_bench_runs_its_deck_and_measures_its_record(tmp_path, monkeypatch)
     bench = EdgeBench(edge_bench_figures())
     monkeypatch.setattr(blocks, "EDGE_DECK", deck)
     monkeypatch.setattr(blocks, "dac_edges", bench)
-    monkeypatch.setattr(blocks, "run_deck", lambda name, path, folder, header, netlist: runs.append((name, path)))
+    monkeypatch.setattr(blocks, "run_deck", lambda name, path, folder, header, netlist, edit: runs.append((name, path)))
     edges = blocks.edge_figures(tmp_path, "header.spice", "cells.spice")
     assert runs == [("model_edges", deck)]
     assert bench.paths == [tmp_path / "dac_edges_record.txt"]
@@ -396,8 +396,16 @@ def test_edge_bench_runs_its_deck_and_measures_its_record(tmp_path, monkeypatch)
     assert edges["dac2"]["charge_rms"] == 0.01
 
 
+def test_model_runs_the_real_edge_deck_at_the_default_tolerance():
+    text = blocks.EDGE_DECK.read_text()
+    relaxed = blocks.solver_tolerance(text)
+    assert ".option rshunt=1e12\n" in relaxed and ".option rshunt=1e12 trtol=1" not in relaxed
+    with pytest.raises(ModelError):
+        blocks.solver_tolerance(text.replace("trtol=1", "trtol=2"))
+
+
 def test_edge_bench_failure_stops_the_model(tmp_path, monkeypatch):
-    monkeypatch.setattr(blocks, "run_deck", lambda name, path, folder, header, netlist: None)
+    monkeypatch.setattr(blocks, "run_deck", lambda name, path, folder, header, netlist, edit: None)
     with pytest.raises(ModelError, match="dac_edges"):
         blocks.edge_figures(tmp_path, "header.spice", "cells.spice")
 
