@@ -45,14 +45,15 @@ cload4 d4 0 10f
 cload5 d5 0 10f
 cload6 d6 0 10f
 
-* The operating point has no clock history, so each set-reset latch starts set to a code of 4.
-.nodeset v(xdut.xquantizer.xcomp0.set)={vdd} v(xdut.xquantizer.xcomp0.setb)=0 v(d0)={vdd}
-.nodeset v(xdut.xquantizer.xcomp1.set)={vdd} v(xdut.xquantizer.xcomp1.setb)=0 v(d1)={vdd}
-.nodeset v(xdut.xquantizer.xcomp2.set)={vdd} v(xdut.xquantizer.xcomp2.setb)=0 v(d2)={vdd}
-.nodeset v(xdut.xquantizer.xcomp3.set)={vdd} v(xdut.xquantizer.xcomp3.setb)=0 v(d3)={vdd}
-.nodeset v(xdut.xquantizer.xcomp4.set)=0 v(xdut.xquantizer.xcomp4.setb)={vdd} v(d4)=0
-.nodeset v(xdut.xquantizer.xcomp5.set)=0 v(xdut.xquantizer.xcomp5.setb)={vdd} v(d5)=0
-.nodeset v(xdut.xquantizer.xcomp6.set)=0 v(xdut.xquantizer.xcomp6.setb)={vdd} v(d6)=0
+* The operating point has no clock history. Each set-reset latch and code line is held to a code of 4
+* while it is found, since a .nodeset left four latches the other way.
+.ic v(xdut.xquantizer.xcomp0.set)={vdd} v(xdut.xquantizer.xcomp0.setb)=0 v(d0)={vdd}
+.ic v(xdut.xquantizer.xcomp1.set)={vdd} v(xdut.xquantizer.xcomp1.setb)=0 v(d1)={vdd}
+.ic v(xdut.xquantizer.xcomp2.set)={vdd} v(xdut.xquantizer.xcomp2.setb)=0 v(d2)={vdd}
+.ic v(xdut.xquantizer.xcomp3.set)={vdd} v(xdut.xquantizer.xcomp3.setb)=0 v(d3)={vdd}
+.ic v(xdut.xquantizer.xcomp4.set)=0 v(xdut.xquantizer.xcomp4.setb)={vdd} v(d4)=0
+.ic v(xdut.xquantizer.xcomp5.set)=0 v(xdut.xquantizer.xcomp5.setb)={vdd} v(d5)=0
+.ic v(xdut.xquantizer.xcomp6.set)=0 v(xdut.xquantizer.xcomp6.setb)={vdd} v(d6)=0
 
 .save v(clk) v(fast) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdut.vcm)
 .save @m.xdut.xdac1.xu0_s0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac1.xret_p.msky130_fd_pr__pfet_01v8_lvt[id]
