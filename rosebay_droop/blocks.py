@@ -147,8 +147,8 @@ def edge_figures(folder, header, netlist):
     """Each DAC's switching delays and transition charges from the edge bench."""
     run_deck("model_edges", EDGE_DECK, folder, header, netlist, edit=solver_tolerance)
     try:
-        measured = dac_edges.measure(Path(folder) / EDGE_RECORD)
-    except (ValueError, OSError, KeyError) as error:
+        measured = dac_edges.measure(Path(folder) / EDGE_RECORD, unit_minimum=0)
+    except (ValueError, OSError, KeyError, dac_edges.EdgeError) as error:
         raise ModelError(f"dac_edges: {error}") from None
     return checked_edges(measured)
 

@@ -171,8 +171,13 @@ def code_periods(record, unit, threshold, edges, measured):
     return sorted(index for index in indices if index in measured)
 
 
-def measure(path, vdd=None):
-    """Figures of both DACs' transitions from the bench's record, as a dict."""
+def measure(path, vdd=None, unit_minimum=MINIMUM_UNIT_TRANSITIONS):
+    """Figures of both DACs' transitions from the bench's record, as a dict.
+
+    unit_minimum is the count of transitions each way that every unit must show. The model takes only
+    each DAC's pooled figures and passes 0, since a mismatch sample's comparator offsets can keep an
+    outer unit still under the bench's sine.
+    """
     record = read_record(path)
     time = record["time"]
     if "v(clk)" not in record:
@@ -203,9 +208,9 @@ def measure(path, vdd=None):
                                     f"{item['time']:g} s against the median {median:.4g} A")
             for direction, name in ((1, "rising"), (-1, "falling")):
                 count = sum(1 for item in found if item["direction"] == direction)
-                if count < MINIMUM_UNIT_TRANSITIONS:
+                if count < unit_minimum:
                     raise EdgeError(f"dac{dac} unit {unit}: {count} {name} transitions, fewer than "
-                                    f"{MINIMUM_UNIT_TRANSITIONS}")
+                                    f"{unit_minimum}")
             # every edge of the code line has its crossing after the same falling edge, and no more
             lines = code_periods(record, unit, threshold, edges, measured)
             if lines is not None and lines != [item["edge"] for item in found]:

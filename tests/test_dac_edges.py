@@ -138,6 +138,15 @@ def test_unit_that_never_toggles_fails(tmp_path):
         measure(path, VDD)
 
 
+def test_pooled_figures_without_every_unit(tmp_path):
+    path = write_record(tmp_path / "record.txt", swing=2.9, cycles=40)
+    with pytest.raises(EdgeError, match="unit 0: 0 rising transitions"):
+        measure(path, VDD)
+    figures = measure(path, VDD, unit_minimum=0)
+    assert figures["dac1_rise_ns"] == pytest.approx(0.40, abs=0.02)
+    assert figures["dac1_skew_ps"] == pytest.approx(60, abs=20)
+
+
 def test_unit_off_the_others_fails(tmp_path):
     # a unit 10 % strong, or a bias that has not settled, shows as a step off the DAC's median
     path = write_record(tmp_path / "record.txt", wide_unit=(1, 5))

@@ -376,8 +376,9 @@ class EdgeBench:
         self.figures = figures
         self.paths = []
 
-    def measure(self, path):
+    def measure(self, path, unit_minimum):
         self.paths.append(Path(path))
+        assert unit_minimum == 0
         return self.figures
 
 
