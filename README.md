@@ -148,4 +148,4 @@ Every run below is `.ci/run` in a fresh clone with an empty HOME on the same 8-c
 | the design before the model (commit 02c426a), eight runs at a time | 33 min 12 s | 205 min 21 s | the first-circuit run below at nice 19, taking idle cycles only |
 | the first whole circuit (commit 85a0446) | 154 min 7 s | 372 min 36 s | the run above, at nice 19 beside it and alone after it, so its wall time is not comparable |
 
-The present design's last full run (commit 1402058, a fresh clone with an empty HOME, six simulations at a time with `JOBS=6` beside two `make sine` runs) took 56 min 46 s of wall time and 260 min 45 s of user time. It ended in SIGNOFF PASS for `signoff/ota1.toml` and SIGNOFF FAIL for `signoff/rosebay_droop.toml`, on three items that were not in `signoff/pending`. The model's DAC deck gave no value at ss_hot samples 3 and 4 for `sndr_fast` and `sndr_slow`, because its own sanity range for the DAC2 units (12 to 24 µA) rejected the 11.7 and 11.9 µA that the units carry there, and with `sndr_fast` failing without the fault the `dac1_unit_wide` fault could catch nothing. The range now follows DAC1's units (two to three times their mean), and the model at ss_hot then gave 57.5 to 59.5 dB (fast) and 60.5 to 63.5 dB (slow) in samples 2 to 5, samples 3 and 4 included (`signoff sim ... model --corner ss_hot --samples 5`; sample 1, which had its value in the full run, had not finished). `dac1_spread` read 0.078 % at ss_cold against 0.07 % and is listed in `signoff/pending`. The commit with these changes has not been through a full run.
+The present design has not been through a full CI run. A clean-clone run of commit 9fae0e9 (an empty HOME, four simulations at a time beside two sine records and two scratch DC runs) was stopped after 83 minutes, when four of its model runs with mismatch had failed on the edge deck's check that every unit toggles, which the model no longer asks for. By then it had taken 25 to 28 minutes a corner for `dc_fast` and about 6.4 minutes a model run, of which 4.2 minutes were the edge deck at its tight tolerance, which the model no longer uses.
