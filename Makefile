@@ -4,7 +4,7 @@ EXTRA := benches/extra.toml
 CROSSED := ff_lowv_hot,ff_cold,ss_lowrc_hot,ss_lowrc_cold,ff_highrc_hot,ff_highrc_cold
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
-JOBS ?= $(shell cores=$$(nproc); echo $$(( cores > 4 ? cores / 2 : 2 )))
+JOBS ?= $(shell cores=$$(nproc); echo $$(( cores > 2 ? cores * 3 / 4 : 2 )))
 
 .PHONY: run test pytest signoff pending untrimmed sine sine-slow crossed clean layout picture plots
 
@@ -16,9 +16,9 @@ test: layout pending pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-# Every configuration runs even when an earlier one fails, and the target fails if any did. Half as
-# many simulations as cores run at once, because on an 8-core machine here each run took up to twice
-# its lone CPU time with eight beside it.
+# Every configuration runs even when an earlier one fails, and the target fails if any did. Three
+# simulations run at once for every four cores, because on an 8-core machine here each run took up to
+# twice its lone CPU time with eight beside it, while the model's 44 runs need the slots.
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 

@@ -70,7 +70,7 @@ The layout of ota1, built from its script into `build/layout/ota1.gds`, and the 
 
     make test
 
-`make test` runs half as many simulations at once as the machine has cores (`JOBS`, at least two), because each run slows down sharply when every core is busy.
+`make test` runs three simulations at once for every four cores (`JOBS`, at least two), because each run slows down sharply when every core is busy, and the model's many short runs still need the slots.
 
 The targets below are not part of CI.
 
