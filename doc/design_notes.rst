@@ -612,6 +612,15 @@ Rising and falling codes at the DAC switches (R22, R29)
 
    ``dc_fast`` at tt (schematics with the extracted ota1) on the present design: loop delay 0.274 ns (row at most 0.78 ns), errors of 0.050 % and 0.248 % of full scale at +0.5 and −0.5 of full scale (mean codes 5.250 and 1.771), 6.43 mW, model gain 0.30 % off, a replay difference of 0.058 LSB, and output-current ratios of 0.26 (OTA1) and 0.83 (OTA2, still over its 0.5). The replay difference was 0.174 LSB in the last recorded run, and R30 traces the positive window's excess to the DAC bias settling from the balanced latches of the operating point; the conversion benches now start the latches decided (``.ic``), which is the likely reason for the change, though no run separated it from the new latch. The negative window's error is about 1.7 counts in 96 cycles.
 
+The edge bench in the model
+   The model first ran the edge deck at 32 cycles instead of the rows' 50, to save time, and DAC1's top unit then rose only once in the 28 measured cycles at tt, so the measure refused the record (``sine_fast`` and ``dc_fast`` at tt, commit 8ae0066). The model runs the full 50 cycles again.
+
+   The quantizer deck's loop-delay measure, which the model used before the edge bench, gave no figure at ss_cold: its window began exactly on a falling clock edge, the first gate crossing came within that cycle, and the search for the clock edge before it found none. The model now takes its delays from the edge bench alone, the quantizer deck measures thresholds only, and ``dc_fast`` times its loop delay where a unit's switch currents cross, with the clock search starting a quarter period before the window.
+
+   In the clean-clone CI run of commit 9fae0e9, four of the first twelve model runs with mismatch (tt samples 1, 4 and 5, ss_cold sample 1) stopped on the edge measure's check that every unit toggles both ways at least twice: the sample's comparator offsets kept DAC1's bottom unit from rising under the bench's sine. The model takes only each DAC's pooled figures, so it now asks for the pooled counts alone (63 to 75 transitions in those samples, with the same delays within 2 ps as the samples that passed). The rows' bench runs without mismatch and keeps the check.
+
+   The same run spent 6.4 minutes on each model run, 4.2 of them on the edge deck at trtol=1. At the default tolerance the deck took 91 s against 191 s at tt beside the same load, with DAC1's delays 2 to 4 ps apart, the mean charges within 0.002 of a unit charge and the charge spread unchanged (0.00087 against 0.00086), so the model runs it at the default tolerance.
+
 Benches
 -------
 
