@@ -619,7 +619,7 @@ The edge bench in the model
 
    In the clean-clone CI run of commit 9fae0e9, four of the first twelve model runs with mismatch (tt samples 1, 4 and 5, ss_cold sample 1) stopped on the edge measure's check that every unit toggles both ways at least twice: the sample's comparator offsets kept DAC1's bottom unit from rising under the bench's sine. The model takes only each DAC's pooled figures, so it now asks for the pooled counts alone (63 to 75 transitions in those samples, with the same delays within 2 ps as the samples that passed). The rows' bench runs without mismatch and keeps the check.
 
-   The same run spent 6.4 minutes on each model run, 4.2 of them on the edge deck at trtol=1. At the default tolerance the deck took 91 s against 191 s at tt beside the same load, with DAC1's delays 2 to 4 ps apart, the mean charges within 0.002 of a unit charge and the charge spread unchanged (0.00087 against 0.00086), so the model runs it at the default tolerance.
+   The same run spent 6.4 minutes on each model run, 4.2 of them on the edge deck at trtol=1. At the default tolerance the deck took 91 s against 191 s at tt beside the same load, with DAC1's delays 2 to 4 ps apart, the mean charges within 0.002 of a unit charge and the charge spread unchanged (0.00087 against 0.00086). At ss_hot the delays moved by 1.6 ps at most, the mean charges from −0.0189 and +0.0190 to −0.0123 and +0.0150, and the spread from 0.0008 to 0.0027, which leaves the model pessimistic, and the replay of the CI run's ss_hot DC record read 0.1114 LSB with either set of edges. The model runs the deck at the default tolerance.
 
 Benches
 -------

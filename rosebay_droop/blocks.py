@@ -133,9 +133,10 @@ def solver_tolerance(text):
 
     The rows hold the skew to 10 ps and the charge spread to 0.003, so their bench runs at trtol=1.
     The model runs at every corner and mismatch sample and again under the DAC fault, and at the
-    default tolerance the edge deck takes half the time. At tt its delays moved by 4 ps at most and
-    its mean charges by 0.002 of a unit charge, and the solver's scatter raises the charge spread at
-    ss_hot from about 0.0008 to 0.0021, which leaves the model pessimistic by a few tenths of a dB.
+    default tolerance the edge deck takes half the time. Its delays moved by 4 ps at most at tt and
+    ss_hot and its mean charges by up to 0.007 of a unit charge, and the solver's scatter raised the
+    charge spread at ss_hot from 0.0008 to 0.0027, which leaves the model pessimistic by a few tenths
+    of a dB.
     """
     line = EDGE_OPTIONS
     if text.count(line) != 1:
