@@ -1,22 +1,11 @@
-"""Switching instants and transition charge of every DAC unit, from the dac_edges bench's record.
-
-For each unit the bench records the channel currents of its two switches: the sink at the positive
-summing node (xswp) and the one at the negative node (xswn). The unit changes sides where the two
-cross. A rising code bit moves the unit to the positive side, so its differential current (positive
-minus negative) crosses zero upwards, and a falling bit crosses it downwards.
-
-Each crossing is timed from the falling edge of the clock pin before it, at half the supply. Its
-charge error is the integral, over WINDOW either side of the crossing, of the differential current
-less an ideal step at the crossing from its settled value before to its settled value after, in
-units of the unit's charge in a period: half the differential step times the period. A delay that
-is the same for both directions is a shaped error and shows in the instants, not in the charge.
-"""
 import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from rosebay_droop.replay import ReplayError, read_columns
 
 RECORD = "dac_edges_record.txt"
 DACS = (1, 2)
@@ -53,23 +42,13 @@ def current_vector(dac, unit, side):
 
 def read_record(path):
     """A wrdata table with a header line of vector names, as a dict of arrays."""
-    lines = Path(path).read_text().splitlines()
-    if len(lines) < 3:
-        raise EdgeError(f"{path}: no data")
-    names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise EdgeError(f"{path}: unexpected columns {names[:4]}")
     try:
-        table = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise EdgeError(f"{path}: garbled rows ({error})") from None
-    if table.shape[1] != len(names):
-        raise EdgeError(f"{path}: {table.shape[1]} values a row, expected {len(names)}")
-    if not np.all(np.isfinite(table)):
+        record = read_columns(path)
+    except ReplayError as error:
+        raise EdgeError(str(error)) from None
+    if not all(np.all(np.isfinite(column)) for column in record.values()):
         raise EdgeError(f"{path}: a value is not finite")
-    if len(table) < 2 or np.any(np.diff(table[:, 0]) <= 0):
-        raise EdgeError(f"{path}: time is missing or does not increase")
-    return {name: table[:, column] for column, name in enumerate(names)}
+    return record
 
 
 def crossings(time, values, level=0.0):
@@ -173,6 +152,11 @@ def code_periods(record, unit, threshold, edges, measured):
 
 def measure(path, vdd=None, unit_minimum=MINIMUM_UNIT_TRANSITIONS):
     """Figures of both DACs' transitions from the bench's record, as a dict.
+
+    A unit changes sides where the channel currents of its two switches cross, and each crossing is
+    timed from the falling clock edge before it. Its charge error is the integral, over WINDOW either
+    side, of the differential current (positive-side sink less negative-side sink) less an ideal step
+    at the crossing, in units of half the differential step times the period.
 
     unit_minimum is the count of transitions each way that every unit must show. The model takes only
     each DAC's pooled figures and passes 0, since a mismatch sample's comparator offsets can keep an
