@@ -101,7 +101,9 @@ The code is valid after each falling clock edge. A code of n ones stands for an 
 Performance
 -----------
 
-Each figure below comes from one run of ``.ci/run`` in a fresh clone (commit f14669d), on the design before the resonator, the 1.3 % longer Rref and the slow-mode bias change, and has not been taken again from a run of the present design. The present design's DC conversions gave 0.25 % and 0.05 % of full scale at tt and 0.54 % at worst (ff_hot), 6.34 mW at tt, a loop delay of 0.29 ns at tt and 0.43 ns at ss_cold, and a model gain within 0.60 % at tt and 1.20 % at ff_hot, from the ``dc_fast`` runs of the last CI run (commit 1402058, schematic with the extracted ota1). The table covers the four locked corners: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). The run column says whether the figure comes from the model, from schematics or from the extracted layout of ota1. Rows with samples give the worst sample, or the statistic that the row names, of fixed-seed mismatch runs.
+The present design, with equal DAC edges and a wake-up lead-in in every conversion bench, has not been through a full CI run, and the figures below come from the earlier designs that each paragraph names. In a clean-clone CI run of commit 9fae0e9 that was stopped before its end, ``dc_fast`` (schematic with the extracted ota1) gave mean-code errors of at most 0.24 % of full scale, 6.48 mW at tt, a loop delay of 0.212 to 0.405 ns, a model gain within 0.60 %, and wake-up times of 22 to 39 cycles at the four corners.
+
+Each figure below comes from one run of ``.ci/run`` in a fresh clone (commit f14669d), on the design before the resonator, the 1.3 % longer Rref and the slow-mode bias change, and has not been taken again from a run of the present design. The design before the DAC edge and wake-up changes gave 0.25 % and 0.05 % of full scale at tt and 0.54 % at worst (ff_hot), 6.34 mW at tt, a loop delay of 0.29 ns at tt and 0.43 ns at ss_cold, and a model gain within 0.60 % at tt and 1.20 % at ff_hot, from the ``dc_fast`` runs of the last CI run (commit 1402058, schematic with the extracted ota1). The table covers the four locked corners: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). The run column says whether the figure comes from the model, from schematics or from the extracted layout of ota1. Rows with samples give the worst sample, or the statistic that the row names, of fixed-seed mismatch runs.
 
 .. list-table::
    :header-rows: 1
