@@ -103,7 +103,7 @@ Performance
 
 The present design, with equal DAC edges and a wake-up lead-in in every conversion bench, has not been through a full CI run, and the figures below come from the earlier designs that each paragraph names. In a clean-clone CI run of commit 9fae0e9 that was stopped before its end, ``dc_fast`` (schematic with the extracted ota1) gave mean-code errors of at most 0.24 % of full scale, 6.48 mW at tt, a loop delay of 0.212 to 0.405 ns, a model gain within 0.60 %, and wake-up times of 22 to 39 cycles at the four corners.
 
-Each figure below comes from one run of ``.ci/run`` in a fresh clone (commit f14669d), on the design before the resonator, the 1.3 % longer Rref and the slow-mode bias change, and has not been taken again from a run of the present design. The design before the DAC edge and wake-up changes gave 0.25 % and 0.05 % of full scale at tt and 0.54 % at worst (ff_hot), 6.34 mW at tt, a loop delay of 0.29 ns at tt and 0.43 ns at ss_cold, and a model gain within 0.60 % at tt and 1.20 % at ff_hot, from the ``dc_fast`` runs of the last CI run (commit 1402058, schematic with the extracted ota1). The table covers the four locked corners: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). The run column says whether the figure comes from the model, from schematics or from the extracted layout of ota1. Rows with samples give the worst sample, or the statistic that the row names, of fixed-seed mismatch runs.
+Each figure below comes from one run of ``.ci/run`` in a fresh clone (commit f14669d), on the design before the resonator, the 1.3 % longer Rref and the slow-mode bias change, and has not been taken again from a later run. The design before the DAC edge and wake-up changes gave 0.25 % and 0.05 % of full scale at tt and 0.54 % at worst (ff_hot), 6.34 mW at tt, a loop delay of 0.29 ns at tt and 0.43 ns at ss_cold, and a model gain within 0.60 % at tt and 1.20 % at ff_hot, from the ``dc_fast`` runs of the last CI run (commit 1402058, schematic with the extracted ota1). The table covers the four locked corners: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). The run column says whether the figure comes from the model, from schematics or from the extracted layout of ota1. Rows with samples give the worst sample, or the statistic that the row names, of fixed-seed mismatch runs.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +211,7 @@ The mean-code gain between −0.5 and +0.5 of full scale agrees within 0.60 % at
 
 The replay drives the model's loop filter with the transistor run's code sequence and input and compares its output with OTA2's differential output at each sampling edge, after a least-squares fit of the model's initial states, an offset at each integrator and the input's gain over each measured window. A white difference of 0.1 LSB rms at the quantizer costs the noiseless model 0.5 dB. In slow mode the difference is 0.041 LSB at tt. In fast mode it is 0.156 LSB at tt and 0.296 LSB at worst (ss_hot), past the 0.1 LSB, and the row stands in ``signoff/pending``. The replay is a diagnostic and confirms nothing on its own, since its fit takes up most of what a wrong model makes; the model is confirmed only on the sine records. Most of the fast-mode difference changes slowly across a window, which is the signature of an error that enters near the input, and no network value, DAC unit, amplifier figure, DAC edge delay or solver tolerance explains it (design notes).
 
-The transistor sine records of the present design give the SNDR that the model misses directly. At ss_hot in fast mode (``make sine``, schematic with the extracted ota1, noiseless devices, a −6.01 dBFS tone in bin 17 of 2048) the transistors give 55.7 dB, with the second and third harmonics at −65.8 and −63.5 dBc as summed over their lobes. The noiseless model gives 65.3 dB on the same tone and 59.0 to 65.3 dB over eight tone phases, so the transistor figure lies outside its spread. The replay of that record leaves 0.53 LSB rms, and added at the model's quantizer it brings the model to 55.1 dB, within 0.6 dB of the transistors. The model therefore misses 10.2 dB in fast mode at ss_hot, and its fast-mode SNDR rows are not confirmed. The record at tt and the slow-mode records had not finished when this page was written. On the design before the slow-mode bias change and the resonator, the 2048-sample record with the tone in bin 17 gave the figures below at tt (schematic with the extracted ota1, noiseless devices, against the model with noise and jitter on). The slow-mode gap came with OTA2's output stage at a quarter of its fast bias, where its peak output current reached 2.7 times its standing current, and the slow-mode replay of the present design no longer shows it.
+The transistor sine records of the design before the DAC edge changes give the SNDR that the model misses directly. At ss_hot in fast mode (``make sine``, schematic with the extracted ota1, noiseless devices, a −6.01 dBFS tone in bin 17 of 2048) the transistors give 55.7 dB, with the second and third harmonics at −65.8 and −63.5 dBc as summed over their lobes. The noiseless model gives 65.3 dB on the same tone and 59.0 to 65.3 dB over eight tone phases, so the transistor figure lies outside its spread. The replay of that record leaves 0.53 LSB rms, and added at the model's quantizer it brings the model to 55.1 dB, within 0.6 dB of the transistors. The model therefore misses 10.2 dB in fast mode at ss_hot, and its fast-mode SNDR rows are not confirmed. The record at tt and the slow-mode records had not finished when this page was written. On the design before the slow-mode bias change and the resonator, the 2048-sample record with the tone in bin 17 gave the figures below at tt (schematic with the extracted ota1, noiseless devices, against the model with noise and jitter on). The slow-mode gap came with OTA2's output stage at a quarter of its fast bias, where its peak output current reached 2.7 times its standing current, and the slow-mode replay of the design with OTA2 at its fast-mode bias no longer shows it.
 
 .. list-table::
    :header-rows: 1
