@@ -26,9 +26,11 @@ SKIPPED_EDGES = 4
 MINIMUM_TRANSITIONS = 20
 MINIMUM_UNIT_TRANSITIONS = 2
 
-# Every transition's differential step must lie this close to the median of its DAC's, or a unit
-# current is missing or the bias has not settled from the operating point.
+# Every transition's differential step must lie this close to the median of its own unit's, or the
+# bias has not settled from the operating point. A unit's weight is dac_match's figure, so a unit
+# may differ from the others by far more, though not by half, which means a missing device.
 STEP_TOLERANCE = 0.05
+UNIT_WEIGHT_TOLERANCE = 0.5
 
 
 class EdgeError(RuntimeError):
@@ -186,10 +188,14 @@ def measure(path, vdd=None, unit_minimum=MINIMUM_UNIT_TRANSITIONS):
             raise EdgeError(f"dac{dac}: no transition found")
         median = float(np.median(steps))
         for unit, found in enumerate(units):
+            unit_median = float(np.median([abs(item["step"]) for item in found])) if found else median
+            if abs(unit_median / median - 1) > UNIT_WEIGHT_TOLERANCE:
+                raise EdgeError(f"dac{dac} unit {unit}: a median step of {unit_median:.4g} A against "
+                                f"the DAC's {median:.4g} A")
             for item in found:
-                if abs(abs(item["step"]) / median - 1) > STEP_TOLERANCE:
+                if abs(abs(item["step"]) / unit_median - 1) > STEP_TOLERANCE:
                     raise EdgeError(f"dac{dac} unit {unit}: a step of {abs(item['step']):.4g} A at "
-                                    f"{item['time']:g} s against the median {median:.4g} A")
+                                    f"{item['time']:g} s against the unit's median {unit_median:.4g} A")
             for direction, name in ((1, "rising"), (-1, "falling")):
                 count = sum(1 for item in found if item["direction"] == direction)
                 if count < unit_minimum:

@@ -45,7 +45,7 @@ def switch_pair(time, edges, bits, rise, fall, bump=0.0, width=60e-12, tail=0.0)
 
 
 def write_record(path, rise=(0.40e-9, 0.30e-9), fall=(0.34e-9, 0.28e-9), bump=0.0, tail=0.0, cycles=CYCLES,
-                 drop=None, line_shift=None, jitter=0.0, wide_unit=None, swing=3.9):
+                 drop=None, line_shift=None, jitter=0.0, wide_unit=None, weight=1.1, drift=0.0, swing=3.9):
     time = np.arange(0, (cycles + 0.5) * PERIOD, STEP)
     # clock rising at half a period, 100 ps edges
     phase = np.mod(time - PERIOD / 2, PERIOD)
@@ -67,7 +67,9 @@ def write_record(path, rise=(0.40e-9, 0.30e-9), fall=(0.34e-9, 0.28e-9), bump=0.
         for dac in (1, 2):
             extra = jitter * rng.standard_normal()
             positive, negative = switch_pair(time, edges, bits, rise[dac - 1] + extra, fall[dac - 1] + extra, bump, tail=tail)
-            scale = 1.1 if (dac, unit) == wide_unit else 1.0
+            scale = weight if (dac, unit) == wide_unit else 1.0
+            # with drift, every unit current starts that much high and settles linearly over the record
+            scale = scale * (1 + drift * (1 - time / time[-1]))
             columns[current_vector(dac, unit, "p")] = scale * positive
             columns[current_vector(dac, unit, "n")] = scale * negative
     if drop:
@@ -147,10 +149,23 @@ def test_pooled_figures_without_every_unit(tmp_path):
     assert figures["dac1_skew_ps"] == pytest.approx(60, abs=20)
 
 
-def test_unit_off_the_others_fails(tmp_path):
-    # a unit 10 % strong, or a bias that has not settled, shows as a step off the DAC's median
-    path = write_record(tmp_path / "record.txt", wide_unit=(1, 5))
-    with pytest.raises(EdgeError, match="against the median"):
+def test_strong_unit_keeps_the_figures(tmp_path):
+    # a unit's weight is dac_match's figure, and its charge is read against its own step
+    plain = measure(write_record(tmp_path / "plain.txt"), VDD)
+    strong = measure(write_record(tmp_path / "strong.txt", wide_unit=(1, 5)), VDD)
+    for name in ("dac1_rise_ns", "dac1_fall_ns", "dac1_charge_rise", "dac1_charge_rms"):
+        assert strong[name] == pytest.approx(plain[name], rel=1e-3, abs=1e-6)
+
+
+def test_missing_unit_device_fails(tmp_path):
+    path = write_record(tmp_path / "record.txt", wide_unit=(1, 5), weight=0.4)
+    with pytest.raises(EdgeError, match="median step"):
+        measure(path, VDD)
+
+
+def test_unsettled_bias_fails(tmp_path):
+    path = write_record(tmp_path / "record.txt", drift=0.15)
+    with pytest.raises(EdgeError, match="against the unit's median"):
         measure(path, VDD)
 
 
