@@ -621,6 +621,8 @@ The edge bench in the model
 
    The same run spent 6.4 minutes on each model run, 4.2 of them on the edge deck at trtol=1. At the default tolerance the deck took 91 s against 191 s at tt beside the same load, with DAC1's delays 2 to 4 ps apart, the mean charges within 0.002 of a unit charge and the charge spread unchanged (0.00087 against 0.00086). At ss_hot the delays moved by 1.6 ps at most, the mean charges from −0.0189 and +0.0190 to −0.0123 and +0.0150, and the spread from 0.0008 to 0.0027, which leaves the model pessimistic, and the replay of the CI run's ss_hot DC record read 0.1114 LSB with either set of edges. The model runs the deck at the default tolerance.
 
+   The edge measure first held every transition's step within 5 % of its DAC's median, to catch an unsettled bias or a missing device. Under the planted fault ``dac1_unit_wide`` (DAC1 unit 3 drawn 10 % wider) it refused every model run (a step of 12.47 µA against a median of 11.36 µA at tt), so ``sndr_fast`` gave no value and the fault went uncaught in the CI run of commit 1d43cb4. A unit's weight is ``dac_match``'s figure, so each step is now held within 5 % of its own unit's median, and a unit's median within half of the DAC's. The model at ss_hot without mismatch then read 41.9 dB in fast mode and 44.1 dB in slow mode under the fault (``signoff sim ... model`` on a patched copy).
+
 Benches
 -------
 
