@@ -502,7 +502,7 @@ Each block's shortest bench was run once at six crossings of the specification's
    * - ``ota2_loop``
      - Every row holds: phase margin 72.2° or more (fast) and 62.9° or more (slow, ff_cold), common-mode margins 66.6° and 65.7° or more (ss_lowrc_hot).
    * - ``direct_step``
-     - The lag is 0.080 to 0.095 T in fast mode and 0.065 to 0.105 T in slow mode at four crossings, over the 0.05 T of the pending rows as at the locked corners. At ff_cold and ff_highrc_hot the transient stopped at its first step with a time step too small. Since the slow-mode transient switches to KLU (see Benches), both run, and commit 5abf8c3 gave 0.075 T at ff_cold and 0.111 T at ff_highrc_hot in fast mode and 0.021 and 0.030 T in slow mode (``signoff sim benches/extra.toml direct_step``).
+     - The lag is 0.080 to 0.095 T in fast mode and 0.065 to 0.105 T in slow mode at four crossings, over the 0.05 T of the pending rows as at the locked corners. At ff_cold and ff_highrc_hot the transient stopped at its first step with a time step too small. That run came before the DAC2 units went to 2.4 Iu and before the deck's later changes (see Benches), and no run separated the cause. Commit 5abf8c3 runs both and gave 0.075 T at ff_cold and 0.111 T at ff_highrc_hot in fast mode and 0.021 and 0.030 T in slow mode (``signoff sim benches/extra.toml direct_step``).
    * - ``vtoi_loop``
      - Phase margin 52.8° (ss_lowrc_cold) to 77.1°.
    * - ``startup``
