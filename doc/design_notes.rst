@@ -824,7 +824,7 @@ Harmonics in a shaped floor
    ``rosebay_droop/spectrum.py`` reported a harmonic as the sum of its lobe, which in a shaped floor is mostly noise. In a scratch script, the lobe of noise alone held four times the floor's share in 0.7 to 5 % of records, because the window's bins are correlated. A harmonic is now read only where one of the three bins at its centre stands 14 times over the floor's mean bin, and its power is the lobe less the floor; otherwise the figure is the floor's share of the lobe with ``hd2_above_floor`` or ``hd3_above_floor`` at 0. In 3000 records of second-order shaped noise and 3000 of white noise, 1 and 2 of 6000 harmonics read as above the floor. A third harmonic 20 dB over the floor's share read within 0.4 dB as the mean of eight records, and within about 0.3 dB rms on one record, since the noise in the lobe adds to the harmonic's bins coherently.
 
 Parallel runs
-   Alone, the ``dc_fast`` deck took 537 s of CPU time at tt, and with eight runs beside it on the 8-core machine 1029 to 1122 s of wall time, nearly all of it CPU time. CI therefore runs half as many simulations as cores at once.
+   Alone, the ``dc_fast`` deck took 537 s of CPU time at tt, and with eight runs beside it on the 8-core machine 1029 to 1122 s of wall time, nearly all of it CPU time. CI therefore runs three simulations for every four cores, which still leaves the model's many short runs enough slots.
 
 Noise sum by hierarchy
    The first post script that sums OTA1's ``.noise`` contributions by hierarchy also added ngspice's component vectors of each device (``.id``, ``.1overf``, ``_thermal``) to the device totals. It now sums device totals only and checks the plot name.
@@ -834,3 +834,136 @@ Drain-current sign of the kit's devices
 
 Solver of the direct-step bench
    Once OTA2 kept its fast-mode bias in slow mode, Sparse stopped the slow-mode transient of ``direct_step`` at its first time step at tt, and so did a run without ``itl4``. KLU ran it, but with KLU the fast-mode transient started with OTA2's outputs at a rail. The deck therefore switches to KLU before the slow-mode transient only, and its fast-mode lag is the same as with Sparse (0.0823 T at tt). With 300 Ω on lines d1 to d3, the fast-mode transient stopped at its first step at tt, so those lines keep 1 kΩ.
+
+CI time
+-------
+
+Clean-clone run of commit 5abf8c3
+   ``.ci/run`` in a fresh clone of commit 5abf8c3 with an empty HOME, on an 8-core machine with six simulations at a time, took 117 min 0 s of wall time and 412 min 17 s of user time and ended in SIGNOFF OPEN. Five sine records (``make sine`` and ``make sine-slow``, one core each) ran beside it all through, and short scratch runs of one core for part of it, so about eleven simulations shared the eight cores and its times are not comparable with a quiet run's. The table gives each bench's wall time a run, from the first and last file times of its run folders.
+
+   .. list-table:: Bench times in the run of commit 5abf8c3
+      :header-rows: 1
+
+      * - Bench
+        - Runs in CI
+        - Wall time a run
+      * - comparator
+        - 124
+        - 14 to 38 s
+      * - dac_match
+        - 60
+        - 9 to 25 s
+      * - dac_edges
+        - 4
+        - 281 to 332 s
+      * - ota1_loop (full deck)
+        - 4
+        - 182 to 305 s
+      * - ota1_loop (light deck in ota1.toml)
+        - 4, and 4 more under the Rs fault
+        - 30 to 67 s
+      * - ota2_loop
+        - 4
+        - 155 to 220 s
+      * - direct_step
+        - 4
+        - 220 to 328 s
+      * - vtoi_loop
+        - 4
+        - 9 to 15 s
+      * - startup
+        - 4, and 4 more under the start-up fault
+        - 15 to 22 s
+      * - dc_fast, with the model's block decks and gain run
+        - 4
+        - 2368 to 2817 s
+      * - dc_slow, the same
+        - 1
+        - 2234 s
+      * - wake_up
+        - 1
+        - 805 s
+      * - model, mismatch samples
+        - 20
+        - 246 to 488 s
+      * - model under the DAC1 fault
+        - 20
+        - 174 to 295 s
+
+   The DC conversions and the model's 40 runs take about three quarters of the time. Each of them starts with the model's four block decks, and each block deck's operating point goes through gmin or source stepping.
+
+Earlier runs
+   The second CI run of commit c7d93ab, on a quiet machine with four runs at a time on 8 cores, gave these bench times.
+
+   .. list-table:: Bench times in the run of commit c7d93ab
+      :header-rows: 1
+
+      * - Bench
+        - Runs in CI
+        - Time a run
+      * - comparator
+        - 124
+        - 9 to 18 s
+      * - dac_match
+        - 60
+        - 6 to 15 s
+      * - ota1_loop (full deck)
+        - 4
+        - 90 to 144 s
+      * - ota1_loop (light deck in ota1.toml)
+        - 4, and 4 more under the Rs fault
+        - 20 to 29 s
+      * - ota2_loop
+        - 4
+        - 68 to 121 s
+      * - direct_step
+        - 4
+        - 118 to 129 s
+      * - vtoi_loop
+        - 4
+        - 8 to 11 s
+      * - startup
+        - 4, and 4 more under the start-up fault
+        - 16 to 20 s
+      * - dc_fast
+        - 4
+        - 830 to 976 s
+      * - dc_slow
+        - 1
+        - 1226 s
+      * - model, mismatch samples
+        - 20, and 20 more under the DAC1 fault
+        - 77 to 142 s
+      * - model, without mismatch
+        - 4, each with its transistor DC conversion
+        - 916 s at tt
+
+   Every run below is ``.ci/run`` in a fresh clone with an empty HOME on the same 8-core machine, timed with ``time``.
+
+   .. list-table:: Earlier CI runs
+      :header-rows: 1
+
+      * - Run
+        - Wall time
+        - User time
+        - Beside it
+      * - commit 1402058, six runs at a time (``JOBS=6``), ended in SIGNOFF FAIL
+        - 56 min 46 s
+        - 260 min 45 s
+        - two ``make sine`` runs, one core each, all through
+      * - commit f14669d, four runs at a time
+        - 93 min 12 s
+        - 309 min 11 s
+        - two ``make sine`` runs, one core each, all through
+      * - the commit before f14669d, whose model ran the transistor DC conversion at tt alone and so failed ``model_gain`` at three corners
+        - 67 min 42 s
+        - 222 min 6 s
+        - nothing for 62 minutes, then the two sine runs
+      * - the design before the model (commit 02c426a), eight runs at a time
+        - 33 min 12 s
+        - 205 min 21 s
+        - the first-circuit run below at nice 19, taking idle cycles only
+      * - the first whole circuit (commit 85a0446)
+        - 154 min 7 s
+        - 372 min 36 s
+        - the run above, at nice 19 beside it and alone after it, so its wall time is not comparable

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from rosebay_droop import model, model_bench
+from rosebay_droop import model, model_bench, sine_codes
 from rosebay_droop.dc_codes import measure as measure_codes
 from rosebay_droop.dc_codes import read_record as read_codes
 from rosebay_droop.spectrum import analyse, power_spectrum
@@ -28,9 +28,12 @@ def model_figures():
     return json.loads((MODEL_RUN / "model_parameters.json").read_text())
 
 
-def transistor_spectrum(mode):
-    lines = (BUILD / f"sine_{mode}/spec/sine_{mode}/tt/sine_spectrum.txt").read_text().splitlines()[1:]
-    return np.array([[float(word) for word in line.split()] for line in lines if line.strip()])
+def sine_run(mode):
+    return BUILD / f"sine_{mode}/spec/sine_{mode}/tt/sine_codes.txt"
+
+
+def transistor_samples(mode):
+    return sine_codes.output_samples(read_codes(sine_run(mode)), VDD)
 
 
 def spectrum_plot(figures):
@@ -43,11 +46,12 @@ def spectrum_plot(figures):
         bins = np.arange(len(power))
         band = model_bench.SHORT_RECORD_LENGTH // (2 * model_bench.OVERSAMPLING_RATIO)
         model_sndr = analyse(samples, band)["sndr_db"]
-        if (BUILD / f"sine_{mode}/spec/sine_{mode}/tt/sine_spectrum.txt").exists():
-            transistors = transistor_spectrum(mode)
-            transistor_sndr = transistor_sndr_db(mode)
-            axis.semilogx(transistors[1:, 0] / len(samples), transistors[1:, 1], lw=0.7,
-                          label=f"transistors, schematic, ota1 extracted ({transistor_sndr:.1f} dB)")
+        if sine_run(mode).exists():
+            transistors = transistor_samples(mode)
+            transistor_power, _ = power_spectrum(transistors, "blackman_harris")
+            transistor_sndr = analyse(transistors, band)["sndr_db"]
+            axis.semilogx(bins[1:] / len(transistors), 10 * np.log10(np.maximum(2 * transistor_power[1:], 1e-30)),
+                          lw=0.7, label=f"transistors, schematic, ota1 extracted ({transistor_sndr:.1f} dB)")
         else:
             # A sine run takes hours, so a missing one is said on the plot rather than stopping it.
             axis.text(0.02, 0.05, "transistor run not finished", transform=axis.transAxes, fontsize=7)
@@ -61,14 +65,6 @@ def spectrum_plot(figures):
         axis.legend(fontsize=7, loc="lower right")
     axes[0].set_ylabel("power (dBFS, Blackman-Harris)")
     save(figure, "spectrum.png")
-
-
-def transistor_sndr_db(mode):
-    log = (BUILD / f"sine_{mode}/spec/sine_{mode}/tt/post.log").read_text()
-    for line in log.splitlines():
-        if line.startswith("sndr_db ="):
-            return float(line.split("=")[1])
-    raise SystemExit(f"no sndr_db in the {mode}-mode sine run")
 
 
 def level_plot(figures):
@@ -98,7 +94,7 @@ def transfer_plot(figures):
     axis.plot([0.5, -0.5], [codes["signed_error_pos_pct"] / 50, codes["signed_error_neg_pct"] / 50], "s",
               label="transistors, schematic with extracted ota1")
     finish(figure, axis, "input (full scale)", "mean code less input (full scale)",
-           "DC transfer error, mean of 96 codes after 32, tt", "dc_transfer.png")
+           "DC transfer error, mean of 96 codes after the wake-up, tt", "dc_transfer.png")
 
 
 def loop_gain_plot():

@@ -119,33 +119,4 @@ Planted faults under `tests/faults/` must each fail a named item.
 
 The project's own review findings are in `doc/design_review.rst` and the design failures met on the way are in `doc/design_notes.rst`.
 
-Each bench's wall time a run, taken from the run folders of the second CI run below (commit c7d93ab, on a quiet machine), with four runs at a time on 8 cores:
-
-| bench | runs in CI | time a run |
-|---|---|---|
-| comparator | 124 | 9 to 18 s |
-| dac_match | 60 | 6 to 15 s |
-| ota1_loop (full deck) | 4 | 90 to 144 s |
-| ota1_loop (light deck in ota1.toml) | 4, and 4 more under the Rs fault | 20 to 29 s |
-| ota2_loop | 4 | 68 to 121 s |
-| direct_step | 4 | 118 to 129 s |
-| vtoi_loop | 4 | 8 to 11 s |
-| startup | 4, and 4 more under the start-up fault | 16 to 20 s |
-| dc_fast | 4 | 830 to 976 s |
-| dc_slow | 1 | 1226 s |
-| model, mismatch samples | 20, and 20 more under the DAC1 fault | 77 to 142 s |
-| model, without mismatch | 4, each with its transistor DC conversion | 916 s at tt |
-
-### CI time
-
-Every run below is `.ci/run` in a fresh clone with an empty HOME on the same 8-core machine, timed with `time`.
-
-| run | wall time | user time | beside it |
-|---|---|---|---|
-| the present design (commit 1402058), six runs at a time (`JOBS=6`), ended in SIGNOFF FAIL as described above | 56 min 46 s | 260 min 45 s | two `make sine` runs, one core each, all through |
-| this design (commit f14669d), four runs at a time | 93 min 12 s | 309 min 11 s | two `make sine` runs, one core each, all through |
-| the commit before it, whose model ran the transistor DC conversion at tt alone and so failed `model_gain` at three corners | 67 min 42 s | 222 min 6 s | nothing for 62 minutes, then the two sine runs |
-| the design before the model (commit 02c426a), eight runs at a time | 33 min 12 s | 205 min 21 s | the first-circuit run below at nice 19, taking idle cycles only |
-| the first whole circuit (commit 85a0446) | 154 min 7 s | 372 min 36 s | the run above, at nice 19 beside it and alone after it, so its wall time is not comparable |
-
-The present design has not been through a full CI run. A clean-clone run of commit 9fae0e9 (an empty HOME, four simulations at a time beside two sine records and two scratch DC runs) was stopped after 83 minutes, when four of its model runs with mismatch had failed on the edge deck's check that every unit toggles, which the model no longer asks for. By then it had taken 25 to 28 minutes a corner for `dc_fast` and about 6.4 minutes a model run, of which 4.2 minutes were the edge deck at its tight tolerance, which the model no longer uses.
+A clean-clone `.ci/run` of commit 5abf8c3 with an empty HOME, on an 8-core machine beside five sine records, took 117 min 0 s of wall time and 412 min 17 s of user time and ended in SIGNOFF OPEN. Each bench's time and the earlier runs are in `doc/design_notes.rst` under CI time.
