@@ -101,141 +101,336 @@ The code is valid after each falling clock edge. A code of n ones stands for an 
 Performance
 -----------
 
-The present design, with equal DAC edges and a wake-up lead-in in every conversion bench, has not been through a full CI run, and the figures below come from the earlier designs that each paragraph names. In a clean-clone CI run of commit 9fae0e9 that was stopped before its end, ``dc_fast`` (schematic with the extracted ota1) gave mean-code errors of at most 0.24 % of full scale, 6.48 mW at tt, a loop delay of 0.212 to 0.405 ns, a model gain within 0.60 %, and wake-up times of 22 to 39 cycles at the four corners.
+Every figure in this section comes from one run of ``.ci/run`` in a fresh clone of commit 5abf8c3, unless a paragraph names another run. That commit holds the circuit and benches of this release. The table covers the four locked corners: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). The run column says whether a figure comes from the model, from schematics or with the extracted layout of ota1. Rows with samples give the range over the corners of the statistic that the row names, over fixed-seed mismatch runs. The state column gives each row as CI printed it, and the rows not met stand in ``signoff/pending``.
 
-Each figure below comes from one run of ``.ci/run`` in a fresh clone (commit f14669d), on the design before the resonator, the 1.3 % longer Rref and the slow-mode bias change, and has not been taken again from a later run. The design before the DAC edge and wake-up changes gave 0.25 % and 0.05 % of full scale at tt and 0.54 % at worst (ff_hot), 6.34 mW at tt, a loop delay of 0.29 ns at tt and 0.43 ns at ss_cold, and a model gain within 0.60 % at tt and 1.20 % at ff_hot, from the ``dc_fast`` runs of the last CI run (commit 1402058, schematic with the extracted ota1). The table covers the four locked corners: tt (1.8 V, 27 °C, trim 4), ss_cold (1.62 V, −20 °C, trim 2), ss_hot (1.62 V, 110 °C, trim 1) and ff_hot (1.98 V, 110 °C, trim 7). The run column says whether the figure comes from the model, from schematics or from the extracted layout of ota1. Rows with samples give the worst sample, or the statistic that the row names, of fixed-seed mismatch runs.
-
-.. list-table::
+.. list-table:: Results of the clean-clone CI run of commit 5abf8c3
    :header-rows: 1
-   :widths: 34 12 12 20 22
+   :widths: 30 11 12 21 11 15
 
    * - Figure
      - Limit
      - Typical (tt)
-     - Worst
+     - Over the corners (worst)
+     - State in CI
      - Run
    * - first-integrator amplifier, loop unity-gain frequency (Tian), fast mode
      - ≥ 150 MHz
-     - 272.7 MHz
-     - 197.9 MHz (ss_hot)
+     - 269.1 MHz
+     - 194.7 MHz (ss_hot) to 335.1 MHz
+     - met
      - extracted ota1 in the schematic network
    * - the same amplifier, loop phase margin, fast mode
      - ≥ 50°
      - 90.0°
-     - 80.2° (ff_hot)
+     - 80.2° (ff_hot) to 98.7°
+     - met
      - extracted ota1
    * - the same, slow mode
      - ≥ 50°
-     - 89.7°
-     - 87.2° (ff_hot)
+     - 99.3°
+     - 93.5° (ff_hot) to 100.3°
+     - met
      - extracted ota1
-   * - the same, common-mode loop, fast and slow mode
+   * - the same, common-mode loop, fast mode
      - ≥ 45°
-     - 63.6°, 74.7°
-     - 59.6° (ff_hot), 74.7° (tt)
+     - 63.7°
+     - 59.7° (ff_hot) to 70.0°
+     - met
+     - extracted ota1
+   * - the same, common-mode loop, slow mode
+     - ≥ 45°
+     - 71.9°
+     - 71.3° (ff_hot) to 75.5°
+     - met
      - extracted ota1
    * - phase margin that Rs gains over Rs shorted (stretch)
      - ≥ 15°
-     - 28.3°
-     - 23.3° (ff_hot)
+     - 28.2°
+     - 23.1° (ff_hot) to 34.3°
+     - met
      - extracted ota1
-   * - second-integrator amplifier, loop phase margin, fast and slow mode
+   * - second-integrator amplifier, loop phase margin, fast mode
      - ≥ 50°
-     - 75.3°, 70.8°
-     - 70.2° (ss_cold), 63.1° (ff_hot)
+     - 75.0°
+     - 67.9° (ss_cold) to 75.0°
+     - met
+     - schematic, ota1 extracted
+   * - the same, slow mode
+     - ≥ 50°
+     - 75.6°
+     - 67.4° (ff_hot) to 76.4°
+     - met
+     - schematic, ota1 extracted
+   * - the same, common-mode loop, fast and slow mode
+     - ≥ 45°
+     - 74.3°, 75.2°
+     - 71.8°, 72.4° (ff_hot)
+     - met
+     - schematic, ota1 extracted
+   * - V-to-I loop phase margin
+     - ≥ 45°
+     - 63.6°
+     - 61.7° (ff_hot) to 69.3°
+     - met
      - schematic
-   * - mean of 96 codes after 32, fast mode, ±0.5 of full scale
+   * - bias start-up, settling after the supply ramp ends
+     - ≤ 10 µs
+     - 0 µs
+     - 0 µs at every corner, settled within 2 % before the ramp ends
+     - met
+     - schematic, ota1 extracted
+   * - bias current after start-up against the operating point's
+     - ≤ 5 %
+     - 0.00005 %
+     - 0.00013 % (ff_hot)
+     - met
+     - schematic, ota1 extracted
+   * - comparator offset sigma, centre, +3 and −3 LSB thresholds, 30 samples
+     - ≤ 0.2 LSB
+     -
+     - 0.086 to 0.100, 0.099 to 0.140, 0.087 to 0.121 LSB (ss_hot worst)
+     - met
+     - schematic
+   * - comparator decision time
+     - ≤ 2.5 ns
+     - 0.398 ns
+     - 0.704 ns (ss_hot)
+     - met
+     - schematic
+   * - DAC1 unit spread, mean of 30 samples, tt and ss_cold
+     - ≤ 0.07 %
+     -
+     - 0.056 to 0.066 % (ss_cold)
+     - met
+     - schematic
+   * - DAC2 unit spread, the same
+     - ≤ 0.5 %
+     -
+     - 0.223 to 0.267 % (ss_cold)
+     - met
+     - schematic
+   * - DAC1 edge skew, rising against falling code bits
+     - ≤ 10 ps
+     - 1.56 ps
+     - 2.78 ps (ss_cold)
+     - met
+     - schematic
+   * - DAC1 transition charge spread, rms
+     - ≤ 0.003 of a unit charge
+     - 0.00076
+     - 0.00126 (ff_hot)
+     - met
+     - schematic
+   * - mean of 96 codes, fast mode, +0.5 and −0.5 of full scale
      - ≤ 1 % FS
-     - 0.10 %, 0.05 %
-     - 0.39 % (ff_hot)
+     - 0.050 %, 0.099 %
+     - 0.055 %, 0.242 % (ff_hot)
+     - met
      - schematic, ota1 extracted
    * - the same, slow mode, tt only
      - ≤ 1 % FS
-     - 0.10 %, 0.10 %
+     - 0.099 %, 0.099 %
      -
+     - met
      - schematic, ota1 extracted
-   * - comparator offset sigma at the centre, +3 and −3 LSB thresholds, 30 samples, untrimmed
-     - ≤ 0.2 LSB
-     - 0.076, 0.114, 0.124 LSB
-     - 0.156 LSB (ss_hot, −3 LSB)
-     - schematic
-   * - SNDR, fast mode, −6 dBFS tone, five mismatch samples
+   * - power, fast mode, tt only
+     - ≤ 11 mW
+     - 6.48 mW
+     -
+     - met
+     - schematic, ota1 extracted
+   * - mean-code gain, model against transistors, fast mode
+     - ≤ 2 %
+     - 0.00 %
+     - 0.30 % (ff_hot)
+     - met
+     - model and schematic, ota1 extracted
+   * - delay from the falling clock edge to DAC1 switching
+     - ≤ 0.78 ns
+     - 0.274 ns
+     - 0.405 ns (ss_cold)
+     - met
+     - schematic, ota1 extracted
+   * - wake-up, fast mode
+     - ≤ 128 cycles
+     - 34
+     - 39 (ff_hot)
+     - met
+     - schematic, ota1 extracted
+   * - wake-up, slow mode, tt only
+     - ≤ 64 cycles
+     - 9
+     -
+     - met
+     - schematic, ota1 extracted
+   * - wake-up after a change from slow to fast mode, tt only
+     - ≤ 128 cycles
+     - 58
+     -
+     - met
+     - schematic, ota1 extracted
+   * - OTA1 peak output current against its standing current, fast mode
+     - ≤ 0.5
+     - 0.19
+     - 0.30 (ss_cold)
+     - met
+     - schematic, ota1 extracted
+   * - the same, slow mode, tt only
+     - ≤ 0.5
+     - 0.31
+     -
+     - met
+     - schematic, ota1 extracted
+   * - OTA2 peak output current against its standing current, fast mode
+     - ≤ 0.5
+     - 0.89
+     - 0.93 (ss_cold)
+     - not met, pending
+     - schematic, ota1 extracted
+   * - the same, slow mode, tt only
+     - ≤ 0.5
+     - 0.80
+     -
+     - not met, pending
+     - schematic, ota1 extracted
+   * - OTA2 lag on the direct step, fast mode
+     - ≤ 0.05 T
+     - 0.083 T
+     - 0.109 T (ss_hot)
+     - not met, pending
+     - schematic, ota1 extracted
+   * - the same, slow mode
+     - ≤ 0.05 T
+     - 0.022 T
+     - 0.029 T (ss_hot)
+     - met
+     - schematic, ota1 extracted
+   * - replay difference at OTA2's output, fast mode (diagnostic)
+     - ≤ 0.1 LSB
+     - 0.051 LSB
+     - 0.111 LSB (ss_hot)
+     - not met, pending
+     - model against schematic, ota1 extracted
+   * - the same, slow mode, tt only
+     - ≤ 0.1 LSB
+     - 0.036 LSB
+     -
+     - met
+     - model against schematic, ota1 extracted
+   * - SNDR, fast mode, −6 dBFS, five mismatch samples
      - ≥ 54 dB
-     - 56.7 dB
-     - 55.1 dB (ss_hot)
+     - 59.0 to 60.9 dB
+     - 56.7 dB (ss_hot sample 1)
+     - met
      - model
    * - SNDR, slow mode, the same
      - ≥ 54 dB
-     - 56.8 dB
-     - 56.4 dB (ff_hot)
+     - 60.6 to 62.4 dB
+     - 59.5 dB (ss_cold sample 5)
+     - met
      - model
    * - SNDR, fast mode (stretch)
      - ≥ 57 dB
-     - 56.7 dB
-     - 55.1 dB (ss_hot), not met
+     - 59.0 to 60.9 dB
+     - 56.7 dB (ss_hot sample 1)
+     - missed, printed only
      - model
-   * - mean-code gain, model against transistors
-     - ≤ 2 %
-     - 0.30 %
-     - 0.90 % (ff_hot)
-     - model and schematic, ota1 extracted
-   * - power, fast mode
-     - ≤ 11 mW at tt
-     - 6.33 mW
-     -
-     - schematic, ota1 extracted
-   * - delay from the falling clock edge to DAC1 switching
-     - ≤ 0.78 ns
-     - 0.29 ns
-     - 0.43 ns (ss_cold)
-     - schematic, ota1 extracted
-   * - OTA2 lag on the direct step, fast and slow mode (not met)
-     - ≤ 0.05 T
-     - 0.082 T, 0.083 T
-     - 0.111 T, 0.097 T (ss_hot)
-     - schematic, ota1 extracted
 
-The SNDR rows take an 8192-sample record with the tone in bin 67 (1.05 MHz in fast mode) and a Blackman-Harris window. Each model run takes its block figures from simulations of the same corner and mismatch sample, and adds the thermal noise of the input resistors, OTA1 and DAC1 as a ``.noise`` estimate, and 5 ps rms of jitter on the DAC edges. The V-to-I, start-up and DAC matching rows of the sign-off are in the README.
+The SNDR rows are the model's. Each model run takes its block figures from simulations of the same corner and mismatch sample. It adds the thermal noise of the input resistors, OTA1, DAC1 and the resonator as ``.noise`` estimates, 5 ps rms of jitter on the DAC edges, and each DAC's switching delays and transition charges from the edge bench. The record has 8192 samples with a −6 dBFS tone in bin 67 (1.05 MHz in fast mode) and a Blackman-Harris window. The transistor sine records that confirm the model are under Model and transistors.
+
+.. list-table:: Model SNDR, five mismatch samples at each corner (CI run of commit 5abf8c3)
+   :header-rows: 1
+
+   * - Corner
+     - Fast mode
+     - Slow mode
+   * - tt
+     - 59.0 to 60.9 dB
+     - 60.6 to 62.4 dB
+   * - ss_cold
+     - 57.7 to 59.2 dB
+     - 59.5 to 61.6 dB
+   * - ss_hot
+     - 56.7 to 59.1 dB
+     - 60.8 to 62.6 dB
+   * - ff_hot
+     - 57.8 to 58.8 dB
+     - 60.7 to 62.3 dB
+
+Without mismatch at tt the model gives 60.1 dB in fast mode and 60.9 dB in slow mode (``signoff sim ... model --corner tt --samples 0`` on commit 5abf8c3). Its input-referred noise densities over the band, as ``.noise`` estimates, are 18.2 nV/√Hz for the input resistors, 7.0 nV/√Hz for OTA1, 34.7 nV/√Hz for DAC1 and 40.2 nV/√Hz in all in fast mode, and 18.2, 11.0, 28.5 and 36.3 nV/√Hz in slow mode.
 
 Power
 -----
 
-Supply power in fast mode is 6.33 mW at tt, 11.46 mW at ff_hot (1.98 V, 110 °C), 5.40 mW at ss_hot and 3.90 mW at ss_cold (``dc_fast``, schematic with the extracted ota1). Only the typical figure has a limit.
+Supply power in fast mode is 6.48 mW at tt, 4.02 mW at ss_cold, 5.52 mW at ss_hot and 11.68 mW at ff_hot (1.98 V, 110 °C), and 4.75 mW in slow mode at tt (``dc_fast`` and ``dc_slow``, schematic with the extracted ota1). Only the typical fast-mode figure has a limit. Slow mode is aimed at 3 mW. It draws more because OTA2 keeps its fast-mode bias in slow mode, as built (see Modes), to deliver the same output currents into the four times larger capacitors.
 
 Model and transistors
 ---------------------
 
-The model takes every parameter from block simulations of the same corner and sample. Two comparisons with the whole modulator on transistors hold it, both printed by the DC conversions (``dc_fast`` at every corner, ``dc_slow`` at tt), from the same record as the DC rows.
+The model takes every parameter from block simulations of the same corner and sample. The DC conversions (``dc_fast`` at every corner, ``dc_slow`` at tt) compare it with the whole modulator on transistors on the same record as the DC rows, and the sine records compare it on its main figure.
 
-The mean-code gain between −0.5 and +0.5 of full scale agrees within 0.60 % at tt and 1.20 % (ff_hot) at worst (limit 2 %).
+The mean-code gain between −0.5 and +0.5 of full scale agrees within 0.30 % at every corner (0.00 % at tt, limit 2 %).
 
-The replay drives the model's loop filter with the transistor run's code sequence and input and compares its output with OTA2's differential output at each sampling edge, after a least-squares fit of the model's initial states, an offset at each integrator and the input's gain over each measured window. A white difference of 0.1 LSB rms at the quantizer costs the noiseless model 0.5 dB. In slow mode the difference is 0.041 LSB at tt. In fast mode it is 0.156 LSB at tt and 0.296 LSB at worst (ss_hot), past the 0.1 LSB, and the row stands in ``signoff/pending``. The replay is a diagnostic and confirms nothing on its own, since its fit takes up most of what a wrong model makes; the model is confirmed only on the sine records. Most of the fast-mode difference changes slowly across a window, which is the signature of an error that enters near the input, and no network value, DAC unit, amplifier figure, DAC edge delay or solver tolerance explains it (design notes).
+The replay drives the model's loop filter with the transistor run's code sequence and input and compares its output with OTA2's differential output at each sampling edge, after a least-squares fit of the model's initial states, an offset at each integrator and the input's gain over each measured window. A white difference of 0.1 LSB rms at the quantizer costs the noiseless model 0.5 dB. In fast mode the difference is 0.051 LSB at tt, 0.047 at ss_cold, 0.111 at ss_hot (0.121 in the positive window and 0.100 in the negative) and 0.070 at ff_hot, and in slow mode 0.036 LSB at tt. ss_hot is past the 0.1 LSB, and the row stands in ``signoff/pending``. The replay is a diagnostic and confirms nothing on its own, since its fit takes up most of what a wrong model makes.
 
-The transistor sine records of the design before the DAC edge changes give the SNDR that the model misses directly. At ss_hot in fast mode (``make sine``, schematic with the extracted ota1, noiseless devices, a −6.01 dBFS tone in bin 17 of 2048) the transistors give 55.7 dB, with the second and third harmonics at −65.8 and −63.5 dBc as summed over their lobes. The noiseless model gives 65.3 dB on the same tone and 59.0 to 65.3 dB over eight tone phases, so the transistor figure lies outside its spread. The replay of that record leaves 0.53 LSB rms, and added at the model's quantizer it brings the model to 55.1 dB, within 0.6 dB of the transistors. The model therefore misses 10.2 dB in fast mode at ss_hot, and its fast-mode SNDR rows are not confirmed. The record at tt and the slow-mode records had not finished when this page was written. On the design before the slow-mode bias change and the resonator, the 2048-sample record with the tone in bin 17 gave the figures below at tt (schematic with the extracted ota1, noiseless devices, against the model with noise and jitter on). The slow-mode gap came with OTA2's output stage at a quarter of its fast bias, where its peak output current reached 2.7 times its standing current, and the slow-mode replay of the design with OTA2 at its fast-mode bias no longer shows it.
+The transistor sine records confirm the model on its main figure. ``make sine`` (fast mode at tt, ss_hot and ss_cold) and ``make sine-slow`` (slow mode at tt and ss_hot) run the whole modulator on commit 1d43cb4, whose circuit and decks are those of commit 5abf8c3, with a −6 dBFS tone in bin 17 of 2048 samples after a 64-cycle lead-in (schematic with the extracted ota1, noiseless devices). Each is compared with the noiseless model of the same corner on the same tone at eight tone phases. A record confirms the model when its SNDR lies within the model's lowest to highest and each floor segment, in dBFS a bin, within 3 dB of the model's mean. The record must also reach 54 dB plus the loss that noise, jitter and mismatch cost the model at that corner, with 1 dB to spare.
 
-.. list-table::
+.. list-table:: Transistor sine records against the model (make sine and make sine-slow, commit 1d43cb4)
    :header-rows: 1
+   :widths: 12 10 22 20 18 10 8
 
-   * - Record at tt, −6 dBFS, design before the resonator
-     - Fast mode
-     - Slow mode
-   * - model, 8192 samples, bin 67 (the rows' record)
-     - 58.6 dB
-     - 57.6 dB
-   * - model, 2048 samples, bin 17 (the ``make sine`` record)
+   * - Record
+     - Transistors
+     - Model, noiseless, eight phases: mean (sigma), lowest to highest
+     - Floor below, around and above the notch, transistors
+     - The same, model mean
+     - Needed (54 dB + model's loss + 1 dB)
+     - Confirmed
+   * - fast mode, tt
+     - 62.6 dB
+     - 61.3 dB (1.6), 58.1 to 63.0 dB
+     - -92.6, -93.1, -84.0 dBFS
+     - -89.5, -97.0, -82.5 dBFS
+     - 58.0 dB
+     - no
+   * - fast mode, ss_hot
+     - 59.4 dB
+     - 60.3 dB (1.4), 57.9 to 61.9 dB
+     - -92.8, -92.2, -80.7 dBFS
+     - -87.5, -92.9, -81.7 dBFS
+     - 57.7 dB
+     - no
+   * - fast mode, ss_cold
+     - 58.9 dB
+     - 59.1 dB (2.0), 56.3 to 61.9 dB
+     - -91.8, -95.9, -80.0 dBFS
+     - -86.6, -90.6, -80.3 dBFS
+     - 56.0 dB
+     - no
+   * - slow mode, tt
+     - 60.6 dB
+     - 61.9 dB (1.2), 60.3 to 63.4 dB
+     - -83.9, -98.5, -84.4 dBFS
+     - -88.5, -99.8, -83.7 dBFS
      - 55.4 dB
-     - 59.3 dB
-   * - transistors, 2048 samples, bin 17
-     - 55.4 dB
-     - 55.5 dB
+     - no
+   * - slow mode, ss_hot
+     - 61.8 dB
+     - 62.8 dB (0.9), 61.3 to 64.4 dB
+     - -88.6, -98.4, -83.6 dBFS
+     - -88.4, -101.5, -85.0 dBFS
+     - 56.5 dB
+     - no
 
-A single 2048-sample record scatters by about 1.6 dB rms from one noise and jitter seed to the next in the model, and an 8192-sample record by 0.4 to 0.8 dB, which is why the rows take the longer record. The plots below come from the design before the resonator and the slow-mode bias change.
+Every record's SNDR lies within the model's spread and reaches the SNDR it needs, by 1.7 to 5.3 dB. No record is confirmed, because one or two floor segments lie 3.1 to 5.3 dB from the model's mean, and ``sine_records`` stands in ``signoff/pending``. In fast mode the transistors' floor is the lower one below the notch, and their notch lies near bin 28 at tt against bin 34 to 35 for the model. Two causes were found (design notes, Sine records of the present design). The model reads DAC1's transition charges from its edge deck at the solver's default tolerance, which adds an unshaped error, and the running modulator resonates about a fifth lower than its small-signal blocks in fast mode. In slow mode both notches lie at bins 36 to 38, and at tt the transistors' floor rises toward the tone, 4.6 dB over the model's below the notch, for a reason not yet found. HD2 and HD3 lie below the local floor in all five records, where the floor's share of their lobes is −67 to −75 dBc.
 
 .. image:: spectrum.png
 
 .. image:: sndr_level.png
 
 .. image:: dc_transfer.png
+
+The spectra compare the tt records with one model record with noise and jitter on the same tone. The level sweep is the model at tt, and the DC transfer error is the model against the mean codes of ``dc_fast`` at tt.
 
 Trim
 ----
@@ -264,10 +459,10 @@ The trim code scales both integrating capacitors as C = Cnom·(0.64 + 0.09·code
 Amplifier and layout
 --------------------
 
-The first-integrator amplifier is drawn. It measures 172.3 µm by 73.2 µm (12,613 µm²), with 839 fF of extracted wiring capacitance, and its extracted netlist is simulated in every bench that holds it. In place in its integrator at tt, the model's fit gives it 65.5 dB of DC gain and a gain-bandwidth of 526 MHz in fast mode (63.0 dB and 124 MHz in slow mode). Its input-referred noise at 1 MHz is 7.9 nV/√Hz against 18.2 nV/√Hz of the input resistors (``ota1_loop``, a ``.noise`` estimate).
+The first-integrator amplifier is drawn. It measures 172.3 µm by 73.2 µm (12,613 µm²), with 839 fF of extracted wiring capacitance, and its extracted netlist is simulated in every bench that holds it. In place in its integrator at tt, the model's fit gives it 65.5 dB of DC gain and a gain-bandwidth of 526 MHz in fast mode (64.8 dB and 231 MHz in slow mode, model run without mismatch on commit 5abf8c3). Its input-referred noise at 1 MHz is 7.9 nV/√Hz against 18.2 nV/√Hz of the input resistors (``ota1_loop`` at tt in the CI run of commit 5abf8c3, a ``.noise`` estimate).
 
 .. image:: ota1_loop_gain.png
 
 .. image:: ota1_layout.png
 
-The plots are drawn by ``doc/plots.py``, and ``make plots`` runs the model and ``ota1_loop`` at tt for it first. Those in this release were drawn from the tt runs of both benches in the last CI run. The spectrum plot also takes the two ``make sine`` runs. The layout picture comes from ``make picture``.
+The plots are drawn by ``doc/plots.py``, and ``make plots`` runs the model, ``ota1_loop`` and ``dc_fast`` at tt for it first. Those in this release come from the ``ota1_loop`` and ``dc_fast`` runs at tt of the CI run of commit 5abf8c3, the model run without mismatch at tt on the same commit, and the tt records of ``make sine`` and ``make sine-slow``. The layout picture comes from ``make picture``.

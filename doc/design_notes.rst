@@ -319,7 +319,7 @@ Modulator
 ---------
 
 Untrimmed extremes
-   ``make untrimmed`` ran dc_fast with trim code 4 at ff_hot and ss_hot. Both converted, with errors of 0.39 % and 0.34 % of full scale (positive input) and loop delays of 0.46 ns and 0.84 ns. The trimmed ss_hot run (code 1) read 0.93 %, closer to the limit than the untrimmed one, which fits a loop whose delay is already past the compensated range.
+   ``make untrimmed`` ran dc_fast with trim code 4 at ff_hot and ss_hot. Both converted, with errors of 0.39 % and 0.34 % of full scale (positive input) and loop delays of 0.46 ns and 0.84 ns. The trimmed ss_hot run (code 1) read 0.93 %, closer to the limit than the untrimmed one, which fits a loop whose delay is already past the compensated range. On commit 65f6a7c, run in a fresh clone, the same target gave errors of 0.094 % and 0.191 % of full scale at the positive input and 0.094 % and 0.107 % at the negative one (ff_hot, ss_hot), loop delays of 0.211 and 0.366 ns, wake-ups of 39 and 37 cycles and replays of 0.059 and 0.081 LSB. It exits non-zero because the typical-corner power row, judged here at ff_hot, reads 11.69 mW, and OTA2's output-current ratio reads 0.64, as in ``signoff/pending``.
 
 Stretch SNDR and the resonator
    The model at ss_hot gave 56.5 to 58.0 dB in fast mode over five mismatch samples (``signoff sim ... model --corner ss_hot``), short of the 57 dB stretch row in four of them. The plan's reserve, a conductance from the second integrator's output back to the first summing node, was tried in the model alone, in a scratch script that is not kept, with the block figures of the tt run without mismatch and of ss_hot sample 3, as the mean of four 8192-sample records each. With the NTF zero at 0.77 of the band edge (a 530 to 670 kΩ resistor each side) fast mode gained 1.1 dB at tt and 1.8 dB at ss_hot, less than the 2 dB that would justify building it. At 0.58 of the band edge (930 kΩ to 1.2 MΩ, the zero that minimizes in-band quantization noise for this order) it gained 2.9 and 3.0 dB, and slow mode 2.7 and 4.2 dB. Moving the zero from the plan's place was an architecture change that needed its review first, and the resonator was built after it (next entry).
@@ -628,6 +628,13 @@ Benches
 
 Sine record at ss_hot against the model
    ``make sine`` at ss_hot on the design with the resonator and the slow-mode bias (schematic with the extracted ota1, noiseless devices) gave 55.7 dB, where the noiseless model on the same tone gave 65.3 dB and 59.0 to 65.3 dB over eight tone phases. The replay of the record left 0.53 LSB rms at OTA2's output, against 0.30 LSB for the DC record at the same corner, and that difference added at the model's quantizer brought the model to 55.1 dB. The replay therefore accounts for the transistors' loss, but its cause is not in the model yet, and the fast-mode SNDR rows stay unconfirmed.
+
+Sine records of the present design
+   ``make sine`` at tt, ss_hot and ss_cold on commit 1d43cb4 (schematic with the extracted ota1, noiseless devices, circuit and decks as in commit 5abf8c3) gave the figures in the datasheet. Every record's SNDR lies within the noiseless model's lowest to highest over eight tone phases and clears 54 dB plus the model's loss with at least 1 dB to spare: 62.6 dB at tt against 57.95 dB needed, 59.4 dB at ss_hot against 57.75 dB and 58.9 dB at ss_cold against 55.98 dB. The ss_hot record of the design before the DAC edge and wake-up changes read 55.7 dB. None of the three reads ``model_confirmed = 1``, because in each a floor segment below or around the notch lies more than 3 dB from the model's mean, and in each the transistors' floor is the lower one below the notch.
+
+   Two causes were found by rerunning the comparison on the same records with a scratch script (model). The model's edge deck runs at the default truncation-error tolerance, which reads DAC1's transition charges with the solver's scatter (charge spread 0.0029 against 0.0008 at trtol=1 at ss_hot, and mean charges of −0.0354 and +0.0292 against −0.0282 and +0.0281 at ss_cold). Each transition then carries an unshaped error at the input, which raises the model's floor below the notch. With the rows' bench records at trtol=1 in its place the ss_cold record is confirmed, and the gaps below the notch at tt and ss_hot fall to 4.6 and 3.1 dB. The second cause is the resonance. Smoothed over five bins, the transistor records have their notch near bin 28 at tt, at bin 24 or below at ss_hot and near bin 32 at ss_cold, where the model's lies at bins 33 to 36. An AC sweep of the model's loop deck at tt puts the loop filter's resonance at 2.15 MHz (bin 34.4), so at tt the running modulator resonates about a fifth lower than its small-signal blocks. With the resonator conductance scaled by 0.8 and the trtol=1 edges, the model's floors lie within 1.0 to 2.3 dB of the tt and ss_hot records in every segment, and the ss_cold notch segment is 3.5 dB off. The cause of the lower resonance is not established. OTA2's output stage, which reaches 0.89 to 0.93 of its standing current on each clock edge in fast mode (``ota2_current_ratio``, pending), compresses its gain when the currents peak, and is the first candidate.
+
+   ``make sine-slow`` at tt and ss_hot on the same commit gave 60.6 and 61.8 dB, within the model's 60.3 to 63.4 and 61.3 to 64.4 dB and above the 55.4 and 56.5 dB needed. Both notches lie where the model's do (bins 36 and 38 on the transistors at tt and ss_hot against 36 and 37), so the lower resonance belongs to fast mode. At tt the transistors' floor rises toward the tone, 3 to 6 dB over the model's in bins 4 to 10 and 24 and 4.6 dB over it in the segment below the notch, and at ss_hot the notch segment lies 3.1 dB over the model's. Neither cause is found yet.
 
 Sanity range of the DAC deck
    ``benches/dac_match.sp`` accepted DAC2 units between 12 and 24 µA only, a range set before the units became 2.4 Iu. With Rref 1.3 % longer, ss_hot samples 3 and 4 carry 11.7 and 11.9 µA, so the model's DAC deck printed no unit currents there and the full run lost ``sndr_fast`` and ``sndr_slow`` in those two samples. The range now follows DAC1's mean unit, two to three times it, and the model at ss_hot then gave 57.5 to 59.5 dB (fast) and 60.5 to 63.5 dB (slow) in samples 2 to 5.

@@ -56,7 +56,7 @@ def spectrum_plot(figures):
             # A sine run takes hours, so a missing one is said on the plot rather than stopping it.
             axis.text(0.02, 0.05, "transistor run not finished", transform=axis.transAxes, fontsize=7)
         axis.semilogx(bins[1:] / len(samples), 10 * np.log10(np.maximum(2 * power[1:], 1e-30)), lw=0.7,
-                      label=f"model ({model_sndr:.1f} dB)")
+                      label=f"model with noise and jitter ({model_sndr:.1f} dB)")
         axis.axvline(band / len(samples), color="grey", lw=0.6, ls="--")
         axis.set_title(f"{mode} mode, -6 dBFS tone, tt")
         axis.set_xlabel("frequency / sample rate")

@@ -60,7 +60,7 @@ Every figure of the specification, its limit, its typical and worst values and t
 
 The tools are ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout, Python 3 with pytest and NumPy (and matplotlib for `make plots`, and KLayout's Python module `klayout` under `$PYTHON_EXE` for `make picture`), and `signoff`, the project's sign-off command, which is required. Only a run that ends in SIGNOFF PASS is signed off. Items not met yet are listed in `signoff/pending`, and a run with open items ends in SIGNOFF OPEN.
 
-The whole modulator converting in fast mode at the typical corner, printing its mean codes, conversion errors, supply power, the model's gain against it, the output-current ratios and the replay difference (it draws ota1 first, since every bench simulates the extracted ota1, and took 25 minutes of one core in a fresh clone on a busy machine):
+The target below runs the whole modulator converting in fast mode at the typical corner, and prints its mean codes, conversion errors, supply power, the model's gain against it, the output-current ratios and the replay difference. It draws ota1 first, since every bench simulates the extracted ota1. Each `dc_fast` run of the CI run of commit 5abf8c3 took 40 to 47 minutes on one core of a busy machine.
 
     make run
 
