@@ -373,7 +373,7 @@ The mean-code gain between −0.5 and +0.5 of full scale agrees within 0.30 % at
 
 The replay drives the model's loop filter with the transistor run's code sequence and input and compares its output with OTA2's differential output at each sampling edge, after a least-squares fit of the model's initial states, an offset at each integrator and the input's gain over each measured window. A white difference of 0.1 LSB rms at the quantizer costs the noiseless model 0.5 dB. In fast mode the difference is 0.051 LSB at tt, 0.047 at ss_cold, 0.111 at ss_hot (0.121 in the positive window and 0.100 in the negative) and 0.070 at ff_hot, and in slow mode 0.036 LSB at tt. ss_hot is past the 0.1 LSB, and the row stands in ``signoff/pending``. The replay is a diagnostic and confirms nothing on its own, since its fit takes up most of what a wrong model makes.
 
-The transistor sine records confirm the model on its main figure. ``make sine`` (fast mode at tt, ss_hot and ss_cold) and ``make sine-slow`` (slow mode at tt and ss_hot) run the whole modulator on commit 1d43cb4, whose circuit and decks are those of commit 5abf8c3, with a −6 dBFS tone in bin 17 of 2048 samples after a 64-cycle lead-in (schematic with the extracted ota1, noiseless devices). Each is compared with the noiseless model of the same corner on the same tone at eight tone phases. A record confirms the model when its SNDR lies within the model's lowest to highest and each floor segment, in dBFS a bin, within 3 dB of the model's mean. The record must also reach 54 dB plus the loss that noise, jitter and mismatch cost the model at that corner, with 1 dB to spare.
+The transistor sine records test the model on its main figure. ``make sine`` (fast mode at tt, ss_hot and ss_cold) and ``make sine-slow`` (slow mode at tt and ss_hot) run the whole modulator on commit 1d43cb4, whose circuit and decks are those of commit 5abf8c3, with a −6 dBFS tone in bin 17 of 2048 samples after a 64-cycle lead-in (schematic with the extracted ota1, noiseless devices). Each is compared with the noiseless model of the same corner on the same tone at eight tone phases. A record confirms the model when its SNDR lies within the model's lowest to highest and each floor segment, in dBFS a bin, within 3 dB of the model's mean. The record must also reach 54 dB plus the loss that noise, jitter and mismatch cost the model at that corner, with 1 dB to spare.
 
 .. list-table:: Transistor sine records against the model (make sine and make sine-slow, commit 1d43cb4)
    :header-rows: 1
