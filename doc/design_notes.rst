@@ -845,10 +845,10 @@ Solver of the direct-step bench
 CI time
 -------
 
-Clean-clone run of commit 5abf8c3
-   ``.ci/run`` in a fresh clone of commit 5abf8c3 with an empty HOME, on an 8-core machine with six simulations at a time, took 117 min 0 s of wall time and 412 min 17 s of user time and ended in SIGNOFF OPEN. Five sine records (``make sine`` and ``make sine-slow``, one core each) ran beside it all through, and short scratch runs of one core for part of it, so about eleven simulations shared the eight cores and its times are not comparable with a quiet run's. The table gives each bench's wall time a run, from the first and last file times of its run folders.
+Clean-clone runs of commits 5abf8c3 and c8342ab
+   ``.ci/run`` in a fresh clone of commit c8342ab with an empty HOME, on an otherwise quiet 8-core machine with six simulations at a time, took 66 min 56 s of wall time and 296 min 34 s of user time and ended in SIGNOFF OPEN. Every one of its 42 figures equals that of the run of commit 5abf8c3, whose circuit and benches it shares. That run took 117 min 0 s and 412 min 17 s beside five sine records of one core each, so about eleven simulations shared the eight cores. The table gives each bench's wall time a run in the quiet run, from the first and last file times of its run folders.
 
-   .. list-table:: Bench times in the run of commit 5abf8c3
+   .. list-table:: Bench times in the run of commit c8342ab
       :header-rows: 1
 
       * - Bench
@@ -856,48 +856,48 @@ Clean-clone run of commit 5abf8c3
         - Wall time a run
       * - comparator
         - 124
-        - 14 to 38 s
+        - 10 to 13 s
       * - dac_match
         - 60
-        - 9 to 25 s
+        - 5 to 13 s
       * - dac_edges
         - 4
-        - 281 to 332 s
+        - 133 to 166 s
       * - ota1_loop (full deck)
         - 4
-        - 182 to 305 s
+        - 94 to 152 s
       * - ota1_loop (light deck in ota1.toml)
         - 4, and 4 more under the Rs fault
-        - 30 to 67 s
+        - 20 to 31 s
       * - ota2_loop
         - 4
-        - 155 to 220 s
+        - 65 to 100 s
       * - direct_step
         - 4
-        - 220 to 328 s
+        - 128 to 169 s
       * - vtoi_loop
         - 4
-        - 9 to 15 s
+        - 5 to 7 s
       * - startup
         - 4, and 4 more under the start-up fault
-        - 15 to 22 s
+        - 8 to 14 s
       * - dc_fast, with the model's block decks and gain run
         - 4
-        - 2368 to 2817 s
+        - 1288 to 1428 s
       * - dc_slow, the same
         - 1
-        - 2234 s
+        - 1179 s
       * - wake_up
         - 1
-        - 805 s
+        - 481 s
       * - model, mismatch samples
         - 20
-        - 246 to 488 s
+        - 142 to 192 s
       * - model under the DAC1 fault
         - 20
-        - 174 to 295 s
+        - 128 to 191 s
 
-   The DC conversions and the model's 40 runs take about three quarters of the time. Each of them starts with the model's four block decks, and each block deck's operating point goes through gmin or source stepping.
+   The DC conversions and the model's 40 runs take about three quarters of the time. Each of them starts with the model's four block decks, and each block deck's operating point goes through gmin or source stepping. The model's edge deck took 77 s a run over its 45 runs, 58 minutes in all.
 
 Earlier runs
    The second CI run of commit c7d93ab, on a quiet machine with four runs at a time on 8 cores, gave these bench times.

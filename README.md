@@ -119,4 +119,4 @@ Planted faults under `tests/faults/` must each fail a named item.
 
 The project's own review findings are in `doc/design_review.rst` and the design failures met on the way are in `doc/design_notes.rst`.
 
-A clean-clone `.ci/run` of commit 5abf8c3 with an empty HOME, on an 8-core machine beside five sine records, took 117 min 0 s of wall time and 412 min 17 s of user time and ended in SIGNOFF OPEN. Each bench's time and the earlier runs are in `doc/design_notes.rst` under CI time.
+A clean-clone `.ci/run` of commit c8342ab with an empty HOME, on an otherwise quiet 8-core machine, took 66 min 56 s of wall time and 296 min 34 s of user time and ended in SIGNOFF OPEN, with every figure as in the run of commit 5abf8c3 that the datasheet quotes. Each bench's time and the earlier runs are in `doc/design_notes.rst` under CI time.
