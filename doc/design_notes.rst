@@ -319,7 +319,7 @@ Modulator
 ---------
 
 Untrimmed extremes
-   ``make untrimmed`` ran dc_fast with trim code 4 at ff_hot and ss_hot. Both converted, with errors of 0.39 % and 0.34 % of full scale (positive input) and loop delays of 0.46 ns and 0.84 ns. The trimmed ss_hot run (code 1) read 0.93 %, closer to the limit than the untrimmed one, which fits a loop whose delay is already past the compensated range. On commit 65f6a7c, run in a fresh clone, the same target gave errors of 0.094 % and 0.191 % of full scale at the positive input and 0.094 % and 0.107 % at the negative one (ff_hot, ss_hot), loop delays of 0.211 and 0.366 ns, wake-ups of 39 and 37 cycles and replays of 0.059 and 0.081 LSB. It exits non-zero because the typical-corner power row, judged here at ff_hot, reads 11.69 mW, and OTA2's output-current ratio reads 0.64, as in ``signoff/pending``.
+   ``make untrimmed`` ran dc_fast with trim code 4 at ff_hot and ss_hot. Both converted, with errors of 0.39 % and 0.34 % of full scale (positive input) and loop delays of 0.46 ns and 0.84 ns. The trimmed ss_hot run (code 1) read 0.93 %, closer to the limit than the untrimmed one, which fits a loop whose delay is already past the compensated range. On commit 65f6a7c, run in a fresh clone (schematic with the extracted ota1), the same target gave errors of 0.094 % and 0.191 % of full scale at the positive input and 0.094 % and 0.107 % at the negative one (ff_hot, ss_hot), loop delays of 0.211 and 0.366 ns, wake-ups of 39 and 37 cycles and replays of 0.059 and 0.081 LSB. It exits non-zero because the typical-corner power row, judged here at ff_hot, reads 11.69 mW, and OTA2's output-current ratio reads 0.64, as in ``signoff/pending``.
 
 Stretch SNDR and the resonator
    The model at ss_hot gave 56.5 to 58.0 dB in fast mode over five mismatch samples (``signoff sim ... model --corner ss_hot``), short of the 57 dB stretch row in four of them. The plan's reserve, a conductance from the second integrator's output back to the first summing node, was tried in the model alone, in a scratch script that is not kept, with the block figures of the tt run without mismatch and of ss_hot sample 3, as the mean of four 8192-sample records each. With the NTF zero at 0.77 of the band edge (a 530 to 670 kΩ resistor each side) fast mode gained 1.1 dB at tt and 1.8 dB at ss_hot, less than the 2 dB that would justify building it. At 0.58 of the band edge (930 kΩ to 1.2 MΩ, the zero that minimizes in-band quantization noise for this order) it gained 2.9 and 3.0 dB, and slow mode 2.7 and 4.2 dB. Moving the zero from the plan's place was an architecture change that needed its review first, and the resonator was built after it (next entry).
@@ -502,7 +502,7 @@ Each block's shortest bench was run once at six crossings of the specification's
    * - ``ota2_loop``
      - Every row holds: phase margin 72.2° or more (fast) and 62.9° or more (slow, ff_cold), common-mode margins 66.6° and 65.7° or more (ss_lowrc_hot).
    * - ``direct_step``
-     - The lag is 0.080 to 0.095 T in fast mode and 0.065 to 0.105 T in slow mode at four crossings, over the 0.05 T of the pending rows as at the locked corners. At ff_cold and ff_highrc_hot the transient stopped at its first step with a time step too small. That run came before the DAC2 units went to 2.4 Iu and before the deck's later changes (see Benches), and no run separated the cause. Commit 5abf8c3 runs both and gave 0.075 T at ff_cold and 0.111 T at ff_highrc_hot in fast mode and 0.021 and 0.030 T in slow mode (``signoff sim benches/extra.toml direct_step``).
+     - The lag is 0.080 to 0.095 T in fast mode and 0.065 to 0.105 T in slow mode at four crossings, over the 0.05 T of the pending rows as at the locked corners. At ff_cold and ff_highrc_hot the transient stopped at its first step with a time step too small. That run came before the DAC2 units went to 2.4 Iu and before the deck's later changes (see Benches), and no run separated the cause. Commit 5abf8c3 runs both and, on the schematic with the extracted ota1, gave 0.075 T at ff_cold and 0.111 T at ff_highrc_hot in fast mode and 0.021 and 0.030 T in slow mode (``signoff sim benches/extra.toml direct_step``).
    * - ``vtoi_loop``
      - Phase margin 52.8° (ss_lowrc_cold) to 77.1°.
    * - ``startup``
@@ -832,6 +832,9 @@ Harmonics in a shaped floor
 
 Parallel runs
    Alone, the ``dc_fast`` deck took 537 s of CPU time at tt, and with eight runs beside it on the 8-core machine 1029 to 1122 s of wall time, nearly all of it CPU time. CI therefore runs three simulations for every four cores, which still leaves the model's many short runs enough slots.
+
+Plot script against the sine bench
+   ``doc/plots.py`` read the transistor spectrum from ``sine_spectrum.txt`` and the record's SNDR from ``post.log``, files that the sine bench stopped writing once the bench became a command bench, so the spectrum plot of a fresh run showed the model alone. The script now takes the samples from the record ``sine_codes.txt`` through ``sine_codes.output_samples`` and reads the spectrum and SNDR with the tested functions of ``spectrum.py``.
 
 Noise sum by hierarchy
    The first post script that sums OTA1's ``.noise`` contributions by hierarchy also added ngspice's component vectors of each device (``.id``, ``.1overf``, ``_thermal``) to the device totals. It now sums device totals only and checks the plot name.
