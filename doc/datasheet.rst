@@ -96,7 +96,7 @@ Modes
      - 2.32 MHz
      - 0.58 MHz
 
-The code is valid after each falling clock edge. A code of n ones stands for an output of (2n − 7)/7 of full scale, and the mean code over a record equals vin/vref.
+The code is valid after each falling clock edge. A code of n ones stands for an output of (2n − 7)/7 of full scale, and the mean code over a record equals vin/vref. After the supply ramps up from zero the codes are not valid within the 128-cycle wake-up, because DAC1's unit gate (about 55 pF on a diode at Iu) settles over microseconds.
 
 Performance
 -----------
@@ -173,7 +173,7 @@ Every figure in this section comes from one run of ``.ci/run`` in a fresh clone 
      - 61.7° (ff_hot) to 69.3°
      - met
      - schematic
-   * - bias start-up, settling after the supply ramp ends
+   * - bias start-up, settling after a 100 µs supply ramp ends
      - ≤ 10 µs
      - 0 µs
      - 0 µs at every corner, settled within 2 % before the ramp ends
@@ -251,19 +251,19 @@ Every figure in this section comes from one run of ``.ci/run`` in a fresh clone 
      - 0.405 ns (ss_cold)
      - met
      - schematic, ota1 extracted
-   * - wake-up, fast mode
+   * - wake-up from the operating point with the bias settled, fast mode
      - ≤ 128 cycles
      - 34
      - 39 (ff_hot)
      - met
      - schematic, ota1 extracted
-   * - wake-up, slow mode, tt only
+   * - wake-up from the operating point with the bias settled, slow mode, tt only
      - ≤ 64 cycles
      - 9
      -
      - met
      - schematic, ota1 extracted
-   * - wake-up after a change from slow to fast mode, tt only
+   * - wake-up after a change from slow to fast mode, 32 slow-mode cycles after the operating point with the bias settled, tt only
      - ≤ 128 cycles
      - 58
      -
@@ -435,7 +435,7 @@ The spectra compare the tt records with one model record with noise and jitter o
 Trim
 ----
 
-The trim code scales both integrating capacitors as C = Cnom·(0.64 + 0.09·code), in both modes, so that the RC products keep the loop coefficients at every process corner. A calibration picks the code for the corner's resistor and capacitor spread. The locked corners carry the codes below.
+The trim code scales both integrating capacitors as C = Cnom·(0.64 + 0.09·code), in both modes, so that the RC products keep the loop coefficients at every process corner. A calibration picks the code for the corner's resistor and capacitor spread. The code follows temperature as well as process, so it must be picked at the operating temperature. An ss die needs code 2 at −20 °C and code 1 at 110 °C, and a code held from a calibration at 27 °C fails the 54 dB SNDR at ss and 110 °C. The locked corners carry the codes below.
 
 .. list-table::
    :header-rows: 1

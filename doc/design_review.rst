@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added two cases later. Rows R13 to R17 are cases that the first whole circuit, the crossed corners and the model showed, rows R18 to R28 come from a review of the built design and of the changed plan (resonator, slow-mode output current, one DC conversion per corner), and rows R29 to R35 from a comparison of transistor sine records with the model. Each finding below has a failing case that was worked by hand or with a behavioural loop, a severity, the fix taken into the design, and the bench, row or fault that shows the fix holds. Rows marked pending are listed in ``signoff/pending`` until they are met.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added two cases later. Rows R13 to R17 are cases that the first whole circuit, the crossed corners and the model showed, rows R18 to R28 come from a review of the built design and of the changed plan (resonator, slow-mode output current, one DC conversion per corner), rows R29 to R35 from a comparison of transistor sine records with the model, and R36 from the datasheet's statements. Each finding below has a failing case that was worked by hand or with a behavioural loop, a severity, the fix taken into the design, and the bench, row or fault that shows the fix holds. Rows marked pending are listed in ``signoff/pending`` until they are met.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - medium
      - Impedance scaling of the second integrator in slow mode (R2, Rz and the sense resistors four times longer, DAC2 a quarter) so that OTA2's loads and bias fall by four together.
      - planned with the slow-mode work that follows; ``dc_slow`` power and output currents
+   * - R36
+     - The datasheet's wake-up and start-up rows read as power-up figures, though their runs start settled, and the Trim section omitted temperature.
+     - medium
+     - Each row names its start, and the datasheet states the power-up and temperature cases.
+     - the datasheet
