@@ -96,7 +96,7 @@ Modes
      - 2.32 MHz
      - 0.58 MHz
 
-The code is valid after each falling clock edge. A code of n ones stands for an output of (2n − 7)/7 of full scale, and the mean code over a record equals vin/vref. After the supply ramps up from zero the codes are not valid within the 128-cycle wake-up, because DAC1's unit gate (about 55 pF on a diode at Iu) settles over microseconds.
+The code is valid after each falling clock edge. A code of n ones stands for an output of (2n − 7)/7 of full scale, and the mean code over a record equals vin/vref. After the supply ramps up from zero the codes are not valid within the 128-cycle wake-up, because DAC1's unit gate (about 55 pF on a diode at Iu) settles over microseconds. Its time constant is 1.6 µs in the AC impedance run of the scratch bias deck at tt (schematic, design notes under Bias kicked at wake-up), and no bench of this release runs a supply ramp with the clock running.
 
 Performance
 -----------
@@ -435,7 +435,7 @@ The spectra compare the tt records with one model record with noise and jitter o
 Trim
 ----
 
-The trim code scales both integrating capacitors as C = Cnom·(0.64 + 0.09·code), in both modes, so that the RC products keep the loop coefficients at every process corner. A calibration picks the code for the corner's resistor and capacitor spread. The code follows temperature as well as process, so it must be picked at the operating temperature. An ss die needs code 2 at −20 °C and code 1 at 110 °C, and a code held from a calibration at 27 °C fails the 54 dB SNDR at ss and 110 °C. The locked corners carry the codes below.
+The trim code scales both integrating capacitors as C = Cnom·(0.64 + 0.09·code), in both modes, so that the RC products keep the loop coefficients at every process corner. A calibration picks the code for the corner's resistor and capacitor spread. The code follows temperature as well as process, so it must be picked at the operating temperature. An ss die needs code 2 at −20 °C and code 1 at 110 °C, and a code held from a calibration at 27 °C fails the 54 dB SNDR at ss and 110 °C. No bench of this release runs that case. The locked corners carry the codes below.
 
 .. list-table::
    :header-rows: 1

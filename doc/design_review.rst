@@ -116,7 +116,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The model samples noise from 1 to 4 MHz (0.25 to 1 MHz slow), so flicker below never reaches it, and DAC1's return sources (104 µm² per Iu) make DAC1 twice the input resistors' noise.
      - medium
      - Noise on a log grid from 10 kHz to the band edge, and return sources sized for DAC1 within √2 of the resistors.
-     - planned with the CI and bench work that follows
+     - planned with the CI and bench work that follows (pending)
    * - R22
      - Rising and falling codes reach the DAC switches through different numbers of stages, some 40 to 80 ps apart by estimate, an error that the loop does not shape and the model applies as one delay.
      - medium
@@ -126,12 +126,12 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - ``comparator.sp`` keeps the first-cut Rz, C2 and DAC2 units, and ``model_quantizer.sp`` loads the V-to-I outputs with 10 kΩ and feeds the DAC switches from bench sources.
      - medium
      - The design's values and the real DAC cells in both benches.
-     - planned with the CI and bench work that follows
+     - planned with the CI and bench work that follows (pending)
    * - R24
      - The model fits both modes' amplifiers at the same frequencies and never checks its OTA2 lag against ``direct_step``.
      - medium
      - Fits at frequencies that scale with each mode's clock, and the model's direct-step lag against ``direct_step`` in both modes. OTA2 now has the same bias and compensation in both modes, so its fit is the same in both (738 and 729 MHz at tt). A change of OTA2's fitted gain-bandwidth by a factor of two moved the tt replay difference by less than 0.02 LSB.
-     - ``model``, ``replay_fast``, ``replay_slow``
+     - ``model``, ``replay_fast``, ``replay_slow``. The fits still run on one decade grid for both modes, and the model's direct-step lag is not compared with ``direct_step`` (pending).
    * - R25
      - The plan sized the resonator for res_xhigh_po. In res_high_po 480 squares give 152 kΩ and fail both DC rows, and at Rin's width the line's own capacitance cancels most of its gain and loads OTA1's summing node.
      - high
