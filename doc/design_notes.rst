@@ -848,8 +848,8 @@ Solver of the direct-step bench
 CI time
 -------
 
-Clean-clone run of commit 1123900
-   ``.ci/run`` in a fresh clone of commit 1123900 with an empty HOME, on an otherwise quiet 8-core machine with six simulations at a time, took 24 min 42 s of wall time and 105 min 16 s of user time and ended in SIGNOFF OPEN with the figures of the run of commit 5abf8c3. Its circuit and benches are those of commit c8342ab. Each ``dc_fast`` took 402 to 428 s, ``dc_slow`` 367 s and ``wake_up`` 178 s from the first and last file times of their run folders, about a third of the times in the table below, so the two runs compare machines and not designs.
+Clean-clone runs of commits 1123900 and 5b54591
+   ``.ci/run`` in a fresh clone of commit 1123900 with an empty HOME, on an otherwise quiet 8-core machine with six simulations at a time, took 24 min 42 s of wall time and 105 min 16 s of user time and ended in SIGNOFF OPEN with the figures of the run of commit 5abf8c3. Its circuit and benches are those of commit c8342ab. Each ``dc_fast`` took 402 to 428 s, ``dc_slow`` 367 s and ``wake_up`` 178 s from the first and last file times of their run folders, about a third of the times in the table below, so the two runs compare machines and not designs. On the same machine a fresh clone of commit 5b54591, whose changes after 1123900 are in documents and ``signoff/pending`` alone, took 26 min 53 s of wall time and 116 min 29 s of user time with the same 42 figures.
 
 Clean-clone runs of commits 5abf8c3 and c8342ab
    ``.ci/run`` in a fresh clone of commit c8342ab with an empty HOME, on an otherwise quiet 8-core machine with six simulations at a time, took 66 min 56 s of wall time and 296 min 34 s of user time and ended in SIGNOFF OPEN. Every one of its 42 figures equals that of the run of commit 5abf8c3, whose circuit and benches it shares. That run took 117 min 0 s and 412 min 17 s beside five sine records of one core each, so about eleven simulations shared the eight cores. The table gives each bench's wall time a run in the quiet run, from the first and last file times of its run folders.

@@ -119,4 +119,4 @@ Planted faults under `tests/faults/` must each fail a named item.
 
 The project's own review findings are in `doc/design_review.rst` and the design failures met on the way are in `doc/design_notes.rst`.
 
-A clean-clone `.ci/run` of commit 1123900 with an empty HOME, on an otherwise quiet 8-core machine, took 24 min 42 s of wall time and 105 min 16 s of user time and ended in SIGNOFF OPEN, with every figure as in the run of commit 5abf8c3 that the datasheet quotes. That machine ran about three times as fast as the one of the run of commit c8342ab (66 min 56 s and 296 min 34 s), whose circuit and benches are the same. Each bench's time and the earlier runs are in `doc/design_notes.rst` under CI time.
+A clean-clone `.ci/run` of commit 5b54591 with an empty HOME, on an otherwise quiet 8-core machine, took 26 min 53 s of wall time and 116 min 29 s of user time and ended in SIGNOFF OPEN, with every figure as in the run of commit 5abf8c3 that the datasheet quotes. That machine ran about three times as fast as the one of the run of commit c8342ab (66 min 56 s and 296 min 34 s), whose circuit and benches are the same. Each bench's time and the earlier runs are in `doc/design_notes.rst` under CI time.
